@@ -1,0 +1,37 @@
+# QUESP build and test
+
+PYTHON ?= python3
+SIGNOFF ?= signoff
+JOBS ?= 4
+
+.PHONY: all netlists benches read test unit signoff clean
+
+all: netlists benches sequencer read
+
+include rtl/rules.mk
+
+netlists:
+	$(PYTHON) scripts/gen_netlists.py
+
+benches:
+	$(PYTHON) scripts/gen_benches.py
+
+# one read at the typical corner
+read: sequencer
+	$(SIGNOFF) sim signoff/quesp.toml read_access --corner tt
+
+unit:
+	$(PYTHON) -m pytest -q tests
+
+# generated views must match their generators before anything is judged
+check-generated:
+	$(PYTHON) scripts/gen_netlists.py --check
+	$(PYTHON) scripts/gen_benches.py --check
+
+signoff: sequencer
+	$(SIGNOFF) run signoff/quesp.toml -j $(JOBS)
+
+test: check-generated sequencer unit signoff
+
+clean:
+	rm -rf build

@@ -1,0 +1,201 @@
+#!/usr/bin/env python3
+"""Figures of the macro benches, from the raw file that each deck writes into its run folder."""
+
+import os
+import sys
+from pathlib import Path
+
+if __package__ in (None, ""):
+    sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from measure import patterns, rawfile  # noqa: E402
+from measure.waveforms import MeasureError, energy, first_crossing, last_crossing, plateau, value_at  # noqa: E402
+
+NS = 1e-9
+SETTLE_NS = 0.5
+
+
+class Waves:
+    def __init__(self, waves):
+        self.waves = waves
+        self.time = rawfile.vector(waves, "time")
+
+    def __getitem__(self, name):
+        return rawfile.vector(self.waves, name)
+
+
+def clock_fall(waves, index, vdd):
+    start = patterns.rise_ns(index) * NS
+    return first_crossing(waves.time, waves["clk"], vdd / 2, "fall", start, start + patterns.PERIOD_NS * NS)
+
+
+def q_word(waves, when, vdd):
+    word = 0
+    for bit in range(patterns.WIDTH):
+        if value_at(waves.time, waves[f"q{bit}"], when) > vdd / 2:
+            word |= 1 << bit
+    return word
+
+
+def read_errors(waves, cycles, vdd):
+    """Wrong bits over every read, with Q sampled just before the next rising edge."""
+    errors = 0
+    for index, word in patterns.expected_reads(cycles).items():
+        when = patterns.rise_ns(index + 1) * NS - SETTLE_NS * NS
+        errors += bin(q_word(waves, when, vdd) ^ word).count("1")
+    return errors
+
+
+def access_times(waves, cycles, vdd):
+    """Clock fall to the last Q bit crossing 50%, for each measured read, split by region."""
+    hot, cold = [], []
+    for index, word in patterns.expected_reads(cycles).items():
+        cycle = cycles[index]
+        if not cycle.measured:
+            continue
+        fall = clock_fall(waves, index, vdd)
+        stop = patterns.rise_ns(index + 1) * NS
+        before = q_word(waves, fall, vdd)
+        if before == word:
+            raise MeasureError(f"cycle {index}: Q does not change, so no access time can be taken")
+        latest = fall
+        for bit in range(patterns.WIDTH):
+            if not (before ^ word) >> bit & 1:
+                continue
+            crossed = last_crossing(waves.time, waves[f"q{bit}"], vdd / 2, fall, stop)
+            latest = max(latest, crossed if crossed is not None else float("inf"))
+        (hot if cycle.hot else cold).append((latest - fall) / NS)
+    if not hot or not cold:
+        raise MeasureError("the sequence needs measured reads in both regions")
+    return max(hot), max(cold)
+
+
+def wordline_levels(waves, cycles, vdd, vhot):
+    """Plateau of the selected hot wordline on hot writes and hot reads."""
+    write_drop, read_deviation = None, None
+    for index, cycle in enumerate(cycles):
+        if cycle.op == "idle" or not cycle.hot:
+            continue
+        fall = patterns.fall_ns(index) * NS
+        level = plateau(waves.time, waves[f"x1.xhot.wl{cycle.address}"], fall, fall + patterns.PERIOD_NS / 2 * NS)
+        if cycle.op == "write":
+            drop = (vdd - level) * 1e3
+            write_drop = drop if write_drop is None else max(write_drop, drop)
+        else:
+            deviation = abs(level - vhot) * 1e3
+            read_deviation = deviation if read_deviation is None else max(read_deviation, deviation)
+    if write_drop is None or read_deviation is None:
+        raise MeasureError("the sequence needs hot writes and hot reads")
+    return write_drop, read_deviation
+
+
+def wordline_margin(waves, cycles, vdd):
+    """Least time from the wordline enable falling to the next rising clock edge."""
+    margin = None
+    for index, cycle in enumerate(cycles):
+        if cycle.op == "idle":
+            continue
+        fall = clock_fall(waves, index, vdd)
+        nominal_rise = patterns.rise_ns(index + 1) * NS
+        next_rise = first_crossing(waves.time, waves["clk"], vdd / 2, "rise", fall, nominal_rise + 2 * NS)
+        ends = last_crossing(waves.time, waves["x1.wlen"], vdd / 2, fall, next_rise)
+        if ends is None or value_at(waves.time, waves["x1.wlen"], next_rise) > vdd / 2:
+            raise MeasureError(f"cycle {index}: the wordline enable is still high at the next rising edge")
+        value = (next_rise - ends) / NS
+        margin = value if margin is None else min(margin, value)
+    if margin is None:
+        raise MeasureError("the sequence has no access")
+    return margin
+
+
+def sense_split(waves, cycles, vdd, vhot):
+    """Least bitline split at the sense enable's 50% point, columns 0 and 15, by region."""
+    splits = {"hot": [], "cold": []}
+    for index, cycle in enumerate(cycles):
+        if cycle.op != "read":
+            continue
+        region = "hot" if cycle.hot else "cold"
+        rail = vhot if cycle.hot else vdd
+        prefix = "h" if cycle.hot else "c"
+        fall = clock_fall(waves, index, vdd)
+        enable = waves[f"x1.sae_{region[0]}"]
+        when = first_crossing(waves.time, enable, rail / 2, "rise", fall, patterns.rise_ns(index + 1) * NS)
+        for column in (0, 15):
+            true = value_at(waves.time, waves[f"x1.{prefix}bl{column}"], when)
+            comp = value_at(waves.time, waves[f"x1.{prefix}blb{column}"], when)
+            splits[region].append(abs(true - comp) * 1e3)
+    if not splits["hot"] or not splits["cold"]:
+        raise MeasureError("the sequence needs reads in both regions")
+    return min(splits["hot"]), min(splits["cold"])
+
+
+def region_energy(waves, cycles, vdd, vhot, hot):
+    """Energy per read from the region's array pins and from all pins, over reads that follow a read there."""
+    array, total, count = 0.0, 0.0, 0
+    supplies = {"vvdd": vdd, "vvddc": vdd, "vvddw": vdd, "vvddh": vhot}
+    array_pins = ("vvddh", "vvddw") if hot else ("vvddc",)
+    for index, cycle in enumerate(cycles):
+        if cycle.op != "read" or cycle.hot != hot or not cycle.measured:
+            continue
+        start, stop = patterns.rise_ns(index) * NS, patterns.rise_ns(index + 1) * NS
+        for pin, volts in supplies.items():
+            value = energy(waves.time, waves[f"i({pin})"], volts, start, stop)
+            total += value
+            if pin in array_pins:
+                array += value
+        count += 1
+    if count == 0:
+        raise MeasureError("no measured reads in the region")
+    return array / count, total / count
+
+
+def active_power(waves, cycles, vdd, vhot):
+    supplies = {"vvdd": vdd, "vvddc": vdd, "vvddw": vdd, "vvddh": vhot}
+    start = patterns.rise_ns(patterns.POWER_FIRST) * NS
+    stop = patterns.rise_ns(len(cycles)) * NS
+    total = sum(energy(waves.time, waves[f"i({pin})"], volts, start, stop) for pin, volts in supplies.items())
+    return total / (stop - start)
+
+
+def figures(bench, waves, vdd, vhot):
+    cycles = patterns.SEQUENCES[bench]
+    result = {"errors": read_errors(waves, cycles, vdd)}
+    if bench == "read_access":
+        hot, cold = access_times(waves, cycles, vdd)
+        write_drop, read_deviation = wordline_levels(waves, cycles, vdd, vhot)
+        split_hot, split_cold = sense_split(waves, cycles, vdd, vhot)
+        result.update(hot_ns=hot, cold_ns=cold, hot_minus_cold_ns=hot - cold,
+                      hot_wl_write_drop_mv=write_drop, hot_wl_read_error_mv=read_deviation,
+                      wlen_margin_ns=wordline_margin(waves, cycles, vdd),
+                      split_hot_mv=split_hot, split_cold_mv=split_cold)
+    elif bench == "read_energy":
+        hot_array, hot_all = region_energy(waves, cycles, vdd, vhot, True)
+        cold_array, cold_all = region_energy(waves, cycles, vdd, vhot, False)
+        result.update(hot_array_fj=hot_array * 1e15, cold_array_fj=cold_array * 1e15,
+                      hot_all_fj=hot_all * 1e15, cold_all_fj=cold_all * 1e15,
+                      ratio_array=hot_array / cold_array, ratio_all=hot_all / cold_all)
+    elif bench == "active_power":
+        result["power_uw"] = active_power(waves, cycles, vdd, vhot) * 1e6
+    return result
+
+
+def main(argv):
+    if len(argv) != 2 or argv[1] not in patterns.SEQUENCES:
+        sys.exit(f"usage: macro.py {{{','.join(patterns.SEQUENCES)}}}")
+    try:
+        folder = Path(os.environ["SIGNOFF_DIR"])
+        vdd = float(os.environ["SIGNOFF_VDD"])
+        vhot = float(os.environ["SIGNOFF_VHOT"])
+    except (KeyError, ValueError) as error:
+        sys.exit(f"macro.py: run environment incomplete ({error})")
+    try:
+        waves = Waves(rawfile.read(folder / "tran.raw"))
+        result = figures(argv[1], waves, vdd, vhot)
+    except (MeasureError, rawfile.RawError) as error:
+        sys.exit(f"macro.py: {error}")
+    for name, value in result.items():
+        print(f"{name} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    main(sys.argv)

@@ -1,0 +1,137 @@
+"""Command sequences of the macro benches, shared by the deck writer and the measurements."""
+
+from dataclasses import dataclass
+
+PERIOD_NS = 20.0
+FIRST_RISE_NS = 5.0
+RESET_RELEASE_NS = 2.0
+INPUT_LEAD_NS = 4.0
+EDGE_NS = 0.1
+HOT_WORDS = range(0, 4)
+WIDTH = 16
+
+
+@dataclass(frozen=True)
+class Cycle:
+    op: str
+    address: int = 0
+    data: int = 0
+    measured: bool = False
+
+    @property
+    def hot(self):
+        return self.address in HOT_WORDS
+
+
+def idle():
+    return Cycle("idle")
+
+
+def write(address, data):
+    return Cycle("write", address, data)
+
+
+def read(address, measured=True):
+    return Cycle("read", address, 0, measured)
+
+
+def rise_ns(index):
+    return FIRST_RISE_NS + index * PERIOD_NS
+
+
+def fall_ns(index):
+    return rise_ns(index) + PERIOD_NS / 2
+
+
+def expected_reads(cycles):
+    """Map each read cycle's index to the word that it must return."""
+    memory = {}
+    result = {}
+    for index, cycle in enumerate(cycles):
+        if cycle.op == "write":
+            memory[cycle.address] = cycle.data
+        elif cycle.op == "read":
+            if cycle.address not in memory:
+                raise ValueError(f"cycle {index} reads word {cycle.address} before it is written")
+            result[index] = memory[cycle.address]
+    return result
+
+
+# Q holds 0xAAAA from its initial condition, so the first hot read flips every bit.
+INITIAL_Q = 0xAAAA
+
+READ_ACCESS = [
+    idle(),
+    write(1, 0x5555),
+    write(2, 0xAAAA),
+    read(1),
+    read(2),
+    write(5, 0x5555),
+    write(6, 0xAAAA),
+    read(5),
+    read(6),
+    write(3, 0x5555),
+    read(3),
+    write(0, 0xAAAA),
+    read(0),
+    idle(),
+]
+
+
+def march_data(address):
+    """Address-unique data in which every bit column holds both values over the sixteen words."""
+    low = address & 0xF
+    return (low << 12) | ((~low & 0xF) << 8) | (low << 4) | (~low & 0xF)
+
+
+MARCH = [idle()] + [write(a, march_data(a)) for a in range(16)] + [read(a) for a in range(16)] + [idle()]
+
+READ_ENERGY = [
+    idle(),
+    write(1, 0x0000),
+    write(2, 0xFFFF),
+    write(5, 0x0000),
+    write(6, 0xFFFF),
+    read(1, False),
+    read(2),
+    read(1),
+    read(2),
+    read(5, False),
+    read(6),
+    read(5),
+    read(6),
+    idle(),
+]
+
+SETTLE_CYCLES = 4
+POWER_CYCLES = 8
+POWER_HOT_WORD = 2
+POWER_COLD_WORD = 7
+
+
+def _active_power():
+    """Write hot, read cold, write cold, read hot, with each word's data inverted on every write."""
+    cycles = [idle(), write(POWER_COLD_WORD, 0xAAAA)]
+    for step in range(SETTLE_CYCLES + POWER_CYCLES):
+        flip = (step // 4) % 2
+        phase = step % 4
+        if phase == 0:
+            cycles.append(write(POWER_HOT_WORD, 0xAAAA if flip else 0x5555))
+        elif phase == 1:
+            cycles.append(read(POWER_COLD_WORD, False))
+        elif phase == 2:
+            cycles.append(write(POWER_COLD_WORD, 0x5555 if flip else 0xAAAA))
+        else:
+            cycles.append(read(POWER_HOT_WORD, False))
+    return cycles
+
+
+ACTIVE_POWER = _active_power()
+POWER_FIRST = len(ACTIVE_POWER) - POWER_CYCLES
+
+SEQUENCES = {
+    "read_access": READ_ACCESS,
+    "march": MARCH,
+    "read_energy": READ_ENERGY,
+    "active_power": ACTIVE_POWER,
+}

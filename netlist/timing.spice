@@ -1,0 +1,56 @@
+* timing: access phase, precharge-then-wordline order, wordline pulse and write timer
+.subckt timing CLK ACC_H ACC_C WR SENSED_H SENSED_C PRE_REQ_H PRE_REQ_C WLEN WEN_H WEN_C GO_H GO_C VDD VSS
+
+* clock buffer, PHASE high while CLK is low
+XC1 CLK CLK1 VDD VSS gate_inv
+XC2 CLK1 CLK2 VDD VSS gate_inv
+XC3 CLK2 PHASE VDD VSS gate_inv4
+
+* precharge release
+XPH PHASE ACC_H PRE_REQ_H VDD VSS gate_nand2
+XPC PHASE ACC_C PRE_REQ_C VDD VSS gate_nand2
+
+* wordline delay behind the precharge release
+XD1 PHASE PD1 VDD VSS gate_inv
+XD2 PD1 PHASE_D VDD VSS gate_inv
+
+* START rises late and falls early, with the clock
+XS1 PHASE PHASE_D START_B VDD VSS gate_nand2
+XS2 START_B START VDD VSS gate_inv
+
+* access and write decode
+XA1 ACC_H ACC_C ACC_B VDD VSS gate_nor2
+XA2 ACC_B ACC VDD VSS gate_inv
+XW1 WR WR_B VDD VSS gate_inv
+
+* write timer, three write times at fs_hot past the wordline
+XT1 PHASE_D T1 VDD VSS gate_delay
+XT2 T1 T2 VDD VSS gate_delay
+XT3 T2 T3 VDD VSS gate_delay
+XT4 T3 T4 VDD VSS gate_delay
+XT5 T4 T5 VDD VSS gate_delay
+XT6 T5 T6 VDD VSS gate_delay
+XT7 T6 T7 VDD VSS gate_delay
+XT8 T7 PHASE_W VDD VSS gate_delay
+XT9 WR PHASE_W WDONE_B VDD VSS gate_nand2
+XT10 WDONE_B WDONE VDD VSS gate_inv
+
+* end of the pulse
+XE1 SENSED_H SENSED_C WDONE DONE_B VDD VSS gate_nor3_sense
+
+* wordline enable
+XL1 START ACC DONE_B WLEN_B VDD VSS gate_nand3
+XL2 WLEN_B WLEN VDD VSS gate_inv4
+
+* write enables end with the wordline
+XWH WLEN WR ACC_H WEN_H_B VDD VSS gate_nand3
+XWH2 WEN_H_B WEN_H VDD VSS gate_inv4
+XWC WLEN WR ACC_C WEN_C_B VDD VSS gate_nand3
+XWC2 WEN_C_B WEN_C VDD VSS gate_inv4
+
+* sense go, held through the low phase so the amplifiers keep their result
+XGH START ACC_H WR_B GO_H_B VDD VSS gate_nand3
+XGH2 GO_H_B GO_H VDD VSS gate_inv
+XGC START ACC_C WR_B GO_C_B VDD VSS gate_nand3
+XGC2 GO_C_B GO_C VDD VSS gate_inv
+.ends

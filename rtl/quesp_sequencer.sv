@@ -1,0 +1,67 @@
+// Read/write sequencer for QUESP. Each rising CLK edge with CE high registers the
+// address and raises the flags for that cycle: the region (words 0 to 3 are hot),
+// the direction, and RAIL_W on a hot write or SEL_H or SEL_C on a read. With CE low
+// the flags drop and the address and data registers hold. The data register sits
+// behind the kit's clock gate and loads only on writes, to save its clock power.
+
+module quesp_sequencer (
+    input  logic        CLK,
+    input  logic        RST_N,
+    input  logic        CE,
+    input  logic        WE,
+    input  logic [3:0]  A,
+    input  logic [15:0] D,
+    output logic [3:0]  AR,
+    output logic [15:0] DR,
+    output logic        ACC_H,
+    output logic        ACC_C,
+    output logic        WR,
+    output logic        RAIL_W,
+    output logic        SEL_H,
+    output logic        SEL_C
+);
+
+    logic hot;
+    logic write_enable;
+    logic data_clock;
+
+    assign hot          = A[3:2] == 2'b00;
+    assign write_enable = CE & WE;
+
+    // address and access flags
+    always_ff @(posedge CLK or negedge RST_N) begin
+        if (!RST_N) begin
+            AR     <= '0;
+            ACC_H  <= 1'b0;
+            ACC_C  <= 1'b0;
+            WR     <= 1'b0;
+            RAIL_W <= 1'b0;
+            SEL_H  <= 1'b0;
+            SEL_C  <= 1'b0;
+        end else begin
+            if (CE)
+                AR <= A;
+            ACC_H  <= CE & hot;
+            ACC_C  <= CE & ~hot;
+            WR     <= write_enable;
+            RAIL_W <= write_enable & hot;
+            SEL_H  <= CE & ~WE & hot;
+            SEL_C  <= CE & ~WE & ~hot;
+        end
+    end
+
+    // gated data register
+    sky130_fd_sc_hd__dlclkp_1 data_gate (
+        .CLK  (CLK),
+        .GATE (write_enable),
+        .GCLK (data_clock)
+    );
+
+    always_ff @(posedge data_clock or negedge RST_N) begin
+        if (!RST_N)
+            DR <= '0;
+        else
+            DR <= D;
+    end
+
+endmodule

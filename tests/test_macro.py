@@ -1,0 +1,153 @@
+import numpy as np
+import pytest
+
+from measure import macro, patterns
+from measure.waveforms import MeasureError
+
+VDD, VHOT = 1.8, 1.4
+NS = 1e-9
+STEP = 0.01 * NS
+
+
+def edge(time, at, low, high, rising=True):
+    """Step with a 100 ps ramp at time 'at'."""
+    ramp = np.clip((time - at) / (0.1 * NS), 0, 1)
+    return low + (high - low) * (ramp if rising else 1 - ramp)
+
+
+class Synthetic(macro.Waves):
+    def __init__(self, cycles, hot_delay, cold_delay, wrong_bit=None, split_mv=150.0, wl_level=None,
+                 wlen_end=2.0):
+        self.time = np.arange(0, patterns.rise_ns(len(cycles)) * NS + 2 * NS, STEP)
+        t = self.time
+        self.data = {}
+        clk = np.zeros_like(t)
+        for index in range(len(cycles) + 1):
+            clk = np.maximum(clk, edge(t, patterns.rise_ns(index) * NS, 0, VDD) *
+                             edge(t, patterns.fall_ns(index) * NS, 0, 1, rising=False))
+        self.data["clk"] = clk
+        expected = patterns.expected_reads(cycles)
+        word = np.full(t.size, patterns.INITIAL_Q, dtype=np.int64)
+        wlen = np.zeros_like(t)
+        sae = {"h": np.zeros_like(t), "c": np.zeros_like(t)}
+        bitlines = {}
+        lines = {f"x1.xhot.wl{r}": np.zeros_like(t) for r in range(4)}
+        for prefix, rail in (("h", VHOT), ("c", VDD)):
+            for column in (0, 15):
+                bitlines[f"x1.{prefix}bl{column}"] = np.full(t.size, rail)
+                bitlines[f"x1.{prefix}blb{column}"] = np.full(t.size, rail)
+        for index, cycle in enumerate(cycles):
+            if cycle.op == "idle":
+                continue
+            fall = patterns.fall_ns(index) * NS
+            inside = (t >= fall + 0.3 * NS) & (t < fall + wlen_end * NS)
+            wlen[inside] = VDD
+            if cycle.hot:
+                level = (VDD if cycle.op == "write" else VHOT) if wl_level is None else wl_level
+                lines[f"x1.xhot.wl{cycle.address}"][inside] = level
+            if cycle.op == "read":
+                prefix = "h" if cycle.hot else "c"
+                rail = VHOT if cycle.hot else VDD
+                sae[prefix][(t >= fall + 1.0 * NS) & (t < patterns.rise_ns(index + 1) * NS)] = rail
+                window = (t >= fall + 0.5 * NS) & (t < patterns.rise_ns(index + 1) * NS)
+                for column in (0, 15):
+                    bitlines[f"x1.{prefix}blb{column}"][window] = rail - split_mv / 1e3
+                value = expected[index]
+                if wrong_bit is not None and index == wrong_bit[0]:
+                    value ^= 1 << wrong_bit[1]
+                delay = hot_delay if cycle.hot else cold_delay
+                word[t >= fall + delay * NS] = value
+        for bit in range(patterns.WIDTH):
+            self.data[f"q{bit}"] = np.convolve(((word >> bit) & 1) * VDD, np.ones(10) / 10, "same")
+        self.data["x1.wlen"] = wlen
+        self.data["x1.sae_h"], self.data["x1.sae_c"] = sae["h"], sae["c"]
+        self.data.update(bitlines)
+        self.data.update(lines)
+
+    def __getitem__(self, name):
+        return self.data[name]
+
+
+def test_access_times_known_delays():
+    waves = Synthetic(patterns.READ_ACCESS, hot_delay=2.6, cold_delay=2.2)
+    hot, cold = macro.access_times(waves, patterns.READ_ACCESS, VDD)
+    assert hot == pytest.approx(2.6 - 0.05, abs=0.02)
+    assert cold == pytest.approx(2.2 - 0.05, abs=0.02)
+
+
+def test_access_times_keep_regions_apart_both_orders():
+    one = Synthetic(patterns.READ_ACCESS, hot_delay=1.5, cold_delay=3.0)
+    two = Synthetic(patterns.READ_ACCESS, hot_delay=3.0, cold_delay=1.5)
+    hot_one, cold_one = macro.access_times(one, patterns.READ_ACCESS, VDD)
+    hot_two, cold_two = macro.access_times(two, patterns.READ_ACCESS, VDD)
+    assert hot_one < cold_one and hot_two > cold_two
+    assert hot_one == pytest.approx(cold_two, abs=0.02)
+
+
+def test_errors_counts_a_wrong_bit():
+    clean = Synthetic(patterns.READ_ACCESS, 2.0, 2.0)
+    assert macro.read_errors(clean, patterns.READ_ACCESS, VDD) == 0
+    broken = Synthetic(patterns.READ_ACCESS, 2.0, 2.0, wrong_bit=(7, 3))
+    assert macro.read_errors(broken, patterns.READ_ACCESS, VDD) == 1
+
+
+def test_wordline_levels_and_margin():
+    waves = Synthetic(patterns.READ_ACCESS, 2.0, 2.0)
+    drop, deviation = macro.wordline_levels(waves, patterns.READ_ACCESS, VDD, VHOT)
+    assert drop == pytest.approx(0.0, abs=1e-6)
+    assert deviation == pytest.approx(0.0, abs=1e-6)
+    assert macro.wordline_margin(waves, patterns.READ_ACCESS, VDD) == pytest.approx(8.0, abs=0.15)
+
+
+def test_wordline_stuck_at_read_rail_shows_on_writes():
+    waves = Synthetic(patterns.READ_ACCESS, 2.0, 2.0, wl_level=VHOT)
+    drop, deviation = macro.wordline_levels(waves, patterns.READ_ACCESS, VDD, VHOT)
+    assert drop == pytest.approx(400.0, abs=1.0)
+    assert deviation == pytest.approx(0.0, abs=1e-6)
+
+
+def test_wordline_enable_past_the_edge_fails():
+    waves = Synthetic(patterns.READ_ACCESS, 2.0, 2.0, wlen_end=11.0)
+    with pytest.raises(MeasureError):
+        macro.wordline_margin(waves, patterns.READ_ACCESS, VDD)
+
+
+def test_sense_split():
+    waves = Synthetic(patterns.READ_ACCESS, 2.0, 2.0, split_mv=120.0)
+    hot, cold = macro.sense_split(waves, patterns.READ_ACCESS, VDD, VHOT)
+    assert hot == pytest.approx(120.0, abs=0.5)
+    assert cold == pytest.approx(120.0, abs=0.5)
+
+
+def test_unchanged_q_cannot_be_timed():
+    cycles = [patterns.idle(), patterns.write(1, patterns.INITIAL_Q), patterns.read(1), patterns.idle()]
+    waves = Synthetic(cycles, 2.0, 2.0)
+    with pytest.raises(MeasureError):
+        macro.access_times(waves, cycles, VDD)
+
+
+def test_energy_per_read_and_power():
+    cycles = patterns.READ_ENERGY
+    waves = Synthetic(cycles, 2.0, 2.0)
+    current = np.zeros_like(waves.time)
+    hot_current = np.zeros_like(waves.time)
+    for index, cycle in enumerate(cycles):
+        inside = (waves.time >= patterns.rise_ns(index) * NS) & (waves.time < patterns.rise_ns(index + 1) * NS)
+        if cycle.op == "read" and cycle.hot:
+            hot_current[inside] = -10e-6
+        if cycle.op == "read" and not cycle.hot:
+            current[inside] = -40e-6
+    waves.data.update({"i(vvdd)": np.zeros_like(current), "i(vvddw)": np.zeros_like(current),
+                       "i(vvddc)": current, "i(vvddh)": hot_current})
+    hot_array, _ = macro.region_energy(waves, cycles, VDD, VHOT, True)
+    cold_array, _ = macro.region_energy(waves, cycles, VDD, VHOT, False)
+    assert hot_array == pytest.approx(10e-6 * VHOT * 20 * NS, rel=0.01)
+    assert cold_array == pytest.approx(40e-6 * VDD * 20 * NS, rel=0.01)
+    assert hot_array / cold_array == pytest.approx(0.194, abs=0.002)
+
+
+def test_missing_vector_fails():
+    waves = Synthetic(patterns.READ_ACCESS, 2.0, 2.0)
+    del waves.data["x1.sae_h"]
+    with pytest.raises(KeyError):
+        macro.sense_split(waves, patterns.READ_ACCESS, VDD, VHOT)
