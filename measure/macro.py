@@ -157,7 +157,19 @@ def active_power(waves, cycles, vdd, vhot):
     return total / (stop - start)
 
 
+def powerup(waves):
+    """Current pushed back into the VDDW pin, and the highest hot wordline, while reset is held low."""
+    reverse = float(waves["i(vvddw)"].max())
+    wordline = max(float(waves[f"x1.xhot.wl{row}"].max()) for row in range(4))
+    return {"vddw_reverse_ua": reverse * 1e6, "hot_wl_max_mv": wordline * 1e3}
+
+
+POWERUP_BENCHES = ("powerup", "powerup_reverse")
+
+
 def figures(bench, waves, vdd, vhot):
+    if bench in POWERUP_BENCHES:
+        return powerup(waves)
     cycles = patterns.SEQUENCES[bench]
     result = {"errors": read_errors(waves, cycles, vdd)}
     if bench == "read_access":
@@ -180,8 +192,9 @@ def figures(bench, waves, vdd, vhot):
 
 
 def main(argv):
-    if len(argv) != 2 or argv[1] not in patterns.SEQUENCES:
-        sys.exit(f"usage: macro.py {{{','.join(patterns.SEQUENCES)}}}")
+    benches = list(patterns.SEQUENCES) + list(POWERUP_BENCHES)
+    if len(argv) != 2 or argv[1] not in benches:
+        sys.exit(f"usage: macro.py {{{','.join(benches)}}}")
     try:
         folder = Path(os.environ["SIGNOFF_DIR"])
         vdd = float(os.environ["SIGNOFF_VDD"])

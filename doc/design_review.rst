@@ -1,0 +1,90 @@
+Design review
+=============
+
+The plan was worked through by reviewers who had no part in it, with only the specification and the plan in hand.
+They traced concrete cases by hand and reported faults that they could show. The table keeps each finding, how
+the design answers it, and the run that covers it now. A second reading of the plan added case 10.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 1
+     - The kit's sf corner is fast NMOS with slow PMOS (fs the reverse). Read against the wrong corner, the
+       hot cell's write-trip at fs_hot came to about 150 to 200 mV mean and the read SNM at sf_cold to about
+       95 mV mean.
+     - serious
+     - Read stability is sized at sf_cold and write margin at fs_hot. Both cells use 0.42/0.30 pull-ups.
+     - ``snm_hot`` and ``wm_hot``, 200 samples at every corner.
+   * - 2
+     - The output multiplexer's hot pull-down is gated at 1.33 V against a keeper on 1.98 V at fs_hot, so its
+       flip is several times slower than the cold one and can use up the whole 0.3 ns of hot_minus_cold.
+     - serious
+     - The hot legs are nfet_01v8_lvt and the keepers long and weak. The multiplexer is counted in the
+       hot-minus-cold budget.
+     - ``read_access`` at every corner (hot_minus_cold), and ``sense_column``, which prints the hot and cold
+       multiplexer delays apart.
+   * - 3
+     - Nothing measured the hot wordline's level, so RAIL_W stuck low or reversed left every row green while
+       the dual-rail driver did nothing.
+     - serious
+     - ``read_access`` prints the hot wordline's plateau on hot writes and reads, held by the project rows
+       hot_wordline_write and hot_wordline_read at every corner. The planted RAIL_W fault is not built yet.
+     - ``read_access`` at every corner. The logic fault is pending.
+   * - 4
+     - The old wordline fell about 1 ns after the rising edge while the new address and data moved 0.3 ns
+       after it, so new data could drive a boosted old row.
+     - serious
+     - The wordline enable and the write enables are self-timed pulses inside the low phase. A read ends once
+       the sense amplifier has latched, a write after the write timer. The predecoder's NAND3 gates every
+       wordline with WLEN.
+     - ``read_access`` writes complementary data to two rows back to back in each region and reads both. The
+       project row wordline_margin holds WLEN low at least 2 ns before the next rising edge.
+   * - 5
+     - With VDDH ramped before VDD and VDDW, both switch gates sit at 0 V, the hot wordlines follow VDDH and the
+       p+ sources in the VDDW n-wells forward-bias.
+     - serious
+     - Supply rule: VDD and VDDW never more than 0.3 V below VDDH, first on and last off, RST_N low until all
+       are up.
+     - ``powerup`` in the legal order with rows on the reverse current and the hot wordlines.
+       ``powerup_reverse`` is the listed case of the wrong order and prints its current.
+   * - 6
+     - The CPU budget assumed short mismatch runs and a 64-cycle march. A full-macro run takes about 3 GB and
+       tens of seconds a cycle.
+     - major
+     - The march is held to 34 cycles, transients use a 0.5 ns TSTEP, and CI passes signoff a core count that
+       keeps the concurrent macro runs within memory.
+     - The CI run's wall time and one macro run's peak memory, in the README.
+   * - 7
+     - Sequencer power was budgeted at 30 uW, but 26 flops at about 46 fJ of clock energy each are about
+       60 uW before data moves.
+     - major
+     - The data register loads only on writes, behind the kit's clock gate. The budget is 60 uW for the
+       sequencer and 140 uW in all.
+     - ``active_power`` at tt.
+   * - 8
+     - Once the hot subarray is drawn, hot_minus_cold compares an extracted hot path with a schematic cold one.
+     - minor
+     - The row is held on the netlist as built. The schematic figure will come from ``signoff sim
+       --schematic`` and stand beside it in the datasheet.
+     - Open until the layout lands.
+   * - 9
+     - RST_N falling in the middle of a hot write resets RAIL_W and DR at once while WEN_H falls a gate or two
+       later, so the word is left partly written.
+     - minor
+     - The datasheet states that an access cut by reset leaves its word undefined.
+     - Not run yet (the Icarus reset test and a transistor run at ff_hot with reset mid-write).
+   * - 10
+     - No row checked the bitline split at the sense enable or the sense amplifier's offset. A slow wordline or
+       a short timer shrinks only the split, and matched transistors still read a 20 mV split right, so the
+       access, function and march rows pass while mismatched columns would misread.
+     - serious
+     - ``read_access`` prints the least split at SAE in each region (columns 0 and 15), and ``sa_offset``
+       gives the amplifiers' offset over 200 mismatch samples.
+     - ``read_access`` at every corner and ``sa_offset``. The rows are listed in the pending list until both
+       exist at every corner.
