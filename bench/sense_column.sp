@@ -1,0 +1,240 @@
+sense column read, hot and cold bitline pairs into one output multiplexer
+.include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+
+* supplies
+Vvdd vdd 0 {vdd}
+Vvddc vddc 0 {vdd}
+Vvddw vddw 0 {vdd}
+Vvddh vddh 0 {vhot}
+
+* Reads at each clock fall (5, 15, 25 and 35 ns): hot row 0 holding 1, cold row 4 holding 0,
+* cold row 5 holding 1, hot row 1 holding 0, so Q changes on every read.
+* The timing block drops PRE_REQ at the fall and raises GO and the wordline request 0.35 ns
+* later. The wordline request ends at 2.5 ns, and GO and PRE_REQ return at the clock rise.
+Vpre_h pre_h_src 0 pwl(0 {vdd} 5n {vdd} 5.1n 0 10n 0 10.1n {vdd} 35n {vdd} 35.1n 0 40n 0 40.1n {vdd})
+Vgo_h go_h_src 0 pwl(0 0 5.35n 0 5.45n {vdd} 10n {vdd} 10.1n 0 35.35n 0 35.45n {vdd} 40n {vdd} 40.1n 0)
+Vrow_h0 row_h0_src 0 pwl(0 0 5.35n 0 5.45n {vdd} 7.5n {vdd} 7.6n 0)
+Vrow_h1 row_h1_src 0 pwl(0 0 35.35n 0 35.45n {vdd} 37.5n {vdd} 37.6n 0)
+Vpre_c pre_c_src 0 pwl(0 {vdd} 15n {vdd} 15.1n 0 20n 0 20.1n {vdd} 25n {vdd} 25.1n 0 30n 0 30.1n {vdd})
+Vgo_c go_c_src 0 pwl(0 0 15.35n 0 15.45n {vdd} 20n {vdd} 20.1n 0 25.35n 0 25.45n {vdd} 30n {vdd} 30.1n 0)
+Vrow_c4 row_c4_src 0 pwl(0 0 15.35n 0 15.45n {vdd} 17.5n {vdd} 17.6n 0)
+Vrow_c5 row_c5_src 0 pwl(0 0 25.35n 0 25.45n {vdd} 27.5n {vdd} 27.6n 0)
+Vsel_h sel_h_src 0 pwl(0 {vdd} 10.3n {vdd} 10.4n 0 30.3n 0 30.4n {vdd})
+Vsel_c sel_c_src 0 pwl(0 0 10.3n 0 10.4n {vdd} 30.3n {vdd} 30.4n 0)
+
+* drivers of the block inputs
+Xbuf_pre_h pre_h_src 0 0 vdd vdd pre_req_h sky130_fd_sc_hd__buf_2
+Xbuf_go_h go_h_src 0 0 vdd vdd go_h sky130_fd_sc_hd__buf_2
+Xbuf_pre_c pre_c_src 0 0 vdd vdd pre_req_c sky130_fd_sc_hd__buf_2
+Xbuf_go_c go_c_src 0 0 vdd vdd go_c sky130_fd_sc_hd__buf_2
+Xbuf_sel_h sel_h_src 0 0 vdd vdd sel_h sky130_fd_sc_hd__buf_2
+Xbuf_sel_c sel_c_src 0 0 vdd vdd sel_c sky130_fd_sc_hd__buf_2
+
+* decoder stand-in, one path a selected row: buffer, NAND3, NOR2, inverter to ROW_B
+.subckt decoder_path REQ ROW_B VDD
+Xbuf REQ 0 0 VDD VDD wlen sky130_fd_sc_hd__buf_2
+Xnand wlen VDD VDD 0 0 VDD VDD pb_b sky130_fd_sc_hd__nand3_1
+Cpb_b pb_b 0 10f $ wire estimate, predecode line over 16 rows
+Xnor pb_b 0 0 0 VDD VDD row sky130_fd_sc_hd__nor2_1
+Cdec row 0 3f $ wire estimate
+Xinv row 0 0 VDD VDD ROW_B sky130_fd_sc_hd__inv_2
+.ends
+Xdec_h0 row_h0_src row_b_h0 vdd decoder_path
+Xdec_h1 row_h1_src row_b_h1 vdd decoder_path
+Xdec_c4 row_c4_src row_b_c4 vdd decoder_path
+Xdec_c5 row_c5_src row_b_c5 vdd decoder_path
+
+* wordline driver stand-ins: the hot one reads through a rail switch with its n-well on VDDW
+* The read switch is held on, as the rail switch holds it on every access but a hot write.
+XMswitch_h vwl vwl_gate vddh vddw sky130_fd_pr__pfet_01v8 w=8.0 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+Vswitch_gate vwl_gate 0 0
+.subckt wl_standin_hot ROW_B WL VWL VDDW
+XMp WL ROW_B VWL VDDW sky130_fd_pr__pfet_01v8 w=4.0 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMn WL ROW_B 0 0 sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Cwire WL 0 4.2f $ wire estimate, 16 columns at 2.6 um
+.ends
+.subckt wl_standin_cold ROW_B WL VDDC
+XMp WL ROW_B VDDC VDDC sky130_fd_pr__pfet_01v8 w=3.0 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMn WL ROW_B 0 0 sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Cwire WL 0 4.2f $ wire estimate, 16 columns at 2.6 um
+.ends
+Xwl_h0 row_b_h0 wl_h0 vwl vddw wl_standin_hot
+Xwl_h1 row_b_h1 wl_h1 vwl vddw wl_standin_hot
+Xwl_c4 row_b_c4 wl_c4 vddc wl_standin_cold
+Xwl_c5 row_b_c5 wl_c5 vddc wl_standin_cold
+
+* the other 15 cells of each selected row, bitlines held at the rail
+.subckt row_load_hot WL VDDH
+X1 VDDH VDDH WL VDDH 0 bitcell_hot
+X2 VDDH VDDH WL VDDH 0 bitcell_hot
+X3 VDDH VDDH WL VDDH 0 bitcell_hot
+X4 VDDH VDDH WL VDDH 0 bitcell_hot
+X5 VDDH VDDH WL VDDH 0 bitcell_hot
+X6 VDDH VDDH WL VDDH 0 bitcell_hot
+X7 VDDH VDDH WL VDDH 0 bitcell_hot
+X8 VDDH VDDH WL VDDH 0 bitcell_hot
+X9 VDDH VDDH WL VDDH 0 bitcell_hot
+X10 VDDH VDDH WL VDDH 0 bitcell_hot
+X11 VDDH VDDH WL VDDH 0 bitcell_hot
+X12 VDDH VDDH WL VDDH 0 bitcell_hot
+X13 VDDH VDDH WL VDDH 0 bitcell_hot
+X14 VDDH VDDH WL VDDH 0 bitcell_hot
+X15 VDDH VDDH WL VDDH 0 bitcell_hot
+.ends
+.subckt row_load_cold WL VDDC
+X1 VDDC VDDC WL VDDC 0 bitcell_cold
+X2 VDDC VDDC WL VDDC 0 bitcell_cold
+X3 VDDC VDDC WL VDDC 0 bitcell_cold
+X4 VDDC VDDC WL VDDC 0 bitcell_cold
+X5 VDDC VDDC WL VDDC 0 bitcell_cold
+X6 VDDC VDDC WL VDDC 0 bitcell_cold
+X7 VDDC VDDC WL VDDC 0 bitcell_cold
+X8 VDDC VDDC WL VDDC 0 bitcell_cold
+X9 VDDC VDDC WL VDDC 0 bitcell_cold
+X10 VDDC VDDC WL VDDC 0 bitcell_cold
+X11 VDDC VDDC WL VDDC 0 bitcell_cold
+X12 VDDC VDDC WL VDDC 0 bitcell_cold
+X13 VDDC VDDC WL VDDC 0 bitcell_cold
+X14 VDDC VDDC WL VDDC 0 bitcell_cold
+X15 VDDC VDDC WL VDDC 0 bitcell_cold
+.ends
+Xrow_h0 wl_h0 vddh row_load_hot
+Xrow_h1 wl_h1 vddh row_load_hot
+Xrow_c4 wl_c4 vddc row_load_cold
+Xrow_c5 wl_c5 vddc row_load_cold
+
+* hot column 0, rows 0 to 3
+Xcell_h0 bl_h blb_h wl_h0 vddh 0 bitcell_hot
+Xcell_h1 bl_h blb_h wl_h1 vddh 0 bitcell_hot
+Xcell_h2 bl_h blb_h 0 vddh 0 bitcell_hot
+Xcell_h3 bl_h blb_h 0 vddh 0 bitcell_hot
+Cbl_h bl_h 0 1.36f $ wire estimate, 4 rows at 3.4 um
+Cblb_h blb_h 0 1.36f $ wire estimate, 4 rows at 3.4 um
+XMwrite_bl_h bl_h 0 0 0 sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMwrite_blb_h blb_h 0 0 0 sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+Xpre_h pre_b_h bl_h blb_h vddh precharge
+Xsa_h sae_h bl_h blb_h d_h db_h vddh 0 sense_amp_hot
+Xctl_h pre_req_h go_h d_h db_h pre_b_h sae_h sensed_h vddh 0 region_control_hot
+
+* cold column 0, rows 4 to 15
+Xcell_c4 bl_c blb_c wl_c4 vddc 0 bitcell_cold
+Xcell_c5 bl_c blb_c wl_c5 vddc 0 bitcell_cold
+Xcell_c6 bl_c blb_c 0 vddc 0 bitcell_cold
+Xcell_c7 bl_c blb_c 0 vddc 0 bitcell_cold
+Xcell_c8 bl_c blb_c 0 vddc 0 bitcell_cold
+Xcell_c9 bl_c blb_c 0 vddc 0 bitcell_cold
+Xcell_c10 bl_c blb_c 0 vddc 0 bitcell_cold
+Xcell_c11 bl_c blb_c 0 vddc 0 bitcell_cold
+Xcell_c12 bl_c blb_c 0 vddc 0 bitcell_cold
+Xcell_c13 bl_c blb_c 0 vddc 0 bitcell_cold
+Xcell_c14 bl_c blb_c 0 vddc 0 bitcell_cold
+Xcell_c15 bl_c blb_c 0 vddc 0 bitcell_cold
+Cbl_c bl_c 0 4.1f $ wire estimate, 12 rows at 3.4 um
+Cblb_c blb_c 0 4.1f $ wire estimate, 12 rows at 3.4 um
+XMwrite_bl_c bl_c 0 0 0 sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMwrite_blb_c blb_c 0 0 0 sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+Xpre_c pre_b_c bl_c blb_c vddc precharge
+Xsa_c sae_c bl_c blb_c d_c db_c vddc 0 sense_amp
+Xctl_c pre_req_c go_c d_c db_c pre_b_c sae_c sensed_c vddc 0 region_control_cold
+
+* the other 15 columns on the precharge and sense enable lines
+.subckt columns_hot PRE_B SAE VPWR
+Xp1 PRE_B VPWR VPWR VPWR precharge
+Xp2 PRE_B VPWR VPWR VPWR precharge
+Xp3 PRE_B VPWR VPWR VPWR precharge
+Xp4 PRE_B VPWR VPWR VPWR precharge
+Xp5 PRE_B VPWR VPWR VPWR precharge
+Xp6 PRE_B VPWR VPWR VPWR precharge
+Xp7 PRE_B VPWR VPWR VPWR precharge
+Xp8 PRE_B VPWR VPWR VPWR precharge
+Xp9 PRE_B VPWR VPWR VPWR precharge
+Xp10 PRE_B VPWR VPWR VPWR precharge
+Xp11 PRE_B VPWR VPWR VPWR precharge
+Xp12 PRE_B VPWR VPWR VPWR precharge
+Xp13 PRE_B VPWR VPWR VPWR precharge
+Xp14 PRE_B VPWR VPWR VPWR precharge
+Xp15 PRE_B VPWR VPWR VPWR precharge
+Xs1 SAE VPWR 0 d1 db1 VPWR 0 sense_amp_hot
+Xs2 SAE VPWR 0 d2 db2 VPWR 0 sense_amp_hot
+Xs3 SAE VPWR 0 d3 db3 VPWR 0 sense_amp_hot
+Xs4 SAE VPWR 0 d4 db4 VPWR 0 sense_amp_hot
+Xs5 SAE VPWR 0 d5 db5 VPWR 0 sense_amp_hot
+Xs6 SAE VPWR 0 d6 db6 VPWR 0 sense_amp_hot
+Xs7 SAE VPWR 0 d7 db7 VPWR 0 sense_amp_hot
+Xs8 SAE VPWR 0 d8 db8 VPWR 0 sense_amp_hot
+Xs9 SAE VPWR 0 d9 db9 VPWR 0 sense_amp_hot
+Xs10 SAE VPWR 0 d10 db10 VPWR 0 sense_amp_hot
+Xs11 SAE VPWR 0 d11 db11 VPWR 0 sense_amp_hot
+Xs12 SAE VPWR 0 d12 db12 VPWR 0 sense_amp_hot
+Xs13 SAE VPWR 0 d13 db13 VPWR 0 sense_amp_hot
+Xs14 SAE VPWR 0 d14 db14 VPWR 0 sense_amp_hot
+Xs15 SAE VPWR 0 d15 db15 VPWR 0 sense_amp_hot
+Cpre PRE_B 0 4.2f $ wire estimate, 16 columns at 2.6 um
+Csae SAE 0 4.2f $ wire estimate, 16 columns at 2.6 um
+.ends
+.subckt columns_cold PRE_B SAE VPWR
+Xp1 PRE_B VPWR VPWR VPWR precharge
+Xp2 PRE_B VPWR VPWR VPWR precharge
+Xp3 PRE_B VPWR VPWR VPWR precharge
+Xp4 PRE_B VPWR VPWR VPWR precharge
+Xp5 PRE_B VPWR VPWR VPWR precharge
+Xp6 PRE_B VPWR VPWR VPWR precharge
+Xp7 PRE_B VPWR VPWR VPWR precharge
+Xp8 PRE_B VPWR VPWR VPWR precharge
+Xp9 PRE_B VPWR VPWR VPWR precharge
+Xp10 PRE_B VPWR VPWR VPWR precharge
+Xp11 PRE_B VPWR VPWR VPWR precharge
+Xp12 PRE_B VPWR VPWR VPWR precharge
+Xp13 PRE_B VPWR VPWR VPWR precharge
+Xp14 PRE_B VPWR VPWR VPWR precharge
+Xp15 PRE_B VPWR VPWR VPWR precharge
+Xs1 SAE VPWR 0 d1 db1 VPWR 0 sense_amp
+Xs2 SAE VPWR 0 d2 db2 VPWR 0 sense_amp
+Xs3 SAE VPWR 0 d3 db3 VPWR 0 sense_amp
+Xs4 SAE VPWR 0 d4 db4 VPWR 0 sense_amp
+Xs5 SAE VPWR 0 d5 db5 VPWR 0 sense_amp
+Xs6 SAE VPWR 0 d6 db6 VPWR 0 sense_amp
+Xs7 SAE VPWR 0 d7 db7 VPWR 0 sense_amp
+Xs8 SAE VPWR 0 d8 db8 VPWR 0 sense_amp
+Xs9 SAE VPWR 0 d9 db9 VPWR 0 sense_amp
+Xs10 SAE VPWR 0 d10 db10 VPWR 0 sense_amp
+Xs11 SAE VPWR 0 d11 db11 VPWR 0 sense_amp
+Xs12 SAE VPWR 0 d12 db12 VPWR 0 sense_amp
+Xs13 SAE VPWR 0 d13 db13 VPWR 0 sense_amp
+Xs14 SAE VPWR 0 d14 db14 VPWR 0 sense_amp
+Xs15 SAE VPWR 0 d15 db15 VPWR 0 sense_amp
+Cpre PRE_B 0 4.2f $ wire estimate, 16 columns at 2.6 um
+Csae SAE 0 4.2f $ wire estimate, 16 columns at 2.6 um
+.ends
+Xcols_h pre_b_h sae_h vddh columns_hot
+Xcols_c pre_b_c sae_c vddc columns_cold
+
+* sensed returns into 1.8 V inputs
+Csensed_h sensed_h 0 5f $ wire estimate, 50 um to the timing block
+Csensed_c sensed_c 0 5f $ wire estimate, 50 um to the timing block
+Xrx_h sensed_h 0 0 vdd vdd rx_h sky130_fd_sc_hd__inv_1
+Xrx_c sensed_c 0 0 vdd vdd rx_c sky130_fd_sc_hd__inv_1
+
+* output multiplexer
+Xmux sel_h sel_c d_h db_h d_c db_c q vdd 0 output_mux
+Cq q 0 10f
+
+* written state: hot rows 0 to 3 hold 1 0 0 1, cold rows 4 to 15 hold 0 1 0 1 ...
+.ic v(xcell_h0.q)={vhot} v(xcell_h0.qb)=0 v(xcell_h1.q)=0 v(xcell_h1.qb)={vhot}
+.ic v(xcell_h2.q)=0 v(xcell_h2.qb)={vhot} v(xcell_h3.q)={vhot} v(xcell_h3.qb)=0
+.ic v(xcell_c4.q)=0 v(xcell_c4.qb)={vdd} v(xcell_c5.q)={vdd} v(xcell_c5.qb)=0
+.ic v(xcell_c6.q)=0 v(xcell_c6.qb)={vdd} v(xcell_c7.q)={vdd} v(xcell_c7.qb)=0
+.ic v(xcell_c8.q)=0 v(xcell_c8.qb)={vdd} v(xcell_c9.q)={vdd} v(xcell_c9.qb)=0
+.ic v(xcell_c10.q)=0 v(xcell_c10.qb)={vdd} v(xcell_c11.q)={vdd} v(xcell_c11.qb)=0
+.ic v(xcell_c12.q)=0 v(xcell_c12.qb)={vdd} v(xcell_c13.q)={vdd} v(xcell_c13.qb)=0
+.ic v(xcell_c14.q)=0 v(xcell_c14.qb)={vdd} v(xcell_c15.q)={vdd} v(xcell_c15.qb)=0
+.ic v(xmux.true_n)={vdd} v(xmux.comp_n)=0 $ Q starts low
+
+.control
+save v(vdd) v(vddh) v(go_h) v(go_c) v(wl_h0) v(wl_h1) v(wl_c4) v(wl_c5) v(bl_h) v(blb_h) v(bl_c) v(blb_c) v(sae_h) v(sae_c) v(d_h) v(db_h) v(d_c) v(db_c) v(sensed_h) v(sensed_c) v(rx_h) v(rx_c) v(pre_b_h) v(pre_b_c) v(q)
+tran 10p 45n
+set wr_singlescale
+set wr_vecnames
+wrdata sense_column.txt v(vdd) v(vddh) v(go_h) v(go_c) v(wl_h0) v(wl_h1) v(wl_c4) v(wl_c5) v(bl_h) v(blb_h) v(bl_c) v(blb_c) v(sae_h) v(sae_c) v(d_h) v(db_h) v(d_c) v(db_c) v(sensed_h) v(sensed_c) v(rx_h) v(rx_c) v(pre_b_h) v(pre_b_c) v(q)
+.endc
+.end
