@@ -108,6 +108,31 @@ def wordline_margin(waves, cycles, vdd):
     return margin
 
 
+def wordline_name(cycle):
+    if cycle.hot:
+        return f"x1.xhot.wl{cycle.address}"
+    return f"x1.cwl{cycle.address - len(patterns.HOT_WORDS)}"
+
+
+def precharge_lead(waves, cycles, vdd, vhot):
+    """Least time from the precharge turning off (PRE_B at 50%) to the selected wordline at 50%, by region."""
+    leads = {True: [], False: []}
+    for index, cycle in enumerate(cycles):
+        if cycle.op == "idle":
+            continue
+        rail = vhot if cycle.hot else vdd
+        fall = clock_fall(waves, index, vdd)
+        stop = patterns.rise_ns(index + 1) * NS
+        line = waves["x1.pre_b_h" if cycle.hot else "x1.pre_b_c"]
+        released = first_crossing(waves.time, line, rail / 2, "rise", fall, stop)
+        level = vdd if cycle.hot and cycle.op == "write" else rail
+        raised = first_crossing(waves.time, waves[wordline_name(cycle)], level / 2, "rise", fall, stop)
+        leads[cycle.hot].append((raised - released) / NS)
+    if not leads[True] or not leads[False]:
+        raise MeasureError("the sequence needs accesses in both regions")
+    return min(leads[True]), min(leads[False])
+
+
 def sense_split(waves, cycles, vdd, vhot):
     """Least bitline split at the sense enable's 50% point, columns 0 and 15, by region."""
     splits = {"hot": [], "cold": []}
@@ -180,6 +205,8 @@ def figures(bench, waves, vdd, vhot):
                       hot_wl_write_drop_mv=write_drop, hot_wl_read_error_mv=read_deviation,
                       wlen_margin_ns=wordline_margin(waves, cycles, vdd),
                       split_hot_mv=split_hot, split_cold_mv=split_cold)
+        lead_hot, lead_cold = precharge_lead(waves, cycles, vdd, vhot)
+        result.update(precharge_lead_hot_ns=lead_hot, precharge_lead_cold_ns=lead_cold)
     elif bench == "read_energy":
         hot_array, hot_all = region_energy(waves, cycles, vdd, vhot, True)
         cold_array, cold_all = region_energy(waves, cycles, vdd, vhot, False)

@@ -36,8 +36,8 @@ COMMON_SAVES = ["clk"] + [f"q{i}" for i in range(WIDTH)] + [
     "x1.xhot.wl0", "x1.xhot.wl1", "x1.xhot.wl2", "x1.xhot.wl3", "x1.xhot.vwl",
     "x1.hbl0", "x1.hblb0", "x1.hbl15", "x1.hblb15",
     "x1.cbl0", "x1.cblb0", "x1.cbl15", "x1.cblb15",
-    "x1.dh0", "x1.dbh0", "x1.dc0", "x1.dbc0",
-]
+    "x1.dh0", "x1.dbh0", "x1.dc0", "x1.dbc0", "x1.pre_b_h", "x1.pre_b_c",
+] + [f"x1.cwl{row}" for row in range(12)]
 CURRENTS = ["i(vvdd)", "i(vvddc)", "i(vvddw)", "i(vvddh)"]
 
 # Keeper node of each output multiplexer that is high when Q is high

@@ -32,6 +32,8 @@ class Synthetic(macro.Waves):
         sae = {"h": np.zeros_like(t), "c": np.zeros_like(t)}
         bitlines = {}
         lines = {f"x1.xhot.wl{r}": np.zeros_like(t) for r in range(4)}
+        lines.update({f"x1.cwl{r}": np.zeros_like(t) for r in range(12)})
+        precharge = {"h": np.zeros_like(t), "c": np.zeros_like(t)}
         for prefix, rail in (("h", VHOT), ("c", VDD)):
             for column in (0, 15):
                 bitlines[f"x1.{prefix}bl{column}"] = np.full(t.size, rail)
@@ -42,9 +44,14 @@ class Synthetic(macro.Waves):
             fall = patterns.fall_ns(index) * NS
             inside = (t >= fall + 0.3 * NS) & (t < fall + wlen_end * NS)
             wlen[inside] = VDD
+            prefix = "h" if cycle.hot else "c"
+            precharge[prefix][(t >= fall + 0.1 * NS) & (t < patterns.rise_ns(index + 1) * NS)] = \
+                VHOT if cycle.hot else VDD
             if cycle.hot:
                 level = (VDD if cycle.op == "write" else VHOT) if wl_level is None else wl_level
                 lines[f"x1.xhot.wl{cycle.address}"][inside] = level
+            else:
+                lines[f"x1.cwl{cycle.address - 4}"][inside] = VDD
             if cycle.op == "read":
                 prefix = "h" if cycle.hot else "c"
                 rail = VHOT if cycle.hot else VDD
@@ -61,6 +68,7 @@ class Synthetic(macro.Waves):
             self.data[f"q{bit}"] = np.convolve(((word >> bit) & 1) * VDD, np.ones(10) / 10, "same")
         self.data["x1.wlen"] = wlen
         self.data["x1.sae_h"], self.data["x1.sae_c"] = sae["h"], sae["c"]
+        self.data["x1.pre_b_h"], self.data["x1.pre_b_c"] = precharge["h"], precharge["c"]
         self.data.update(bitlines)
         self.data.update(lines)
 
@@ -165,3 +173,15 @@ def test_powerup_figures_sign_and_scale():
     result = macro.powerup(waves)
     assert result["vddw_reverse_ua"] == pytest.approx(5.0)
     assert result["hot_wl_max_mv"] == pytest.approx(1200.0)
+
+
+def test_precharge_lead():
+    waves = Synthetic(patterns.READ_ACCESS, 2.0, 2.0)
+    hot, cold = macro.precharge_lead(waves, patterns.READ_ACCESS, VDD, VHOT)
+    assert hot == pytest.approx(0.2, abs=0.02)
+    assert cold == pytest.approx(0.2, abs=0.02)
+    late = waves.data["x1.pre_b_h"].copy()
+    waves.data["x1.pre_b_h"] = np.roll(late, int(0.4 * NS / STEP))
+    hot, cold = macro.precharge_lead(waves, patterns.READ_ACCESS, VDD, VHOT)
+    assert hot == pytest.approx(-0.2, abs=0.02)
+    assert cold == pytest.approx(0.2, abs=0.02)

@@ -1,0 +1,58 @@
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+NETLISTS = sorted((ROOT / "netlist").glob("*.spice"))
+DEVICE = re.compile(r"^X\S+\s+(?:\S+\s+){4}sky130_fd_pr__(?:nfet|pfet)\S*\s+(.*)$", re.I)
+
+
+def parameters(text):
+    text = text.split("$")[0]
+    return {key.lower(): float(value) for key, value in re.findall(r"(\w+)=([0-9.eE+-]+)", text)}
+
+
+def devices():
+    for path in NETLISTS:
+        for number, line in enumerate(path.read_text().splitlines(), 1):
+            match = DEVICE.match(line)
+            if match:
+                yield path.name, number, line, parameters(match.group(1))
+
+
+def test_every_netlist_has_devices_or_instances():
+    assert NETLISTS
+    for path in NETLISTS:
+        assert ".subckt" in path.read_text().lower(), path.name
+
+
+@pytest.mark.parametrize("name,number,line,values", list(devices()))
+def test_junction_areas_follow_width(name, number, line, values):
+    width = values["w"]
+    assert values["ad"] == pytest.approx(0.29 * width, abs=1e-4), (name, number)
+    assert values["as"] == pytest.approx(0.29 * width, abs=1e-4), (name, number)
+    assert values["pd"] == pytest.approx(2 * (width + 0.29), abs=1e-3), (name, number)
+    assert values["ps"] == pytest.approx(2 * (width + 0.29), abs=1e-3), (name, number)
+
+
+def test_every_device_gives_a_reason():
+    missing = [f"{name}:{number}" for name, number, line, _ in devices() if " $ " not in line]
+    assert not missing, missing
+
+
+def test_no_multiplier_on_own_subcircuits():
+    bad = []
+    for path in NETLISTS:
+        for number, line in enumerate(path.read_text().splitlines(), 1):
+            if line[:1].upper() == "X" and "sky130_fd_pr__" not in line and re.search(r"\bm\s*=", line, re.I):
+                bad.append(f"{path.name}:{number}")
+    assert not bad, bad
+
+
+def test_generated_views_are_current():
+    for script in ("scripts/gen_netlists.py", "scripts/gen_benches.py"):
+        result = subprocess.run([sys.executable, script, "--check"], cwd=ROOT, capture_output=True, text=True)
+        assert result.returncode == 0, result.stderr

@@ -1,0 +1,95 @@
+# QUESP
+
+QUESP is a 16-word by 16-bit synchronous scratchpad SRAM hard macro on SKY130, designed at transistor level.
+Words 0 to 3 form a hot region of nfet_01v8_lvt 6T cells on a 1.4 V rail (VDDH) with short bitlines and their own
+precharge and sense amplifiers. Words 4 to 15 form a cold region of nfet_01v8 6T cells on 1.8 V (VDDC) with
+full-length bitlines. The hot wordline driver takes its supply from two PMOS rail switches with n-wells on VDDW, so
+a hot read drives the wordline to VDDH and a hot write lifts it to VDDW. The main figure is the energy of a hot read
+against a cold one, drawn from each region's array pins.
+
+The sign-off tool of this project is `signoff`, which must be installed on the machine. It runs the benches at every
+corner and judges each figure against the specification's limits. Only a last line of **SIGNOFF PASS** means that
+the macro is signed off. SIGNOFF OPEN means that everything that failed is on the pending list in `signoff/pending`,
+which CI prints, so the design is not signed off while that list has rows.
+
+## Block diagram
+
+```
+            CLK RST_N CE WE A[3:0] D[15:0]
+                        |
+                 quesp_sequencer (sky130_fd_sc_hd cells, VDD)
+   AR[3:0]  DR[15:0]  ACC_H ACC_C WR  RAIL_W        SEL_H SEL_C
+      |        |          |               |               |
+ predecoder    |       timing (VDD) --WLEN--> predecoder   |
+ row_decoder   |     PRE_REQ_H/C GO_H/C WEN_H/C            |
+   |  ROW_B[3:0]        |                 |                |
+   |   +-----------------------------+    |                |
+   |   | hot_subarray (VDDH, VDDW)   |<-- RAIL_W           |
+   |   |  hot_rail_switch -> VWL     |                     |
+   |   |  4 x wl_driver_dual         |                     |
+   |   |  4 x 16 bitcell_hot         |                     |
+   |   +-----------------------------+                     |
+   |      16 x precharge, sense_amp_hot, write_driver      |
+   |      region_control_hot (VDDH)  -- D_H, DB_H -------> output_mux x 16 (VDD) --> Q[15:0]
+   |                                                       |
+   |  ROW_B[15:4] -> 12 x wl_driver (VDDC)                 |
+   |      cold_array: 12 x 16 bitcell_cold (VDDC)          |
+   |      16 x precharge, sense_amp, write_driver          |
+   +--    region_control_cold (VDDC) -- D_C, DB_C -------> +
+```
+
+## Results
+
+RESULTS_TABLE
+
+## Pins
+
+| Pin | Direction | Level | Function |
+|---|---|---|---|
+| CLK | input | 1.8 V | The rising edge registers the command, the access runs in the low phase |
+| RST_N | input | 1.8 V | Asynchronous reset, active low |
+| CE | input | 1.8 V | Access enable, registered |
+| WE | input | 1.8 V | 1 writes, 0 reads, registered |
+| A[3:0] | input | 1.8 V | Word address, 0 to 3 hot, 4 to 15 cold |
+| D[15:0] | input | 1.8 V | Write data, registered on writes only |
+| Q[15:0] | output | 1.8 V | Read data, held until the next read, 10 fF each |
+| VDD | supply | 1.8 V | Sequencer, timing, decoder, write drivers, output multiplexers |
+| VDDC | supply | 1.8 V | Cold array, its precharge, sense amplifiers, control and wordline drivers |
+| VDDH | supply | 1.4 V | Hot array, its precharge, sense amplifiers and control, the read wordline rail |
+| VDDW | supply | 1.8 V | Hot write wordline rail and the n-wells of the rail switches and hot drivers |
+| VSS | ground | 0 V | |
+
+VDD and VDDW must never be more than 0.3 V below VDDH, at power-up, in operation and at power-down, and RST_N must be
+held low until all supplies are up. The `powerup_reverse` bench shows why: with VDDH ramped first, the hot wordlines
+rise and several milliamps flow into VDDW. An access that a reset cuts short leaves its word undefined. The datasheet
+(`doc/datasheet.md`) gives the cycle and the timing.
+
+## Set-up and tests
+
+The machine needs ngspice, Yosys (with read_slang built in), Icarus Verilog, the SKY130 PDK in `$PDK_ROOT/sky130A`,
+Python 3 with numpy and pytest, GNU make, and `signoff`. Two commands do the rest:
+
+| Command | What it does |
+|---|---|
+| `make` | Types out the arrays, the top netlist and the macro decks, synthesises the sequencer to kit cells and writes its SPICE view, then runs one read at tt |
+| `make test` | Checks that the generated views are current, runs the pytest suite, and runs `signoff run signoff/quesp.toml` on every bench and corner |
+
+`.ci/run` installs the Debian and Python packages, prints `signoff/pending` and calls `make test`.
+
+CI_FIGURES
+
+## Layout of the repository
+
+| Folder | Contents |
+|---|---|
+| `netlist/` | One hand-written SPICE block a file. `hot_subarray.spice`, `cold_array.spice` and `quesp.spice` are typed out by `scripts/gen_netlists.py` |
+| `rtl/` | The sequencer in SystemVerilog, its Yosys script and make rules |
+| `bench/` | ngspice decks. The macro decks are typed out by `scripts/gen_benches.py` from the command sequences in `measure/patterns.py` |
+| `measure/` | Python measurements that read the decks' saved waveforms |
+| `signoff/` | The configuration, the locked limits and corners, and the pending list |
+| `tests/` | pytest tests, with their inputs in `tests/cases/` |
+| `tb/` | The sequencer's Icarus testbench |
+| `doc/` | Datasheet, design review table, and notes on design failures in `doc/failures/` |
+
+The real-number model, the OpenROAD flow, the drawn hot subarray and the planted faults are not built yet. They
+stand in `signoff/pending` with the rest of what is open.
