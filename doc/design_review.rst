@@ -84,7 +84,8 @@ the design answers it, and the run that covers it now. A second reading of the p
        a short timer shrinks only the split, and matched transistors still read a 20 mV split right, so the
        access, function and march rows pass while mismatched columns would misread.
      - serious
-     - ``read_access`` prints the least split at SAE in each region (columns 0 and 15), and ``sa_offset``
-       gives the amplifiers' offset over 200 mismatch samples.
-     - ``read_access`` at every corner and ``sa_offset``. The rows are listed in the pending list until both
-       exist at every corner.
+     - ``read_access`` prints the least split at SAE in each region (columns 0 and 15). Project rows hold it at
+       100 mV or more at every corner and at ss_cold with vhot raised to 1.47 V. ``sa_offset`` runs 200 mismatch
+       samples of each amplifier at every corner, and a goal for each corner holds the least split over all
+       corners above five of that corner's offset sigmas.
+     - ``read_access`` at every corner, ``sa_offset`` at every corner, and the split goals.

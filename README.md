@@ -40,7 +40,33 @@ which CI prints, so the design is not signed off while that list has rows.
 
 ## Results
 
-RESULTS_TABLE
+All figures below come from the schematic (with junction areas and estimated wire loads), in the run of
+`.ci/run` on a clean clone on 2026-12-24 (`signoff run signoff/quesp.toml -j 6`, verdict SIGNOFF OPEN). None comes
+from an extracted layout yet, because the hot subarray is not drawn. The worst value over the corners that each
+row names is given. `doc/datasheet.md` has every figure at every corner.
+
+| Figure | Limit | Worst | Where |
+|---|---|---|---|
+| Hot read access, clock fall to Q at 10 fF | at most 4 ns (stretch 3 ns, extracted) | 2.50 ns | ss_cold |
+| Cold read access | at most 4 ns | 2.95 ns | ss_cold |
+| Hot access less cold access | at most 0.3 ns | 0.14 ns | sf_cold |
+| Wrong bits, read_access (both regions, both values) | 0 | 0 | every corner |
+| Wrong bits, march over all sixteen words | 0 | 0 | tt |
+| Hot cell read SNM at 1.33 V, mean less 5 sigma of 200 samples | at least 80 mV | 194.8 mV | sf_cold |
+| Hot cell write trip at 1.62 V wordline and 1.47 V rail, mean less 5 sigma of 200 samples | at least 200 mV | 559.3 mV | fs_hot |
+| Hot-to-cold read energy, array pins | at most 0.6 | 0.514 (1347 fJ against 2620 fJ a read) | tt |
+| Hot-to-cold read energy, all supplies | stretch, at most 0.8 | 0.743 (3458 fJ against 4653 fJ a read) | tt |
+| Active power at 50 MHz, sequencer included | at most 200 uW | 188.5 uW | tt |
+| Hot wordline on writes, below vdd | at most 30 mV (project row) | 0.7 mV | ss_cold |
+| Hot wordline on reads, away from vhot | at most 30 mV (project row) | 5.2 mV | sf_cold |
+| WLEN low ahead of the next rising edge | at least 2 ns (project row) | 4.84 ns | ss_cold |
+| Least bitline split at SAE, hot and cold | at least 100 mV and five offset sigmas (project rows) | 1190 mV and 1518 mV | sf_cold, ss_cold |
+| Sense amplifier offset sigma, 200 samples, hot and cold | (five sigmas below the split) | 14.8 mV and 20.0 mV | tt |
+| Current into VDDW in a legal power-up | at most 100 uA (project row) | 4.8 uA | ss_cold |
+| Current into VDDW with VDDH first (listed case, outside the supply rule) | stretch, printed | 9.2 mA | ff_hot |
+
+The real-number model, the sequencer's own benches and flow, the drawn hot subarray and the planted faults are not
+built yet, so their rows are open and the verdict is SIGNOFF OPEN, not PASS.
 
 ## Pins
 
@@ -76,7 +102,12 @@ Python 3 with numpy and pytest, GNU make, and `signoff`. Two commands do the res
 
 `.ci/run` installs the Debian and Python packages, prints `signoff/pending` and calls `make test`.
 
-CI_FIGURES
+## Run time
+
+The whole of `.ci/run` took 19 min 36 s of wall time on the 8-core, 24 GB machine (5,921 s of CPU). One full-macro
+ngspice run (4,040 transistors, including the 836 of the synthesised sequencer) peaks at 2.99 GB of memory and takes
+4 to 6 minutes for the 14-cycle `read_access`, and about 10 minutes for the 34-cycle march. `.ci/run` gives signoff
+at most six cores, so at most six macro runs (about 18 GB) are in memory at once.
 
 ## Layout of the repository
 
