@@ -44,5 +44,5 @@ RESULTS_BY_CORNER
 ![Hot write, hot read and cold read at tt](read_tt.png)
 
 The plot shows cycles 9, 10 and 8 of the `read_access` run at tt in the same CI run, from the schematic. On the hot
-write the wordline rises to VDDW (1.8 V), and on the hot read it stays at VDDH (1.4 V). The bitline that the sense
-amplifier's input pair couples down after SAE recovers at the next precharge.
+write the wordline rises to VDDW (1.8 V), and on the hot read it stays at VDDH (1.4 V). On hot reads the bitline that stays
+high drops by about 0.5 V at the moment SAE fires, and it is restored at the next precharge.
