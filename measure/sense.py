@@ -6,6 +6,11 @@ import sys
 
 import numpy as np
 
+if __package__ in (None, ""):
+    sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
+
+from measure.runfolder import post  # noqa: E402
+
 NS = 1e-9
 
 # clock falls of the bench's reads: (time, region, wordline, stored value)
@@ -162,18 +167,14 @@ def summarise(reads):
     return {key: value for key, value in figures.items() if value is not None}
 
 
+def figures(path):
+    waves = load_waveforms(path)
+    check_waveforms(waves)
+    return summarise([measure_read(waves, *read) for read in READS])
+
+
 def main():
-    folder = os.environ.get("SIGNOFF_DIR", ".")
-    try:
-        waves = load_waveforms(os.path.join(folder, "sense_column.txt"))
-        check_waveforms(waves)
-        reads = [measure_read(waves, *read) for read in READS]
-    except MeasureError as error:
-        print(f"sense: {error}", file=sys.stderr)
-        return 1
-    for key, value in summarise(reads).items():
-        print(f"{key} = {value:.6g}")
-    return 0
+    return post("sense", "sense_column.txt", figures, errors=(MeasureError, OSError, ValueError))
 
 
 if __name__ == "__main__":

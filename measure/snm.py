@@ -6,17 +6,15 @@ import sys
 
 import numpy as np
 
+if __package__ in (None, ""):
+    sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
+
+from measure.runfolder import load_wrdata, post  # noqa: E402
+
 
 def load_butterfly(path):
     """Return (sweep, qb_of_q, q_of_qb) from the deck's wrdata file."""
-    data = np.loadtxt(path, ndmin=2)
-    if data.shape[0] < 10 or data.shape[1] != 4:
-        raise ValueError(f"{path}: expected four columns of a DC sweep, got shape {data.shape}")
-    if not np.all(np.isfinite(data)):
-        raise ValueError(f"{path}: non-finite values")
-    if not np.allclose(data[:, 0], data[:, 2]):
-        raise ValueError(f"{path}: the two curves are not on one sweep")
-    return data[:, 0], data[:, 1], data[:, 3]
+    return load_wrdata(path, 2, "DC sweep")
 
 
 def _on_diagonals(x, y, grid):
@@ -85,15 +83,7 @@ def butterfly_snm(sweep, qb_of_q, q_of_qb):
 
 
 def main():
-    folder = os.environ.get("SIGNOFF_DIR", ".")
-    path = os.path.join(folder, "butterfly.txt")
-    try:
-        snm = butterfly_snm(*load_butterfly(path))
-    except (OSError, ValueError) as error:
-        print(f"snm: {error}", file=sys.stderr)
-        return 1
-    print(f"snm_mv = {snm * 1000:.2f}")
-    return 0
+    return post("snm", "butterfly.txt", lambda path: {"snm_mv": butterfly_snm(*load_butterfly(path)) * 1000})
 
 
 if __name__ == "__main__":

@@ -6,17 +6,15 @@ import sys
 
 import numpy as np
 
+if __package__ in (None, ""):
+    sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
+
+from measure.runfolder import load_wrdata, post  # noqa: E402
+
 
 def load_ramp(path):
     """Return (time, bitline, q, qb) from the deck's wrdata file."""
-    data = np.loadtxt(path, ndmin=2)
-    if data.shape[0] < 10 or data.shape[1] != 6:
-        raise ValueError(f"{path}: expected six columns of a transient, got shape {data.shape}")
-    if not np.all(np.isfinite(data)):
-        raise ValueError(f"{path}: non-finite values")
-    if not (np.allclose(data[:, 0], data[:, 2]) and np.allclose(data[:, 0], data[:, 4])):
-        raise ValueError(f"{path}: the signals are not on one time axis")
-    return data[:, 0], data[:, 1], data[:, 3], data[:, 5]
+    return load_wrdata(path, 3, "transient")
 
 
 def write_trip(time, bitline, q, qb):
@@ -41,15 +39,7 @@ def write_trip(time, bitline, q, qb):
 
 
 def main():
-    folder = os.environ.get("SIGNOFF_DIR", ".")
-    path = os.path.join(folder, "write_trip.txt")
-    try:
-        trip = write_trip(*load_ramp(path))
-    except (OSError, ValueError) as error:
-        print(f"write_margin: {error}", file=sys.stderr)
-        return 1
-    print(f"wm_mv = {trip * 1000:.2f}")
-    return 0
+    return post("write_margin", "write_trip.txt", lambda path: {"wm_mv": write_trip(*load_ramp(path)) * 1000})
 
 
 if __name__ == "__main__":

@@ -42,35 +42,34 @@ def wire(name, net, length_um):
     return f"C{name} {net} VSS {length_um * FF_PER_UM:.3g}f"
 
 
+def cell_grid(rows, cell, supply):
+    """Instances of one cell at every row and column, and the wire estimates of their lines."""
+    lines = ["", "* cells"]
+    for r in range(rows):
+        lines += [f"XC{r}_{c} BL{c} BLB{c} WL{r} {supply} VSS {cell}" for c in range(COLUMNS)]
+    lines += ["", "* wire estimates"]
+    lines += [wire(f"WL{r}", f"WL{r}", COLUMNS * CELL_WIDTH_UM) for r in range(rows)]
+    for c in range(COLUMNS):
+        lines.append(wire(f"BL{c}", f"BL{c}", rows * CELL_HEIGHT_UM))
+        lines.append(wire(f"BLB{c}", f"BLB{c}", rows * CELL_HEIGHT_UM))
+    return lines
+
+
 def hot_subarray():
     ports = f"{bus('ROW_B', HOT_ROWS, False)} RAIL_W {bus('BL', COLUMNS, False)} {bus('BLB', COLUMNS, False)} VDDH VDDW VSS"
     lines = [HEADER + "* hot_subarray: 4 x 16 hot cells, their dual-rail wordline drivers and the rail switch",
              f".subckt hot_subarray {ports}", "", "* rail switch",
              "XRAIL RAIL_W VWL VDDH VDDW VSS hot_rail_switch", "", "* wordline drivers"]
     lines += [f"XDRV{r} ROW_B{r} WL{r} VWL VDDW VSS wl_driver_dual" for r in range(HOT_ROWS)]
-    lines += ["", "* cells"]
-    for r in range(HOT_ROWS):
-        lines += [f"XC{r}_{c} BL{c} BLB{c} WL{r} VDDH VSS bitcell_hot" for c in range(COLUMNS)]
-    lines += ["", "* wire estimates"]
-    lines.append(wire("VWL", "VWL", HOT_ROWS * CELL_HEIGHT_UM))
-    lines += [wire(f"WL{r}", f"WL{r}", COLUMNS * CELL_WIDTH_UM) for r in range(HOT_ROWS)]
-    for c in range(COLUMNS):
-        lines.append(wire(f"BL{c}", f"BL{c}", HOT_ROWS * CELL_HEIGHT_UM))
-        lines.append(wire(f"BLB{c}", f"BLB{c}", HOT_ROWS * CELL_HEIGHT_UM))
-    lines += [".ends", ""]
+    lines += cell_grid(HOT_ROWS, "bitcell_hot", "VDDH")
+    lines += [wire("VWL", "VWL", HOT_ROWS * CELL_HEIGHT_UM), ".ends", ""]
     return "\n".join(lines)
 
 
 def cold_array():
     ports = f"{bus('WL', COLD_ROWS, False)} {bus('BL', COLUMNS, False)} {bus('BLB', COLUMNS, False)} VDDC VSS"
-    lines = [HEADER + "* cold_array: 12 x 16 cold cells", f".subckt cold_array {ports}", "", "* cells"]
-    for r in range(COLD_ROWS):
-        lines += [f"XC{r}_{c} BL{c} BLB{c} WL{r} VDDC VSS bitcell_cold" for c in range(COLUMNS)]
-    lines += ["", "* wire estimates"]
-    lines += [wire(f"WL{r}", f"WL{r}", COLUMNS * CELL_WIDTH_UM) for r in range(COLD_ROWS)]
-    for c in range(COLUMNS):
-        lines.append(wire(f"BL{c}", f"BL{c}", COLD_ROWS * CELL_HEIGHT_UM))
-        lines.append(wire(f"BLB{c}", f"BLB{c}", COLD_ROWS * CELL_HEIGHT_UM))
+    lines = [HEADER + "* cold_array: 12 x 16 cold cells", f".subckt cold_array {ports}"]
+    lines += cell_grid(COLD_ROWS, "bitcell_cold", "VDDC")
     lines += [".ends", ""]
     return "\n".join(lines)
 
