@@ -61,7 +61,7 @@ row names is given. `doc/datasheet.md` has every figure at every corner.
 | Hot wordline on reads, away from vhot | at most 30 mV (project row) | 5.2 mV | sf_cold |
 | WLEN low ahead of the next rising edge | at least 2 ns (project row) | 4.84 ns | ss_cold |
 | Least bitline split at SAE, hot and cold | at least 100 mV and five offset sigmas (project rows) | 1190 mV and 1518 mV | sf_cold, ss_cold |
-| Sense amplifier offset sigma, 200 samples, hot and cold | (five sigmas below the split) | 14.8 mV and 20.0 mV | tt |
+| Sense amplifier offset sigma, 200 samples at each corner, hot and cold | five sigmas below the least split (project goals) | 15.2 mV and 21.7 mV | ff_hot |
 | Current into VDDW in a legal power-up | at most 100 uA (project row) | 4.8 uA | ss_cold |
 | Current into VDDW with VDDH first (listed case, outside the supply rule) | stretch, printed | 9.2 mA | ff_hot |
 
@@ -104,7 +104,7 @@ Python 3 with numpy and pytest, GNU make, and `signoff`. Two commands do the res
 
 ## Run time
 
-The whole of `.ci/run` took 19 min 36 s of wall time on the 8-core, 24 GB machine (5,921 s of CPU). One full-macro
+The whole of `.ci/run` took 21 min 54 s of wall time on the 8-core, 24 GB machine (7,314 s of CPU). One full-macro
 ngspice run (4,040 transistors, including the 836 of the synthesised sequencer) peaks at 2.99 GB of memory and takes
 4 to 6 minutes for the 14-cycle `read_access`, and about 10 minutes for the 34-cycle march. `.ci/run` gives signoff
 at most six cores, so at most six macro runs (about 18 GB) are in memory at once.
