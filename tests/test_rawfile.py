@@ -17,7 +17,7 @@ def binary_raw(path, names, rows):
 
 
 def test_ascii_case():
-    waves = rawfile.read(CASES / "ramp_ascii.raw")
+    waves = rawfile.read(CASES / "ramp_ascii_raw.txt")
     assert np.allclose(waves["time"], [0, 1e-9, 2e-9])
     assert np.allclose(rawfile.vector(waves, "a"), [0, 0.9, 1.8])
     assert np.allclose(waves["i(vsup)"], -1e-3)
@@ -41,7 +41,7 @@ def test_short_binary_fails(tmp_path):
 def test_missing_file_and_vector_fail(tmp_path):
     with pytest.raises(rawfile.RawError):
         rawfile.read(tmp_path / "none.raw")
-    waves = rawfile.read(CASES / "ramp_ascii.raw")
+    waves = rawfile.read(CASES / "ramp_ascii_raw.txt")
     with pytest.raises(rawfile.RawError):
         rawfile.vector(waves, "q3")
 
