@@ -4,7 +4,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 JOBS ?= 4
 
-.PHONY: all netlists benches read test unit signoff clean
+.PHONY: all netlists benches read test unit check-generated signoff clean
 
 all: netlists benches sequencer read
 

@@ -70,6 +70,12 @@ def access_times(waves, cycles, vdd):
     return max(hot), max(cold)
 
 
+def wordline_name(cycle):
+    if cycle.hot:
+        return f"x1.xhot.wl{cycle.address}"
+    return f"x1.cwl{cycle.address - len(patterns.HOT_WORDS)}"
+
+
 def wordline_levels(waves, cycles, vdd, vhot):
     """Plateau of the selected hot wordline on hot writes and hot reads."""
     write_drop, read_deviation = None, None
@@ -77,7 +83,7 @@ def wordline_levels(waves, cycles, vdd, vhot):
         if cycle.op == "idle" or not cycle.hot:
             continue
         fall = patterns.fall_ns(index) * NS
-        level = plateau(waves.time, waves[f"x1.xhot.wl{cycle.address}"], fall, fall + patterns.PERIOD_NS / 2 * NS)
+        level = plateau(waves.time, waves[wordline_name(cycle)], fall, fall + patterns.PERIOD_NS / 2 * NS)
         if cycle.op == "write":
             drop = (vdd - level) * 1e3
             write_drop = drop if write_drop is None else max(write_drop, drop)
@@ -106,12 +112,6 @@ def wordline_margin(waves, cycles, vdd):
     if margin is None:
         raise MeasureError("the sequence has no access")
     return margin
-
-
-def wordline_name(cycle):
-    if cycle.hot:
-        return f"x1.xhot.wl{cycle.address}"
-    return f"x1.cwl{cycle.address - len(patterns.HOT_WORDS)}"
 
 
 def precharge_lead(waves, cycles, vdd, vhot):

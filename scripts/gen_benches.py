@@ -18,7 +18,7 @@ RAMP_NS = 100.0
 FIRST_RAMP_NS = 10.0
 SECOND_RAMP_NS = 150.0
 POWERUP_STOP_NS = 300.0
-POWERUP_SAVES = ["x1.xhot.wl0", "x1.xhot.wl1", "x1.xhot.wl2", "x1.xhot.wl3", "x1.xhot.vwl", "rst_n"]
+POWERUP_SAVES = ["x1.xhot.wl0", "x1.xhot.wl1", "x1.xhot.wl2", "x1.xhot.wl3"]
 
 INCLUDES = [
     "build/gen/sc_hd_cells.spice",

@@ -1,10 +1,9 @@
-import os
-import subprocess
 import sys
 from pathlib import Path
 
 import numpy as np
 import pytest
+from conftest import run_post_script
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
@@ -48,11 +47,7 @@ def test_missing_file_raises(tmp_path):
 
 
 def run_script(folder):
-    environment = dict(os.environ, SIGNOFF_DIR=str(folder))
-    return subprocess.run(
-        [sys.executable, str(ROOT / "measure" / "write_margin.py")],
-        env=environment, capture_output=True, text=True, check=False,
-    )
+    return run_post_script("write_margin.py", folder)
 
 
 def test_script_prints_millivolts(tmp_path):
