@@ -114,6 +114,15 @@ def wordline_margin(waves, cycles, vdd):
     return margin
 
 
+def rail_overshoot(waves, vdd):
+    """Highest excursion of the hot wordline rail above VDDW, after reset is released."""
+    start = patterns.FIRST_RISE_NS * NS
+    mask = waves.time >= start
+    if not mask.any():
+        raise MeasureError("the run ends before the first rising edge")
+    return (float(waves["x1.xhot.vwl"][mask].max()) - vdd) * 1e3
+
+
 def precharge_lead(waves, cycles, vdd, vhot):
     """Least time from the precharge turning off (PRE_B at 50%) to the selected wordline at 50%, by region."""
     leads = {True: [], False: []}
@@ -204,6 +213,7 @@ def figures(bench, waves, vdd, vhot):
         result.update(hot_ns=hot, cold_ns=cold, hot_minus_cold_ns=hot - cold,
                       hot_wl_write_drop_mv=write_drop, hot_wl_read_error_mv=read_deviation,
                       wlen_margin_ns=wordline_margin(waves, cycles, vdd),
+                      vwl_overshoot_mv=rail_overshoot(waves, vdd),
                       split_hot_mv=split_hot, split_cold_mv=split_cold)
         lead_hot, lead_cold = precharge_lead(waves, cycles, vdd, vhot)
         result.update(precharge_lead_hot_ns=lead_hot, precharge_lead_cold_ns=lead_cold)

@@ -185,3 +185,28 @@ def test_precharge_lead():
     hot, cold = macro.precharge_lead(waves, patterns.READ_ACCESS, VDD, VHOT)
     assert hot == pytest.approx(-0.2, abs=0.02)
     assert cold == pytest.approx(0.2, abs=0.02)
+
+
+def test_rail_overshoot_known_bump():
+    waves = Synthetic(patterns.READ_ACCESS, 2.0, 2.0)
+    t = waves.time
+    rail = np.full(t.size, VHOT)
+    rail[(t > 30 * NS) & (t < 50 * NS)] = VDD
+    bump = (t > 50 * NS) & (t < 50.1 * NS)
+    rail[bump] = VDD + 0.12
+    waves.data["x1.xhot.vwl"] = rail
+    assert macro.rail_overshoot(waves, VDD) == pytest.approx(120.0, abs=0.5)
+
+
+def test_rail_overshoot_below_the_rail_is_negative():
+    waves = Synthetic(patterns.READ_ACCESS, 2.0, 2.0)
+    waves.data["x1.xhot.vwl"] = np.full(waves.time.size, VHOT)
+    assert macro.rail_overshoot(waves, VDD) == pytest.approx(-400.0, abs=0.5)
+
+
+def test_rail_overshoot_ignores_the_reset_phase():
+    waves = Synthetic(patterns.READ_ACCESS, 2.0, 2.0)
+    rail = np.full(waves.time.size, VDD)
+    rail[waves.time < 1 * NS] = VDD + 0.5
+    waves.data["x1.xhot.vwl"] = rail
+    assert macro.rail_overshoot(waves, VDD) == pytest.approx(0.0, abs=0.5)
