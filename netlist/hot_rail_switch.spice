@@ -2,8 +2,8 @@
 .subckt hot_rail_switch RAIL_W VWL VDDH VDDW VSS
 
 * rail switches, n-wells on VDDW
-XPH VWL GATE_H VDDH VDDW sky130_fd_pr__pfet_01v8 w=8.0 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ in series with a 4 um driver, back-biased
-XPW VWL GATE_W VDDW VDDW sky130_fd_pr__pfet_01v8 w=8.0 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ matches the read switch
+XPH VWL GATE_H VDDH VDDW sky130_fd_pr__pfet_01v8 w=12.0 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ in series with an 8 um driver on every read, back-biased
+XPW VWL GATE_W VDDW VDDW sky130_fd_pr__pfet_01v8 w=8.0 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ the rail has the half cycle before the wordline to settle
 
 * Each NOR waits for the other switch's gate to be high, so both gates are never low together.
 XI0 RAIL_W RAIL_W_B VDDW VSS gate_inv
@@ -21,5 +21,5 @@ XGW_p GATE_W ON_W VDDW VDDW sky130_fd_pr__pfet_01v8 w=0.42 l=0.6 ad=0.1218 as=0.
 XGW_n GATE_W ON_W VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ prompt turn-on
 
 * VWL reservoir
-XCVWL VSS VWL VSS VSS sky130_fd_pr__nfet_01v8 w=2.0 l=2.0 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ about 35 fF, damps what the gate edges still couple in and feeds the wordline's rising edge
+XCVWL VSS VWL VSS VSS sky130_fd_pr__nfet_01v8 w=4.0 l=3.0 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ about 100 fF, takes what the gate edges still couple in and holds VWL up while a read wordline rises
 .ends

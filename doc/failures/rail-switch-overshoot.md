@@ -16,6 +16,8 @@ straight into VWL before the read switch turned on.
 
 The switch gates have their own drivers with 0.42/0.6 pull-ups, so each switch turns off over about half a
 nanosecond and most of the coupled charge drains back through its channel while it still conducts. The
-pull-downs stay wide, so a switch turns on as fast as before. A 2/2 um nfet_01v8 capacitor (about 35 fF) on VWL
-takes what still couples in. The overshoot is now 14 to 26 mV in `rail_switch` at the five corners, and the
-project rows rail_switch_overshoot and rail_overshoot hold it to 50 mV in `rail_switch` and `read_access`.
+pull-downs stay wide, so a switch turns on as fast as before. A 4/3 um nfet_01v8 capacitor (about 100 fF) on VWL
+takes what still couples in, and also holds VWL up while a read wordline draws its charge. With the switch
+gates alone the overshoot fell to 27 to 47 mV, and with the capacitor it is 10 to 14 mV in `rail_switch` at the
+five corners. The project rows rail_switch_overshoot and rail_overshoot hold it to 50 mV in `rail_switch` and
+`read_access`.
