@@ -9,21 +9,17 @@ XMpre2_n PRE2 PRE1 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.64 l=0.15 ad=0.1856 a
 XMpre3_p PRE_B PRE2 VPWR VPWR sky130_fd_pr__pfet_01v8 w=3.0 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ 48 precharge gates and 42 um of line
 XMpre3_n PRE_B PRE2 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ turns the precharge on at the clock rise
 
-* sense timer, rising edge set by the long pull-downs
+* sense timer, its delay set by one long pull-down
 XMt1_p T1 GO VPWR VPWR sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ fast recovery
-XMt1_n T1 GO VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long, sets the delay, covers the wordline at ss_cold
-XMt2_p T2 T1 VPWR VPWR sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ fast rise
+XMt1_n T1 GO VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1.0 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long, SAE about 0.1 ns past the wordline's 50% point at fs_hot, where the hot split is least
+XMt2_p T2 T1 VPWR VPWR sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ wide, so slow PMOS on 1.33 V add little at sf_cold
 XMt2_n T2 T1 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
-XMt3_p T3 T2 VPWR VPWR sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ fast recovery
-XMt3_n T3 T2 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long, sets the delay, covers the wordline at ss_cold
-XMt4_p T4 T3 VPWR VPWR sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ fast rise
-XMt4_n T4 T3 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
 
 * GO gates the delayed edge, so SAE falls as soon as GO does
 XMgate_pa SAE_B GO VPWR VPWR sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ reset path
-XMgate_pb SAE_B T4 VPWR VPWR sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ reset path
+XMgate_pb SAE_B T2 VPWR VPWR sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ reset path
 XMgate_na SAE_B GO GATE_N VSS sky130_fd_pr__nfet_01v8_lvt w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ two in series into the line driver
-XMgate_nb GATE_N T4 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ two in series into the line driver
+XMgate_nb GATE_N T2 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ two in series into the line driver
 
 * sense enable line driver
 XMsae_p SAE SAE_B VPWR VPWR sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ wider than cold, SAE must rise at 1.33 V with slow PMOS (sf_cold)
