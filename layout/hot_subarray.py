@@ -15,6 +15,7 @@ LAYERS = {
     "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20), "licon": (66, 44),
     "li": (67, 20), "mcon": (67, 44), "met1": (68, 20), "via": (68, 44), "met2": (69, 20),
     "nsdm": (93, 44), "psdm": (94, 20), "npc": (95, 20), "lvtn": (125, 44),
+    "via2": (69, 44), "met3": (70, 20),
     "met1_label": (68, 5), "met2_label": (69, 5),
 }
 
@@ -170,7 +171,7 @@ def draw_bitcell():
 # Tap row at each end of the array: substrate taps on the VSS lines, n-well taps on VDDH, and
 # the two rails that join the columns. Drawn below y = 0 and mirrored for the top end.
 TAP_Y = -0.6
-VDDH_RAIL_Y = -1.2
+VDDH_RAIL_Y = -1.29                            # lines up with a VDDH row of the rail switch
 TAP_ROW_H = 1.5
 
 
@@ -274,11 +275,300 @@ def draw_driver():
     return cell
 
 
+# Rail switch. The two 8 um PMOS continue the driver's PMOS strip below row 0 as eight 2 um
+# fingers, so they share its VDDW n-well and its VWL line. Contact rows run down from y = 0
+# at a 0.43 um pitch: VWL, VDDH, VWL, VDDH, VWL, VDDW, VWL, VDDW, VWL.
+SWITCH_PITCH = 0.43
+SWITCH_ROWS = ["VWL", "VDDH", "VWL", "VDDH", "VWL", "VDDW", "VWL", "VDDW", "VWL"]
+WELL_TAP_ROWS = (5, 7)                          # n-well taps on the VDDW rows
+VDDH_X = -3.6
+GATE_BAR = (DRV_P[1] + 0.075, DRV_P[1] + 0.225)
+SWITCH_CONTACT_X = DRV_P[1] + 0.36
+GATE_H_ROW, GATE_W_ROW = 2, 6                   # contact rows beside the gate contacts
+CAP_GATE_ROW = 6
+CAP_X, CAP_Y = -7.7, -2.285                     # MOS capacitor, 2 x 2 um, left of the drivers
+LOGIC_X, LOGIC_Y = -10.1, -9.45                 # origin of the switch's gate row
+GLOBAL_VSS_X = -11.0
+
+
+def switch_row_y(row):
+    return -SWITCH_PITCH * row
+
+
+def draw_switch(cell):
+    pen = Pen(cell)
+    bottom = switch_row_y(len(SWITCH_ROWS) - 1)
+    pen.box("diff", DRV_P[0], bottom - 0.125, DRV_P[1], 0)
+    pen.box("psdm", DRV_P[0] - 0.125, bottom - 0.25, DRV_P[1] + 0.125, 0)
+    pen.box("tap", NTAP[0], bottom - 0.125, NTAP[1], 0)
+    pen.box("nsdm", NTAP[0] - 0.125, LOGIC_Y + VDDW_RAIL_Y, NTAP[1] + 0.125, 0)
+    pen.box("nwell", DRV_NWELL[0], bottom - 0.31, DRV_NWELL[1], 0)
+
+    # contact rows (row 0 is the driver's source row)
+    for row, net in enumerate(SWITCH_ROWS[1:], 1):
+        y = switch_row_y(row)
+        for x in P_CONTACTS:
+            pen.licon(x, y)
+            pen.mcon(x, y)
+        pen.box("li", P_CONTACTS[0] - 0.165, y - 0.085, P_CONTACTS[-1] + 0.165, y + 0.085)
+        left, right = P_CONTACTS[0] - 0.145, P_CONTACTS[-1] + 0.145
+        if net == "VWL":
+            pen.via(VWL_X, y)
+        elif net == "VDDH":
+            pen.via(VDDH_X, y)
+            if row == 3:
+                right = 0
+        if row in WELL_TAP_ROWS:
+            left = NTAP_X - 0.16
+            pen.licon(NTAP_X, y)
+            pen.box("li", NTAP_X - 0.1, y - 0.165, NTAP_X + 0.1, y + 0.165)
+            pen.mcon(NTAP_X, y)
+            if net == "VDDW":
+                pen.via(NTAP_X, y)
+        if row == CAP_GATE_ROW:
+            left = CAP_X + 1.0 - 0.145
+        pen.box("met1", left, y - 0.13, right, y + 0.13)
+    pen.box("met2", VWL_X - 0.13, bottom - 0.16, VWL_X + 0.13, 0)
+    pen.box("met2", VDDH_X - 0.13, switch_row_y(3) - 0.16, VDDH_X + 0.13, switch_row_y(1) + 0.16)
+    pen.box("met2", NTAP_X - 0.13, LOGIC_Y + 5.35 - 0.16, NTAP_X + 0.13, 0)
+
+    # gate fingers, four on GATE_H above four on GATE_W, each set joined by a bar at the right
+    for finger in range(8):
+        y = -SWITCH_PITCH * (finger + 0.5)
+        pen.box("poly", DRV_P[0] - 0.13, y - 0.075, GATE_BAR[1], y + 0.075)
+    for first, row in ((0, GATE_H_ROW), (4, GATE_W_ROW)):
+        top = -SWITCH_PITCH * (first + 0.5) + 0.075
+        low = -SWITCH_PITCH * (first + 3.5) - 0.075
+        pen.box("poly", GATE_BAR[0], low, GATE_BAR[1], top)
+        y = switch_row_y(row)
+        pen.box("poly", GATE_BAR[1] - 0.05, y - 0.165, SWITCH_CONTACT_X + 0.135, y + 0.165)
+        pen.licon(SWITCH_CONTACT_X, y)
+        pen.square("npc", SWITCH_CONTACT_X, y, 0.185)
+        pen.box("li", SWITCH_CONTACT_X - 0.085, y - 0.165, SWITCH_CONTACT_X + 0.085, y + 0.165)
+        pen.mcon(SWITCH_CONTACT_X, y)
+        pen.via(SWITCH_CONTACT_X, y)
+        pen.square("met1", SWITCH_CONTACT_X, y, 0.16)
+
+    # GATE_W drops straight to the gate row in met2; GATE_H crosses over it in met3
+    gate_w_y = switch_row_y(GATE_W_ROW)
+    pen.box("met2", SWITCH_CONTACT_X - 0.13, LOGIC_Y + TRACKS["T3"] - 0.13, SWITCH_CONTACT_X + 0.13,
+            gate_w_y + 0.16)
+    gate_h_y = switch_row_y(GATE_H_ROW)
+    landing_x = LOGIC_X + 3.6
+    bend_y = switch_row_y(4)
+    pen.square("met2", SWITCH_CONTACT_X, gate_h_y, 0.185)
+    pen.square("via2", SWITCH_CONTACT_X, gate_h_y, 0.1)
+    pen.square("met3", SWITCH_CONTACT_X, gate_h_y, 0.185)
+    pen.box("met3", SWITCH_CONTACT_X - 0.15, bend_y - 0.15, SWITCH_CONTACT_X + 0.15, gate_h_y)
+    pen.box("met3", landing_x - 0.15, bend_y - 0.15, SWITCH_CONTACT_X + 0.15, bend_y + 0.15)
+    landing_y = LOGIC_Y + TRACKS["T3"]
+    pen.box("met3", landing_x - 0.15, landing_y, landing_x + 0.15, bend_y + 0.15)
+    pen.square("met3", landing_x, landing_y, 0.185)
+    pen.square("via2", landing_x, landing_y, 0.1)
+    pen.square("met2", landing_x, landing_y, 0.185)
+
+    draw_vwl_capacitor(pen)
+    pen.box("met2", -0.13, LOGIC_Y + VSS_RAIL_Y - 0.16, 0.13, TAP_Y)
+
+
+def draw_vwl_capacitor(pen):
+    """NMOS capacitor on VWL with its source, drain and body on VSS."""
+    x0, y0 = CAP_X, CAP_Y
+    pen.box("diff", x0 - 0.36, y0, x0 + 2.36, y0 + 2.0)
+    pen.box("nsdm", x0 - 0.485, y0 - 0.125, x0 + 2.485, y0 + 2.125)
+    pen.box("poly", x0, y0 - 0.13, x0 + 2.0, y0 + 2.13)
+    gate_y = switch_row_y(CAP_GATE_ROW)
+    pen.box("poly", x0 + 0.865, gate_y - 0.165, x0 + 1.135, y0)
+    pen.licon(x0 + 1.0, gate_y)
+    pen.square("npc", x0 + 1.0, gate_y, 0.185)
+    pen.box("li", x0 + 0.915, gate_y - 0.165, x0 + 1.085, gate_y + 0.165)
+    pen.mcon(x0 + 1.0, gate_y)
+
+    bar_y = y0 + 2.0 + 0.475
+    for x in (x0 - 0.215, x0 + 2.215):
+        for k in range(5):
+            pen.licon(x, y0 + 0.2 + 0.4 * k)
+        pen.box("li", x - 0.085, y0 + 0.035, x + 0.085, bar_y)
+    pen.square("tap", x0 + 1.0, bar_y, 0.205)
+    pen.square("psdm", x0 + 1.0, bar_y, 0.33)
+    pen.licon(x0 + 1.0, bar_y)
+    pen.box("li", x0 - 0.3, bar_y - 0.085, x0 + 2.3, bar_y + 0.085)
+    for x in (x0 - 0.215, x0 + 1.0, x0 + 2.215):
+        pen.mcon(x, bar_y)
+    pen.box("met1", GLOBAL_VSS_X - 0.16, bar_y - 0.16, x0 + 2.36, bar_y + 0.16)
+    pen.via(GLOBAL_VSS_X, bar_y)
+    pen.box("met2", GLOBAL_VSS_X - 0.13, LOGIC_Y - 0.31, GLOBAL_VSS_X + 0.13, bar_y + 0.16)
+
+
+# Gate row of the rail switch, a strip of hand-placed static gates on VDDW with the NMOS
+# below and the PMOS above. Inputs are poly contacts in the channel between them, and nets
+# run on three met2 tracks with met1 drops.
+N_BOTTOM, P_BOTTOM, CONTACT_Y = 0.35, 3.15, 2.15
+VSS_RAIL_Y, VDDW_RAIL_Y = -0.15, 5.35
+TRACKS = {"T1": 1.45, "T2": 1.9, "T3": 2.7}
+ROW_SPAN = (-1.1, 10.26)
+
+
+def contact_rows(y0, y1):
+    count = int((y1 - y0 - 0.29) / 0.34 + 1e-6) + 1
+    middle = (y0 + y1) / 2
+    return [middle + 0.34 * (k - (count - 1) / 2) for k in range(count)]
+
+
+def source_to_rail(pen, x, rows, rail_y):
+    for y in rows:
+        pen.licon(x, y)
+    low, high = min(rows + [rail_y]), max(rows + [rail_y])
+    pen.box("li", x - 0.085, low - 0.165, x + 0.085, high + 0.165)
+    pen.mcon(x, rail_y)
+
+
+def gate_input(pen, x_gate, x_contact):
+    pen.box("poly", min(x_contact, x_gate), CONTACT_Y - 0.165, max(x_contact, x_gate), CONTACT_Y + 0.165)
+    pen.poly_contact(x_contact, CONTACT_Y)
+    pen.mcon(x_contact, CONTACT_Y)
+    pen.box("met1", x_contact - 0.13, CONTACT_Y - 0.145, x_contact + 0.13, CONTACT_Y + 0.145)
+
+
+def inverter(pen, x, p_width, p_length, n_width):
+    p_offset = p_length / 2 + 0.14
+    n_rows = contact_rows(N_BOTTOM, N_BOTTOM + n_width)
+    p_rows = contact_rows(P_BOTTOM, P_BOTTOM + p_width)
+    pen.box("diff", x - 0.36, N_BOTTOM, x + 0.36, N_BOTTOM + n_width)
+    pen.box("diff", x - p_offset - 0.145, P_BOTTOM, x + p_offset + 0.145, P_BOTTOM + p_width)
+    pen.box("poly", x - 0.075, N_BOTTOM - 0.13, x + 0.075, P_BOTTOM - 0.13)
+    pen.box("poly", x - p_length / 2, P_BOTTOM - 0.13, x + p_length / 2, P_BOTTOM + p_width + 0.13)
+    gate_input(pen, x, x - 0.3)
+    source_to_rail(pen, x - 0.215, n_rows, VSS_RAIL_Y)
+    source_to_rail(pen, x - p_offset, p_rows, VDDW_RAIL_Y)
+
+    # output: NMOS drain up to the PMOS drain, stepping out under a long PMOS gate
+    for y in n_rows:
+        pen.licon(x + 0.215, y)
+    for y in p_rows:
+        pen.licon(x + p_offset, y)
+    step_y = P_BOTTOM - 0.195
+    top = p_rows[-1] + 0.165
+    if p_offset > 0.215:
+        pen.box("li", x + 0.13, n_rows[0] - 0.165, x + 0.3, step_y + 0.085)
+        pen.box("li", x + 0.13, step_y - 0.085, x + p_offset + 0.085, step_y + 0.085)
+        pen.box("li", x + p_offset - 0.085, step_y - 0.085, x + p_offset + 0.085, top)
+    else:
+        pen.box("li", x + 0.13, n_rows[0] - 0.165, x + 0.3, top)
+    return {"A": x - 0.3, "Y": x + 0.215}
+
+
+def nor2(pen, x):
+    x_b = x + 0.75
+    n_rows = contact_rows(N_BOTTOM, N_BOTTOM + 0.42)
+    p_rows = contact_rows(P_BOTTOM, P_BOTTOM + 1.68)
+    pen.box("diff", x - 0.36, N_BOTTOM, x_b + 0.36, N_BOTTOM + 0.42)
+    pen.box("diff", x - 0.36, P_BOTTOM, x_b + 0.36, P_BOTTOM + 1.68)
+    for gate in (x, x_b):
+        pen.box("poly", gate - 0.075, N_BOTTOM - 0.13, gate + 0.075, P_BOTTOM + 1.68 + 0.13)
+        gate_input(pen, gate, gate - 0.3)
+    source_to_rail(pen, x - 0.215, n_rows, VSS_RAIL_Y)
+    source_to_rail(pen, x_b + 0.215, n_rows, VSS_RAIL_Y)
+    source_to_rail(pen, x - 0.215, p_rows, VDDW_RAIL_Y)
+
+    # output: the shared NMOS drain steps right under gate B to the PMOS drain
+    middle = x + 0.375
+    step_y = 1.1
+    for y in n_rows:
+        pen.licon(middle, y)
+    for y in p_rows:
+        pen.licon(x_b + 0.215, y)
+    pen.box("li", middle - 0.085, n_rows[0] - 0.165, middle + 0.085, step_y + 0.085)
+    pen.box("li", middle - 0.085, step_y - 0.085, x_b + 0.3, step_y + 0.085)
+    pen.box("li", x_b + 0.13, step_y - 0.085, x_b + 0.3, p_rows[-1] + 0.165)
+    return {"A": x - 0.3, "B": x_b - 0.3, "Y": x_b + 0.215}
+
+
+def well_taps(pen, x):
+    pen.square("tap", x, VSS_RAIL_Y, 0.205)
+    pen.square("psdm", x, VSS_RAIL_Y, 0.33)
+    pen.square("tap", x, VDDW_RAIL_Y, 0.205)
+    pen.square("nsdm", x, VDDW_RAIL_Y, 0.33)
+    for y in (VSS_RAIL_Y, VDDW_RAIL_Y):
+        pen.licon(x, y)
+        pen.box("li", x - 0.085, y - 0.165, x + 0.085, y + 0.165)
+        pen.mcon(x, y)
+
+
+def drop(pen, x, y_from, track, output=False):
+    """met1 from a pin down or up to a met2 track, with the via"""
+    y = TRACKS[track]
+    if output:
+        pen.mcon(x, y)
+        pen.square("met1", x, y, 0.16)
+    else:
+        low, high = min(y - 0.16, y_from - 0.145), max(y + 0.16, y_from + 0.145)
+        pen.box("met1", x - 0.13, low, x + 0.13, high)
+    pen.via(x, y)
+    return x
+
+
+def draw_switch_gates(cell):
+    pen = Pen(cell)
+    x0, x1 = ROW_SPAN
+    pen.box("met1", x0, VSS_RAIL_Y - 0.17, x1, VSS_RAIL_Y + 0.17)
+    pen.box("met1", x0, VDDW_RAIL_Y - 0.17, x1, VDDW_RAIL_Y + 0.17)
+    pen.box("nwell", x0, P_BOTTOM - 0.18, x1, VDDW_RAIL_Y + 0.45)
+    pen.box("nsdm", x0, N_BOTTOM - 0.125, x1, N_BOTTOM + 1.625)
+    pen.box("psdm", x0, P_BOTTOM - 0.125, x1, P_BOTTOM + 1.805)
+    for x in (-0.7, 5.25, 9.8):
+        well_taps(pen, x)
+
+    inv0 = inverter(pen, 0.0, 0.84, 0.15, 0.42)
+    nor_h = nor2(pen, 1.0)
+    drive_h = inverter(pen, 3.0, 0.42, 0.6, 1.5)
+    feed_h = inverter(pen, 4.25, 0.84, 0.15, 0.42)
+    nor_w = nor2(pen, 5.9)
+    drive_w = inverter(pen, 7.9, 0.42, 0.6, 1.5)
+    feed_w = inverter(pen, 9.15, 0.84, 0.15, 0.42)
+
+    # nets: (track, pins) with each pin an input (x) or an output (x, True)
+    nets = {
+        "RAIL_W": ("T1", [inv0["A"], nor_h["A"]]),
+        "RAIL_W_B": ("T2", [(inv0["Y"], True), nor_w["A"]]),
+        "ON_H": ("T3", [(nor_h["Y"], True), drive_h["A"]]),
+        "GATE_H": ("T3", [(drive_h["Y"], True), feed_h["A"]]),
+        "H_ON": ("T3", [(feed_h["Y"], True), nor_w["B"]]),
+        "ON_W": ("T3", [(nor_w["Y"], True), drive_w["A"]]),
+        "GATE_W": ("T3", [(drive_w["Y"], True), feed_w["A"]]),
+        "W_ON": ("T1", [(feed_w["Y"], True), nor_h["B"]]),
+    }
+    for track, pins in nets.values():
+        xs = []
+        for pin in pins:
+            if isinstance(pin, tuple):
+                xs.append(drop(pen, pin[0], None, track, output=True))
+            else:
+                xs.append(drop(pen, pin, CONTACT_Y, track))
+        y = TRACKS[track]
+        pen.box("met2", min(xs) - 0.16, y - 0.13, max(xs) + 0.16, y + 0.13)
+
+    # GATE_H's met3 landing
+    pen.box("met2", feed_h["A"] - 0.16, TRACKS["T3"] - 0.13, 3.6 + 0.185, TRACKS["T3"] + 0.13)
+
+    # supplies: VDDW from its met2 line, VSS to the array's boundary line and the capacitor's
+    for x, y in ((NTAP_X - LOGIC_X, VDDW_RAIL_Y), (-LOGIC_X, VSS_RAIL_Y), (GLOBAL_VSS_X - LOGIC_X, VSS_RAIL_Y)):
+        pen.via(x, y)
+    return inv0["A"] + 0.5
+
+
 def draw_top():
     bitcell = draw_bitcell()
     taps = draw_tap_row()
     driver = draw_driver()
+    switch = layout.create_cell("hot_rail_switch")
+    draw_switch(switch)
+    gates = layout.create_cell("hot_rail_switch_gates")
+    rail_w_x = draw_switch_gates(gates)
+    switch.insert(db.DCellInstArray(gates.cell_index(), db.DTrans(db.DVector(LOGIC_X, LOGIC_Y))))
     top = layout.create_cell("hot_subarray")
+    top.insert(db.DCellInstArray(switch.cell_index(), db.DTrans()))
+    label(top, "met2", "RAIL_W", LOGIC_X + rail_w_x, LOGIC_Y + TRACKS["T1"])
 
     for row in range(ROWS):
         flip_y = row % 2 == 1

@@ -42,11 +42,13 @@ def wire(name, net, length_um):
     return f"C{name} {net} VSS {length_um * FF_PER_UM:.3g}f"
 
 
-def cell_grid(rows, cell, supply):
+def cell_grid(rows, cell, supply, wires=True):
     """Instances of one cell at every row and column, and the wire estimates of their lines."""
     lines = ["", "* cells"]
     for r in range(rows):
         lines += [f"XC{r}_{c} BL{c} BLB{c} WL{r} {supply} VSS {cell}" for c in range(COLUMNS)]
+    if not wires:
+        return lines
     lines += ["", "* wire estimates"]
     lines += [wire(f"WL{r}", f"WL{r}", COLUMNS * CELL_WIDTH_UM) for r in range(rows)]
     for c in range(COLUMNS):
@@ -61,8 +63,9 @@ def hot_subarray():
              f".subckt hot_subarray {ports}", "", "* rail switch",
              "XRAIL RAIL_W VWL VDDH VDDW VSS hot_rail_switch", "", "* wordline drivers"]
     lines += [f"XDRV{r} ROW_B{r} WL{r} VWL VDDW VSS wl_driver_dual" for r in range(HOT_ROWS)]
-    lines += cell_grid(HOT_ROWS, "bitcell_hot", "VDDH")
-    lines += [wire("VWL", "VWL", HOT_ROWS * CELL_HEIGHT_UM), ".ends", ""]
+    # Drawn, so its wires come from the extraction and it carries no estimates.
+    lines += cell_grid(HOT_ROWS, "bitcell_hot", "VDDH", wires=False)
+    lines += [".ends", ""]
     return "\n".join(lines)
 
 
