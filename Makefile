@@ -1,12 +1,14 @@
 # QUESP build and test
 
 PYTHON ?= python3
+# a Python with the klayout module, for the drawn hot subarray
+LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 SIGNOFF ?= signoff
 JOBS ?= 4
 
-.PHONY: all netlists benches read test unit check-generated signoff clean
+.PHONY: all netlists benches layout read test unit check-generated signoff clean
 
-all: netlists benches sequencer read
+all: netlists benches sequencer layout read
 
 include rtl/rules.mk
 
@@ -16,8 +18,11 @@ netlists:
 benches:
 	$(PYTHON) scripts/gen_benches.py
 
+layout:
+	$(LAYOUT_PYTHON) layout/hot_subarray.py
+
 # one read at the typical corner
-read: sequencer
+read: sequencer layout
 	$(SIGNOFF) sim signoff/quesp.toml read_access --corner tt
 
 unit:
@@ -28,7 +33,8 @@ check-generated:
 	$(PYTHON) scripts/gen_netlists.py --check
 	$(PYTHON) scripts/gen_benches.py --check
 
-signoff: sequencer
+signoff: sequencer layout
+	$(SIGNOFF) run signoff/hot_subarray.toml -j $(JOBS)
 	$(SIGNOFF) run signoff/quesp.toml -j $(JOBS)
 
 test: check-generated sequencer unit signoff

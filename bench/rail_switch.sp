@@ -1,6 +1,5 @@
 hot rail switch, a hot write then a hot read on the drawn unit
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
-.include $ROOT/netlist/hot_subarray.spice
 
 * supplies
 Vvdd vdd 0 {vdd}

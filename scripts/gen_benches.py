@@ -23,7 +23,6 @@ POWERUP_SAVES = ["x1.xhot.wl0", "x1.xhot.wl1", "x1.xhot.wl2", "x1.xhot.wl3"]
 INCLUDES = [
     "build/gen/sc_hd_cells.spice",
     "build/gen/quesp_sequencer.spice",
-    "netlist/hot_subarray.spice",
     "netlist/cold_array.spice",
     "netlist/quesp.spice",
 ]

@@ -42,8 +42,9 @@ which CI prints, so the design is not signed off while that list has rows.
 
 All figures below come from the schematic (with junction areas and estimated wire loads), in the run of
 `.ci/run` on a clean clone on 2026-12-24 (`signoff run signoff/quesp.toml -j 6`, verdict SIGNOFF OPEN). None comes
-from an extracted layout yet, because the hot subarray is not drawn. The worst value over the corners that each
-row names is given. `doc/datasheet.md` has every figure at every corner.
+from an extracted layout, because that run came before the hot subarray was drawn. The macro decks now simulate its
+extraction, and that full run has not been repeated yet. The worst value over the corners that each row names is
+given. `doc/datasheet.md` has every figure at every corner.
 
 | Figure | Limit | Worst | Where |
 |---|---|---|---|
@@ -65,8 +66,10 @@ row names is given. `doc/datasheet.md` has every figure at every corner.
 | Current into VDDW in a legal power-up | at most 100 uA (project row) | 4.8 uA | ss_cold |
 | Current into VDDW with VDDH first (listed case, outside the supply rule) | stretch, printed | 9.2 mA | ff_hot |
 
-The real-number model, the sequencer's own benches and flow, the drawn hot subarray and the planted faults are not
-built yet, so their rows are open and the verdict is SIGNOFF OPEN, not PASS.
+The real-number model, the sequencer's own benches and flow, and three of the four planted faults are not built yet,
+so their rows are open and the verdict is SIGNOFF OPEN, not PASS. The drawn hot subarray has its own configuration,
+`signoff/hot_subarray.toml`, with DRC, LVS, its bitline split row and the layout fault
+(`doc/hot_subarray_layout.md`).
 
 ## Pins
 
@@ -93,12 +96,13 @@ rise and several milliamps flow into VDDW. An access that a reset cuts short lea
 ## Set-up and tests
 
 The machine needs ngspice, Yosys (with read_slang built in), Icarus Verilog, the SKY130 PDK in `$PDK_ROOT/sky130A`,
-Python 3 with numpy and pytest, GNU make, and `signoff`. Two commands do the rest:
+Python 3 with numpy and pytest, GNU make, a Python with the klayout module (`$PYTHON_EXE`, for the layout), Magic and
+netgen (which signoff runs on the layout), and `signoff`. Two commands do the rest:
 
 | Command | What it does |
 |---|---|
-| `make` | Types out the arrays, the top netlist and the macro decks, synthesises the sequencer to kit cells and writes its SPICE view, then runs one read at tt |
-| `make test` | Checks that the generated views are current, runs the pytest suite, and runs `signoff run signoff/quesp.toml` on every bench and corner |
+| `make` | Types out the arrays, the top netlist and the macro decks, synthesises the sequencer to kit cells and writes its SPICE view, draws the hot subarray, then runs one read at tt |
+| `make test` | Checks that the generated views are current, runs the pytest suite, and runs `signoff run` on `signoff/hot_subarray.toml` and `signoff/quesp.toml`, every bench and corner |
 
 `.ci/run` installs the Debian and Python packages, prints `signoff/pending` and calls `make test`.
 
@@ -115,12 +119,13 @@ at most six cores, so at most six macro runs (about 18 GB) are in memory at once
 |---|---|
 | `netlist/` | One hand-written SPICE block a file. `hot_subarray.spice`, `cold_array.spice` and `quesp.spice` are typed out by `scripts/gen_netlists.py` |
 | `rtl/` | The sequencer in SystemVerilog, its Yosys script and make rules |
+| `layout/` | The klayout.db script that draws the hot subarray, and the script of its picture |
 | `bench/` | ngspice decks. The macro decks are typed out by `scripts/gen_benches.py` from the command sequences in `measure/patterns.py` |
 | `measure/` | Python measurements that read the decks' saved waveforms |
-| `signoff/` | The configuration, the locked limits and corners, and the pending list |
-| `tests/` | pytest tests, with their inputs in `tests/cases/` |
+| `signoff/` | The configurations of the macro and of the drawn hot subarray, the locked limits and corners, and the pending list |
+| `tests/` | pytest tests, with their inputs in `tests/cases/` and the planted faults in `tests/faults/` |
 | `tb/` | The sequencer's Icarus testbench |
-| `doc/` | Datasheet, design review table, and notes on design failures in `doc/failures/` |
+| `doc/` | Datasheet, hot subarray layout, design review table, and notes on design failures in `doc/failures/` |
 
-The real-number model, the OpenROAD flow, the drawn hot subarray and the planted faults are not built yet. They
-stand in `signoff/pending` with the rest of what is open.
+The real-number model, the OpenROAD flow and three of the planted faults are not built yet. They stand in
+`signoff/pending` with the rest of what is open.
