@@ -78,5 +78,25 @@ for the wordline driver and half of the 0.50 ns sense timer.
 The extraction is capacitance only (the default), so the poly and met1 resistance of the wordline is not in these
 figures. The wordline is strapped in met1 at every cell, which keeps that resistance small.
 
+## In the macro
+
+`signoff/quesp.toml` gives hot_subarray its layout, so every macro deck simulates the extraction of the drawn block
+while the rest of the macro stays schematic. One `read_access` run at tt, from `signoff sim signoff/quesp.toml
+read_access --corner tt`, with and without `--schematic`:
+
+| Figure | Extracted hot subarray | Schematic hot subarray |
+|---|---|---|
+| Hot read access | 1.727 ns | 1.769 ns |
+| Cold read access | 2.018 ns | 2.019 ns |
+| Hot less cold | -0.291 ns | -0.249 ns |
+| Wrong bits | 0 | 0 |
+| VWL above VDDW after a hot write | 34.2 mV | 25.5 mV |
+| Hot wordline on reads, away from vhot | 5.9 mV | 1.5 mV |
+
+The schematic column has no wire loads on the hot bitlines and wordlines, because the drawn block's netlist no
+longer carries estimates. The other corners of the macro have not been run on the extraction yet.
+
+## Planted fault
+
 The planted layout fault `tests/faults/nwell_vddh.patch` moves the switch's well taps to its VDDH rows. The well
 then joins VDDH to VDDW, and LVS fails with the two ports shorted.
