@@ -231,10 +231,10 @@ Cq q 0 10f
 .ic v(xmux.true_n)={vdd} v(xmux.comp_n)=0 $ Q starts low
 
 .control
-save v(vdd) v(vddh) v(go_h) v(go_c) v(wl_h0) v(wl_h1) v(wl_c4) v(wl_c5) v(bl_h) v(blb_h) v(bl_c) v(blb_c) v(sae_h) v(sae_c) v(d_h) v(db_h) v(d_c) v(db_c) v(sensed_h) v(sensed_c) v(rx_h) v(rx_c) v(pre_b_h) v(pre_b_c) v(q)
+save v(vdd) v(vddh) v(go_h) v(go_c) v(wl_h0) v(wl_h1) v(wl_c4) v(wl_c5) v(bl_h) v(blb_h) v(bl_c) v(blb_c) v(sae_h) v(sae_c) v(d_h) v(db_h) v(d_c) v(db_c) v(sensed_h) v(sensed_c) v(rx_h) v(rx_c) v(pre_b_h) v(pre_b_c) v(q) v(xcell_h0.q) v(xcell_h0.qb) v(xcell_c4.q) v(xcell_c4.qb) v(xcell_c5.q) v(xcell_c5.qb) v(xcell_h1.q) v(xcell_h1.qb)
 tran 10p 45n
 set wr_singlescale
 set wr_vecnames
-wrdata sense_column.txt v(vdd) v(vddh) v(go_h) v(go_c) v(wl_h0) v(wl_h1) v(wl_c4) v(wl_c5) v(bl_h) v(blb_h) v(bl_c) v(blb_c) v(sae_h) v(sae_c) v(d_h) v(db_h) v(d_c) v(db_c) v(sensed_h) v(sensed_c) v(rx_h) v(rx_c) v(pre_b_h) v(pre_b_c) v(q)
+wrdata sense_column.txt v(vdd) v(vddh) v(go_h) v(go_c) v(wl_h0) v(wl_h1) v(wl_c4) v(wl_c5) v(bl_h) v(blb_h) v(bl_c) v(blb_c) v(sae_h) v(sae_c) v(d_h) v(db_h) v(d_c) v(db_c) v(sensed_h) v(sensed_c) v(rx_h) v(rx_c) v(pre_b_h) v(pre_b_c) v(q) v(xcell_h0.q) v(xcell_h0.qb) v(xcell_c4.q) v(xcell_c4.qb) v(xcell_c5.q) v(xcell_c5.qb) v(xcell_h1.q) v(xcell_h1.qb)
 .endc
 .end

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Split, sense and multiplexer delays of the sense_column bench."""
+"""Split, sense and multiplexer delays, bitline kick and cell dip of the sense_column bench."""
 
 import os
 import sys
@@ -13,18 +13,19 @@ from measure.runfolder import post  # noqa: E402
 
 NS = 1e-9
 
-# clock falls of the bench's reads: (time, region, wordline, stored value)
+# clock falls of the bench's reads: (time, region, wordline, stored value, read cell)
 READS = [
-    (5 * NS, "h", "wl_h0", 1),
-    (15 * NS, "c", "wl_c4", 0),
-    (25 * NS, "c", "wl_c5", 1),
-    (35 * NS, "h", "wl_h1", 0),
+    (5 * NS, "h", "wl_h0", 1, "xcell_h0"),
+    (15 * NS, "c", "wl_c4", 0, "xcell_c4"),
+    (25 * NS, "c", "wl_c5", 1, "xcell_c5"),
+    (35 * NS, "h", "wl_h1", 0, "xcell_h1"),
 ]
 SETTLE = 4.8 * NS
 
 SIGNALS = ["vdd", "vddh", "go_h", "go_c", "wl_h0", "wl_h1", "wl_c4", "wl_c5",
            "bl_h", "blb_h", "bl_c", "blb_c", "sae_h", "sae_c", "d_h", "db_h",
            "d_c", "db_c", "sensed_h", "sensed_c", "rx_h", "rx_c", "pre_b_h", "pre_b_c", "q"]
+SIGNALS += [f"{cell}.{node}" for *_, cell in READS for node in ("q", "qb")]
 
 
 class MeasureError(Exception):
@@ -84,7 +85,14 @@ def window_max(time, values, begin, end):
     return float(np.max(values[mask]))
 
 
-def measure_read(waves, start, region, wordline, value):
+def window_min(time, values, begin, end):
+    mask = (time >= begin) & (time <= end)
+    if not np.any(mask):
+        raise MeasureError(f"no samples between {begin} and {end}")
+    return float(np.min(values[mask]))
+
+
+def measure_read(waves, start, region, wordline, value, cell):
     """Times and levels of one read, or None for a read that gave the wrong value."""
     time = waves["time"]
     vdd = value_at(time, waves["vdd"], start)
@@ -115,6 +123,17 @@ def measure_read(waves, start, region, wordline, value):
     precharge_off = crossing(time, waves["pre_b_" + region], rail / 2, start)
     sensed = crossing(time, waves["sensed_" + region], rail / 2, sae_rise)
     split = value_at(time, bl, sae_rise) - value_at(time, blb, sae_rise)
+
+    # Kick and dip run from SAE leaving the ground (10%) until the wordline starts to fall (95%).
+    # The falling wordline couples the cell's nodes down by itself, so that edge is left out.
+    sae_start = crossing(time, sae, rail / 10, go)
+    wl_fall = crossing(time, waves[wordline], 0.95 * rail, sae_rise, rising=False)
+    if sae_start is None or wl_fall is None:
+        return None
+    high_bitline = bl if value else blb
+    high_node = waves[f"{cell}.q" if value else f"{cell}.qb"]
+    kick = value_at(time, high_bitline, sae_start) - window_min(time, high_bitline, sae_start, wl_fall)
+    dip = rail - window_min(time, high_node, sae_start, wl_fall)
     result = {
         "region": region,
         "value": value,
@@ -129,6 +148,8 @@ def measure_read(waves, start, region, wordline, value):
         "reset_ns": (sae_fall - go_fall) / NS,
         "precharge_off_ns": (wl - precharge_off) / NS if precharge_off is not None else -np.inf,
         "precharge_mv": 1e3 * (rail - min(value_at(time, bl, start), value_at(time, blb, start))),
+        "kick_mv": 1e3 * kick,
+        "cell_dip_mv": 1e3 * dip,
     }
     if sensed is not None and sensed < settled:
         result["sensed_ns"] = (sensed - sae_rise) / NS
@@ -147,7 +168,7 @@ def summarise(reads):
     for region, name in (("h", "hot"), ("c", "cold")):
         mine = [read for read in good if read["region"] == region]
         for key in ("wl_ns", "sae_ns", "wl_to_sae_ns", "d_ns", "go_to_d_ns", "q_ns", "mux_ns",
-                    "reset_ns", "sensed_ns", "sensed_rx_mv", "precharge_mv"):
+                    "reset_ns", "sensed_ns", "sensed_rx_mv", "precharge_mv", "kick_mv", "cell_dip_mv"):
             figures[f"{name}_{key}"] = worst([read[key] for read in mine if key in read])
         figures[f"{name}_split_mv"] = worst([read["split_mv"] for read in mine], min)
         figures[f"{name}_precharge_off_ns"] = worst([read["precharge_off_ns"] for read in mine], min)

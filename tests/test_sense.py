@@ -34,7 +34,7 @@ def waves_for(reads):
         waves["rx_" + region][:] = VDD
     q_level = 0.0
     q = np.zeros_like(time)
-    for (start, region, wordline, value), delays in zip(sense.READS, reads):
+    for (start, region, wordline, value, cell), delays in zip(sense.READS, reads):
         rail = VHOT if region == "h" else VDD
         end = start + 5 * NS
         go = start + 0.4 * NS
@@ -54,6 +54,15 @@ def waves_for(reads):
         falling = "blb_" if value else "bl_"
         drop = np.clip((time - wl) / NS * delays["rate"], 0, rail)
         waves[falling + region] -= np.where(window, drop, 0)
+        # the high bitline and the read cell's high node sag while SAE is up, until the wordline falls
+        high = "bl_" if value else "blb_"
+        wl_fall = start + 3 * NS
+        waves[wordline] = np.where(time > wl_fall, ramp(time, wl_fall, rail, 0), waves[wordline])
+        sag = ramp(time, sae + delays.get("sag_at", 0.05) * NS, 0, 1) - ramp(time, wl_fall + 0.2 * NS, 0, 1)
+        waves[high + region] -= np.where(window, delays.get("kick", 0.0) * sag, 0)
+        high_node, low_node = (f"{cell}.q", f"{cell}.qb")[::1 if value else -1]
+        waves[high_node] = rail - delays.get("dip", 0.0) * sag
+        waves[low_node] = np.zeros_like(time)
         winner = ("d_" if value != delays.get("flip", False) else "db_") + region
         waves[winner] += np.where(window, ramp(time, out, 0, rail), 0)
         waves["sensed_" + region] += np.where(window, ramp(time, out + 0.1 * NS, 0, rail), 0)
@@ -144,6 +153,46 @@ def test_wrong_value_counts_as_error():
     figures = figures_of(reads)
     assert figures["errors"] == 1
     assert figures["cold_sae_ns"] == pytest.approx(0.7, abs=2e-3)
+
+
+def test_kick_and_dip():
+    reads = [delays(kick=0.30, dip=0.012), delays(kick=0.08, dip=0.004),
+             delays(kick=0.05, dip=0.002), delays(kick=0.12, dip=0.020)]
+    figures = figures_of(reads)
+    assert figures["hot_kick_mv"] == pytest.approx(300, abs=2)
+    assert figures["cold_kick_mv"] == pytest.approx(80, abs=2)
+    assert figures["hot_cell_dip_mv"] == pytest.approx(20, abs=0.5)
+    assert figures["cold_cell_dip_mv"] == pytest.approx(4, abs=0.5)
+
+
+@pytest.mark.parametrize("order", [(0.06, 0.25), (0.25, 0.06)])
+def test_largest_kick_is_kept(order):
+    reads = [delays(kick=order[0]), delays(), delays(), delays(kick=order[1])]
+    figures = figures_of(reads)
+    assert figures["hot_kick_mv"] == pytest.approx(250, abs=2)
+    assert figures["cold_kick_mv"] == pytest.approx(0, abs=1)
+
+
+def test_sag_before_sense_enable_is_not_a_kick():
+    # the high bitline sags 0.4 ns before SAE rises, so from SAE on it only holds its lowered level
+    reads = [delays(kick=0.2, sag_at=-0.4), delays(), delays(), delays()]
+    figures = figures_of(reads)
+    assert figures["hot_kick_mv"] == pytest.approx(0, abs=1)
+
+
+def test_sag_after_wordline_falls_is_not_a_kick():
+    # SAE crosses 1.1 ns after the clock fall and the wordline falls at 3 ns, so this sag starts after it
+    reads = [delays(kick=0.2, dip=0.03, sag_at=1.93), delays(), delays(), delays()]
+    figures = figures_of(reads)
+    assert figures["hot_kick_mv"] == pytest.approx(0, abs=1)
+    assert figures["hot_cell_dip_mv"] == pytest.approx(0, abs=0.5)
+
+
+def test_missing_storage_node_raises():
+    waves = waves_for([delays()] * 4)
+    del waves["xcell_c5.qb"]
+    with pytest.raises(sense.MeasureError):
+        sense.check_waveforms(waves)
 
 
 def test_missing_signal_raises():
