@@ -1,4 +1,4 @@
-sense amplifier input offset, hot and cold, by bisection on the bitline differential
+sense amplifier input offset on the real column load, hot and cold, by bisection on the bitline split
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
 * The offsets are signed. Each is the V(BL) - V(BLB) at which the amplifier turns from
@@ -6,60 +6,85 @@ sense amplifier input offset, hot and cold, by bisection on the bitline differen
 .param dv_hot=0 dv_cold=0
 
 * supplies
+Vvdd vdd 0 {vdd}
 Vvddh vddh 0 {vhot}
 Vvddc vddc 0 {vdd}
 
-* bitlines precharged to the rail, BLB lowered by dv
-Vbl_h bl_h_src 0 {vhot + dv_hot / 2}
-Vblb_h blb_h_src 0 {vhot - dv_hot / 2}
-Rbl_h bl_h_src bl_h 20k
-Rblb_h blb_h_src blb_h 20k
-Cbl_h bl_h 0 4f
-Cblb_h blb_h 0 4f
-Vbl_c bl_c_src 0 {vdd + dv_cold / 2}
-Vblb_c blb_c_src 0 {vdd - dv_cold / 2}
-Rbl_c bl_c_src bl_c 20k
-Rblb_c blb_c_src blb_c 20k
-Cbl_c bl_c 0 8f
-Cblb_c blb_c 0 8f
-
-* sense enable through a kit buffer on each rail
+* Both bitlines float at the split that .ic sets, as they do when SAE fires. Leaving out the
+* read cell's current is the harder case, since in a read it keeps widening the split while
+* the amplifier resolves.
 Vsae sae_src 0 pwl(0 0 0.5n 0 0.6n {vdd})
-Xbuf_h sae_src 0 0 vddh vddh sae_h sky130_fd_sc_hd__buf_2
-Xbuf_c sae_src 0 0 vddc vddc sae_c sky130_fd_sc_hd__buf_2
+Vsel_h sel_h_src 0 {vdd}
+Vsel_c sel_c_src 0 0
+Xbuf_sae_h sae_src 0 0 vddh vddh sae_h sky130_fd_sc_hd__buf_2
+Xbuf_sae_c sae_src 0 0 vddc vddc sae_c sky130_fd_sc_hd__buf_2
+Xbuf_sel_h sel_h_src 0 0 vdd vdd sel_h sky130_fd_sc_hd__buf_2
+Xbuf_sel_c sel_c_src 0 0 vdd vdd sel_c sky130_fd_sc_hd__buf_2
+Csae_h sae_h 0 4.2f $ wire estimate, 16 columns at 2.6 um
+Csae_c sae_c 0 4.2f $ wire estimate, 16 columns at 2.6 um
 
+* Each bitline is the column's own capacitance without the amplifier, from an AC run of the
+* column schematic at 100 MHz (cells with the wordline low, precharge off, write driver off and
+* the wire estimate of 3.4 um a row). The least over the corners is taken, sf_cold, since the
+* smallest bitline moves most under the amplifier's kick. Hot 4 rows: 3.75 fF (4.33 fF at
+* fs_hot). Cold 12 rows: 8.37 fF (9.45 fF at ss_cold).
+Cbl_h bl_h 0 3.75f
+Cblb_h blb_h 0 3.75f
+Cbl_c bl_c 0 8.37f
+Cblb_c blb_c 0 8.37f
 Xsa_h sae_h bl_h blb_h d_h db_h vddh 0 sense_amp_hot
 Xsa_c sae_c bl_c blb_c d_c db_c vddc 0 sense_amp
-Cd_h d_h 0 3f $ multiplexer gate and wire estimate
-Cdb_h db_h 0 3f $ multiplexer gate and wire estimate
-Cd_c d_c 0 3f $ multiplexer gate and wire estimate
-Cdb_c db_c 0 3f $ multiplexer gate and wire estimate
+
+* outputs into the multiplexer, with the top's 20 um of wire on each
+Cd_h d_h 0 2f $ wire estimate, 20 um
+Cdb_h db_h 0 2f $ wire estimate, 20 um
+Cd_c d_c 0 2f $ wire estimate, 20 um
+Cdb_c db_c 0 2f $ wire estimate, 20 um
+Xmux sel_h sel_c d_h db_h d_c db_c q vdd 0 output_mux
+Cq q 0 10f
+
+* split bitlines
+.ic v(bl_h)={vhot + dv_hot / 2} v(blb_h)={vhot - dv_hot / 2}
+.ic v(bl_c)={vdd + dv_cold / 2} v(blb_c)={vdd - dv_cold / 2}
+.ic v(xmux.true_n)={vdd} v(xmux.comp_n)=0
 
 .control
-save v(d_h) v(db_h) v(d_c) v(db_c)
+save v(d_h) v(db_h) v(d_c) v(db_c) v(vddh) v(vddc)
 setplot const
 let low_hot = -0.15
 let high_hot = 0.15
 let low_cold = -0.15
 let high_cold = 0.15
-let unresolved = 0
+let unresolved_hot = 0
+let unresolved_cold = 0
 let step = 0
 
-* D high means the amplifier read BL as higher, so the threshold lies below this dv
+* D high means the amplifier read BL as higher, so the threshold lies below this dv.
+* An output pair still apart by less than half the rail at the end counts as unresolved.
 while step < 12
   let mid_hot = (low_hot + high_hot) / 2
   let mid_cold = (low_cold + high_cold) / 2
   alterparam dv_hot = $&mid_hot
   alterparam dv_cold = $&mid_cold
   reset
-  tran 5p 1.6n
+  tran 5p 1.8n
   let last = length(v(d_h)) - 1
   let win_hot = v(d_h)[last] - v(db_h)[last]
   let win_cold = v(d_c)[last] - v(db_c)[last]
+  let apart_hot = abs(win_hot) > v(vddh)[last] / 2
+  let apart_cold = abs(win_cold) > v(vddc)[last] / 2
   set win_hot = $&win_hot
   set win_cold = $&win_cold
+  set apart_hot = $&apart_hot
+  set apart_cold = $&apart_cold
   destroy all
   setplot const
+  if $apart_hot = 0
+    let unresolved_hot = unresolved_hot + 1
+  end
+  if $apart_cold = 0
+    let unresolved_cold = unresolved_cold + 1
+  end
   if $win_hot > 0
     let high_hot = mid_hot
   else
@@ -73,9 +98,15 @@ while step < 12
   let step = step + 1
 end
 
+* An offset is printed only if both ends of its bracket moved and every step resolved,
+* so a threshold outside +-150 mV or a stuck amplifier leaves the figure missing.
 let hot_offset_mv = 500 * (low_hot + high_hot)
 let cold_offset_mv = 500 * (low_cold + high_cold)
-echo "hot_offset_mv = $&hot_offset_mv"
-echo "cold_offset_mv = $&cold_offset_mv"
+if (low_hot > -0.15) & (high_hot < 0.15) & (unresolved_hot = 0)
+  echo "hot_offset_mv = $&hot_offset_mv"
+end
+if (low_cold > -0.15) & (high_cold < 0.15) & (unresolved_cold = 0)
+  echo "cold_offset_mv = $&cold_offset_mv"
+end
 .endc
 .end
