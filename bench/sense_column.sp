@@ -30,13 +30,14 @@ Xbuf_go_c go_c_src 0 0 vdd vdd go_c sky130_fd_sc_hd__buf_2
 Xbuf_sel_h sel_h_src 0 0 vdd vdd sel_h sky130_fd_sc_hd__buf_2
 Xbuf_sel_c sel_c_src 0 0 vdd vdd sel_c sky130_fd_sc_hd__buf_2
 
-* decoder stand-in, one path a selected row: buffer, NAND3, NOR2, inverter to ROW_B
+* decoder path of one selected row: buffer as the WLEN driver, the predecoder's NAND3, the row NOR2,
+* and a kit inverter in place of the 1/1 um row inverter
 .subckt decoder_path REQ ROW_B VDD
 Xbuf REQ 0 0 VDD VDD wlen sky130_fd_sc_hd__buf_2
-Xnand wlen VDD VDD 0 0 VDD VDD pb_b sky130_fd_sc_hd__nand3_1
-Cpb_b pb_b 0 10f $ wire estimate, predecode line over 16 rows
-Xnor pb_b 0 0 0 VDD VDD row sky130_fd_sc_hd__nor2_1
-Cdec row 0 3f $ wire estimate
+Xnand wlen VDD VDD pb_b VDD 0 gate_nand3
+Cpb_b pb_b 0 5.4f $ wire estimate, predecode line over 16 rows
+Xnor pb_b 0 row VDD 0 gate_nor2
+Cdec row 0 0.5f $ wire estimate
 Xinv row 0 0 VDD VDD ROW_B sky130_fd_sc_hd__inv_2
 .ends
 Xdec_h0 row_h0_src row_b_h0 vdd decoder_path
@@ -44,24 +45,16 @@ Xdec_h1 row_h1_src row_b_h1 vdd decoder_path
 Xdec_c4 row_c4_src row_b_c4 vdd decoder_path
 Xdec_c5 row_c5_src row_b_c5 vdd decoder_path
 
-* wordline driver stand-ins: the hot one reads through a rail switch with its n-well on VDDW
-* The read switch is held on, as the rail switch holds it on every access but a hot write.
-XMswitch_h vwl vwl_gate vddh vddw sky130_fd_pr__pfet_01v8 w=8.0 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
-Vswitch_gate vwl_gate 0 0
-.subckt wl_standin_hot ROW_B WL VWL VDDW
-XMp WL ROW_B VWL VDDW sky130_fd_pr__pfet_01v8 w=4.0 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMn WL ROW_B 0 0 sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Cwire WL 0 4.2f $ wire estimate, 16 columns at 2.6 um
-.ends
-.subckt wl_standin_cold ROW_B WL VDDC
-XMp WL ROW_B VDDC VDDC sky130_fd_pr__pfet_01v8 w=3.0 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XMn WL ROW_B 0 0 sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Cwire WL 0 4.2f $ wire estimate, 16 columns at 2.6 um
-.ends
-Xwl_h0 row_b_h0 wl_h0 vwl vddw wl_standin_hot
-Xwl_h1 row_b_h1 wl_h1 vwl vddw wl_standin_hot
-Xwl_c4 row_b_c4 wl_c4 vddc wl_standin_cold
-Xwl_c5 row_b_c5 wl_c5 vddc wl_standin_cold
+* wordline drivers: the hot ones read through the rail switch, held on its read rail as on every access but a hot write
+Xrail 0 vwl vddh vddw 0 hot_rail_switch
+Xwl_h0 row_b_h0 wl_h0 vwl vddw 0 wl_driver_dual
+Xwl_h1 row_b_h1 wl_h1 vwl vddw 0 wl_driver_dual
+Xwl_c4 row_b_c4 wl_c4 vddc 0 wl_driver
+Xwl_c5 row_b_c5 wl_c5 vddc 0 wl_driver
+Cwl_h0 wl_h0 0 4.2f $ wire estimate, 16 columns at 2.6 um
+Cwl_h1 wl_h1 0 4.2f $ wire estimate, 16 columns at 2.6 um
+Cwl_c4 wl_c4 0 4.2f $ wire estimate, 16 columns at 2.6 um
+Cwl_c5 wl_c5 0 4.2f $ wire estimate, 16 columns at 2.6 um
 
 * the other 15 cells of each selected row, bitlines held at the rail
 .subckt row_load_hot WL VDDH
