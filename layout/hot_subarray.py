@@ -206,16 +206,16 @@ def draw_tap_row():
 # Wordline driver, one a row, left of the array and mirrored with its row. Both devices are
 # folded in two along vertical strips that run through all four rows, so the sources sit on
 # the row edges and are shared with the next row, and the drains meet in the middle.
-NTAP = (-4.68, -4.27)
-NTAP_X = sum(NTAP) / 2
-DRV_P = (-3.97, -1.97)                         # two 2.0 um fingers, 4.0 um
+DRV_P = (-5.97, -1.97)                         # two 4.0 um fingers, 8.0 um
 DRV_N = (-1.45, -0.95)                         # two 0.5 um fingers, 1.0 um
+NTAP = (DRV_P[0] - 0.71, DRV_P[0] - 0.3)
+NTAP_X = sum(NTAP) / 2
 DRV_N_X = sum(DRV_N) / 2
 VWL_X = sum(DRV_P) / 2
 DRV_GATES = ((0.67, 0.82), (1.10, 1.25))
 DRV_MID = CELL_H / 2
 ROW_B_X = DRV_N[1] + 0.335
-P_CONTACTS = [DRV_P[0] + 0.2 + 0.4 * k for k in range(5)]
+P_CONTACTS = [DRV_P[0] + 0.2 + 0.4 * k for k in range(10)]
 DRV_NWELL = (NTAP[0] - 0.18, DRV_P[1] + 0.18)
 
 
@@ -275,20 +275,23 @@ def draw_driver():
     return cell
 
 
-# Rail switch. The two 8 um PMOS continue the driver's PMOS strip below row 0 as eight 2 um
-# fingers, so they share its VDDW n-well and its VWL line. Contact rows run down from y = 0
-# at a 0.43 um pitch: VWL, VDDH, VWL, VDDH, VWL, VDDW, VWL, VDDW, VWL.
+# Rail switch. The 12 um and 8 um PMOS continue the driver's PMOS strip below row 0 as five 4 um
+# fingers, two on GATE_W and three on GATE_H, so they share its VDDW n-well and its VWL line.
+# Contact rows run down from y = 0 at a 0.43 um pitch.
 SWITCH_PITCH = 0.43
-SWITCH_ROWS = ["VWL", "VDDH", "VWL", "VDDH", "VWL", "VDDW", "VWL", "VDDW", "VWL"]
-WELL_TAP_ROWS = (5, 7)                          # n-well taps on the VDDW rows
-VDDH_X = -3.6
+SWITCH_ROWS = ["VWL", "VDDW", "VWL", "VDDH", "VWL", "VDDH"]
+WELL_TAP_ROWS = (1,)                            # n-well taps on the VDDW row
+GATE_W_FINGERS, GATE_H_FINGERS = (0, 1), (2, 3, 4)
+VDDH_X = VWL_X - 0.63
+VDDH_RAIL_ROW = 3                               # its met1 runs on into the tap row's VDDH rail
 GATE_BAR = (DRV_P[1] + 0.075, DRV_P[1] + 0.225)
 SWITCH_CONTACT_X = DRV_P[1] + 0.36
-GATE_H_ROW, GATE_W_ROW = 2, 6                   # contact rows beside the gate contacts
-CAP_GATE_ROW = 6
-CAP_X, CAP_Y = -7.7, -2.285                     # MOS capacitor, 2 x 2 um, left of the drivers
-LOGIC_X, LOGIC_Y = -10.1, -9.45                 # origin of the switch's gate row
-GLOBAL_VSS_X = -11.0
+GATE_W_Y, GATE_H_Y = -0.5, -1.75
+
+# VWL capacitor, above the gate row, with its gate on the driver source row between rows 1 and 2
+CAP_LENGTH, CAP_WIDTH = 3.0, 4.0
+CAP_GATE_Y = 2 * CELL_H
+CAP_X, CAP_Y = DRV_NWELL[0] - 0.54 - CAP_LENGTH - 0.36, CAP_GATE_Y + 0.36
 
 
 def switch_row_y(row):
@@ -301,7 +304,7 @@ def draw_switch(cell):
     pen.box("diff", DRV_P[0], bottom - 0.125, DRV_P[1], 0)
     pen.box("psdm", DRV_P[0] - 0.125, bottom - 0.25, DRV_P[1] + 0.125, 0)
     pen.box("tap", NTAP[0], bottom - 0.125, NTAP[1], 0)
-    pen.box("nsdm", NTAP[0] - 0.125, LOGIC_Y + VDDW_RAIL_Y, NTAP[1] + 0.125, 0)
+    pen.box("nsdm", NTAP[0] - 0.125, bottom - 0.25, NTAP[1] + 0.125, 0)
     pen.box("nwell", DRV_NWELL[0], bottom - 0.31, DRV_NWELL[1], 0)
 
     # contact rows (row 0 is the driver's source row)
@@ -316,7 +319,7 @@ def draw_switch(cell):
             pen.via(VWL_X, y)
         elif net == "VDDH":
             pen.via(VDDH_X, y)
-            if row == 3:
+            if row == VDDH_RAIL_ROW:
                 right = 0
         if row in WELL_TAP_ROWS:
             left = NTAP_X - 0.16
@@ -325,22 +328,20 @@ def draw_switch(cell):
             pen.mcon(NTAP_X, y)
             if net == "VDDW":
                 pen.via(NTAP_X, y)
-        if row == CAP_GATE_ROW:
-            left = CAP_X + 1.0 - 0.145
         pen.box("met1", left, y - 0.13, right, y + 0.13)
+    vddh_rows = [switch_row_y(row) for row, net in enumerate(SWITCH_ROWS) if net == "VDDH"]
     pen.box("met2", VWL_X - 0.13, bottom - 0.16, VWL_X + 0.13, 0)
-    pen.box("met2", VDDH_X - 0.13, switch_row_y(3) - 0.16, VDDH_X + 0.13, switch_row_y(1) + 0.16)
-    pen.box("met2", NTAP_X - 0.13, LOGIC_Y + 5.35 - 0.16, NTAP_X + 0.13, 0)
+    pen.box("met2", VDDH_X - 0.13, min(vddh_rows) - 0.16, VDDH_X + 0.13, max(vddh_rows) + 0.16)
+    pen.box("met2", NTAP_X - 0.13, switch_row_y(SWITCH_ROWS.index("VDDW")) - 0.16, NTAP_X + 0.13, 0)
 
-    # gate fingers, four on GATE_H above four on GATE_W, each set joined by a bar at the right
-    for finger in range(8):
+    # gate fingers, each set joined by a bar at the right with its contact beside it
+    for finger in range(len(SWITCH_ROWS) - 1):
         y = -SWITCH_PITCH * (finger + 0.5)
         pen.box("poly", DRV_P[0] - 0.13, y - 0.075, GATE_BAR[1], y + 0.075)
-    for first, row in ((0, GATE_H_ROW), (4, GATE_W_ROW)):
-        top = -SWITCH_PITCH * (first + 0.5) + 0.075
-        low = -SWITCH_PITCH * (first + 3.5) - 0.075
+    for fingers, y in ((GATE_W_FINGERS, GATE_W_Y), (GATE_H_FINGERS, GATE_H_Y)):
+        top = -SWITCH_PITCH * (fingers[0] + 0.5) + 0.075
+        low = -SWITCH_PITCH * (fingers[-1] + 0.5) - 0.075
         pen.box("poly", GATE_BAR[0], low, GATE_BAR[1], top)
-        y = switch_row_y(row)
         pen.box("poly", GATE_BAR[1] - 0.05, y - 0.165, SWITCH_CONTACT_X + 0.135, y + 0.165)
         pen.licon(SWITCH_CONTACT_X, y)
         pen.square("npc", SWITCH_CONTACT_X, y, 0.185)
@@ -349,55 +350,63 @@ def draw_switch(cell):
         pen.via(SWITCH_CONTACT_X, y)
         pen.square("met1", SWITCH_CONTACT_X, y, 0.16)
 
-    # GATE_W drops straight to the gate row in met2; GATE_H crosses over it in met3
-    gate_w_y = switch_row_y(GATE_W_ROW)
-    pen.box("met2", SWITCH_CONTACT_X - 0.13, LOGIC_Y + TRACKS["T3"] - 0.13, SWITCH_CONTACT_X + 0.13,
-            gate_w_y + 0.16)
-    gate_h_y = switch_row_y(GATE_H_ROW)
-    landing_x = LOGIC_X + 3.6
-    bend_y = switch_row_y(4)
-    pen.square("met2", SWITCH_CONTACT_X, gate_h_y, 0.185)
-    pen.square("via2", SWITCH_CONTACT_X, gate_h_y, 0.1)
-    pen.square("met3", SWITCH_CONTACT_X, gate_h_y, 0.185)
-    pen.box("met3", SWITCH_CONTACT_X - 0.15, bend_y - 0.15, SWITCH_CONTACT_X + 0.15, gate_h_y)
-    pen.box("met3", landing_x - 0.15, bend_y - 0.15, SWITCH_CONTACT_X + 0.15, bend_y + 0.15)
-    landing_y = LOGIC_Y + TRACKS["T3"]
-    pen.box("met3", landing_x - 0.15, landing_y, landing_x + 0.15, bend_y + 0.15)
-    pen.square("met3", landing_x, landing_y, 0.185)
-    pen.square("via2", landing_x, landing_y, 0.1)
-    pen.square("met2", landing_x, landing_y, 0.185)
+    # Both gates go over the drivers' supply lines to the gate row in met3. GATE_H lands
+    # left of GATE_W, so it runs on the lower track and the two never cross.
+    track_y = LOGIC_Y + TRACKS["T3"]
+    for y, landing_x in ((GATE_W_Y, LOGIC_X + 8.5), (GATE_H_Y, LOGIC_X + 3.6)):
+        for x, y_via in ((SWITCH_CONTACT_X, y), (landing_x, track_y)):
+            pen.square("met2", x, y_via, 0.185)
+            pen.square("via2", x, y_via, 0.1)
+            pen.square("met3", x, y_via, 0.185)
+        pen.box("met3", landing_x - 0.15, y - 0.15, SWITCH_CONTACT_X, y + 0.15)
+        pen.box("met3", landing_x - 0.15, y - 0.15, landing_x + 0.15, track_y)
+
+    # gate row supplies: VSS along the bottom to the array's boundary line, VDDW onto the
+    # drivers' well tap, and the gate row's n-well joined to the drivers'
+    rail_end = LOGIC_X + ROW_SPAN[1]
+    vss_y = LOGIC_Y + VSS_RAIL_Y
+    pen.box("met1", rail_end - 0.1, vss_y - 0.17, 0.16, vss_y + 0.17)
+    pen.via(0, vss_y)
+    pen.box("met2", -0.13, vss_y - 0.16, 0.13, TAP_Y)
+    vddw_y = LOGIC_Y + VDDW_RAIL_Y
+    pen.box("met1", rail_end - 0.1, vddw_y - 0.17, NTAP_X + 0.16, vddw_y + 0.17)
+    pen.box("nwell", rail_end - 0.1, LOGIC_Y + P_BOTTOM - 0.18, DRV_NWELL[0] + 0.1, vddw_y + 0.45)
 
     draw_vwl_capacitor(pen)
-    pen.box("met2", -0.13, LOGIC_Y + VSS_RAIL_Y - 0.16, 0.13, TAP_Y)
 
 
 def draw_vwl_capacitor(pen):
     """NMOS capacitor on VWL with its source, drain and body on VSS."""
     x0, y0 = CAP_X, CAP_Y
-    pen.box("diff", x0 - 0.36, y0, x0 + 2.36, y0 + 2.0)
-    pen.box("nsdm", x0 - 0.485, y0 - 0.125, x0 + 2.485, y0 + 2.125)
-    pen.box("poly", x0, y0 - 0.13, x0 + 2.0, y0 + 2.13)
-    gate_y = switch_row_y(CAP_GATE_ROW)
-    pen.box("poly", x0 + 0.865, gate_y - 0.165, x0 + 1.135, y0)
-    pen.licon(x0 + 1.0, gate_y)
-    pen.square("npc", x0 + 1.0, gate_y, 0.185)
-    pen.box("li", x0 + 0.915, gate_y - 0.165, x0 + 1.085, gate_y + 0.165)
-    pen.mcon(x0 + 1.0, gate_y)
+    x1, y1 = x0 + CAP_LENGTH, y0 + CAP_WIDTH
+    middle = x0 + CAP_LENGTH / 2
+    pen.box("diff", x0 - 0.36, y0, x1 + 0.36, y1)
+    pen.box("nsdm", x0 - 0.485, y0 - 0.125, x1 + 0.485, y1 + 0.125)
+    pen.box("poly", x0, y0 - 0.13, x1, y1 + 0.13)
 
-    bar_y = y0 + 2.0 + 0.475
-    for x in (x0 - 0.215, x0 + 2.215):
-        for k in range(5):
+    # gate to the VWL source row of the drivers
+    pen.box("poly", middle - 0.135, CAP_GATE_Y, middle + 0.135, y0)
+    pen.poly_contact(middle, CAP_GATE_Y)
+    pen.mcon(middle, CAP_GATE_Y)
+    pen.box("met1", middle - 0.145, CAP_GATE_Y - 0.16, P_CONTACTS[0], CAP_GATE_Y + 0.16)
+
+    # source, drain and body tap to the gate row's VSS line
+    bar_y = y1 + 0.475
+    contacts = int((CAP_WIDTH - 0.23) / 0.4) + 1
+    for x in (x0 - 0.215, x1 + 0.215):
+        for k in range(contacts):
             pen.licon(x, y0 + 0.2 + 0.4 * k)
         pen.box("li", x - 0.085, y0 + 0.035, x + 0.085, bar_y)
-    pen.square("tap", x0 + 1.0, bar_y, 0.205)
-    pen.square("psdm", x0 + 1.0, bar_y, 0.33)
-    pen.licon(x0 + 1.0, bar_y)
-    pen.box("li", x0 - 0.3, bar_y - 0.085, x0 + 2.3, bar_y + 0.085)
-    for x in (x0 - 0.215, x0 + 1.0, x0 + 2.215):
+    pen.square("tap", middle, bar_y, 0.205)
+    pen.square("psdm", middle, bar_y, 0.33)
+    pen.licon(middle, bar_y)
+    pen.box("li", x0 - 0.3, bar_y - 0.085, x1 + 0.3, bar_y + 0.085)
+    for x in (x0 - 0.215, middle, x1 + 0.215):
         pen.mcon(x, bar_y)
-    pen.box("met1", GLOBAL_VSS_X - 0.16, bar_y - 0.16, x0 + 2.36, bar_y + 0.16)
-    pen.via(GLOBAL_VSS_X, bar_y)
-    pen.box("met2", GLOBAL_VSS_X - 0.13, LOGIC_Y - 0.31, GLOBAL_VSS_X + 0.13, bar_y + 0.16)
+    vss_x = LOGIC_X + LOGIC_VSS_X
+    pen.box("met1", x0 - 0.36, bar_y - 0.16, max(vss_x, x1 + 0.215) + 0.16, bar_y + 0.16)
+    pen.via(vss_x, bar_y)
+    pen.box("met2", vss_x - 0.13, LOGIC_Y + VSS_RAIL_Y - 0.16, vss_x + 0.13, bar_y + 0.16)
 
 
 # Gate row of the rail switch, a strip of hand-placed static gates on VDDW with the NMOS
@@ -407,6 +416,12 @@ N_BOTTOM, P_BOTTOM, CONTACT_Y = 0.35, 3.15, 2.15
 VSS_RAIL_Y, VDDW_RAIL_Y = -0.15, 5.35
 TRACKS = {"T1": 1.45, "T2": 1.9, "T3": 2.7}
 ROW_SPAN = (-1.1, 10.26)
+
+# The gate row sits left of the drivers, clear of their n-well, with its VDDW rail on the well
+# tap of driver row 1.
+LOGIC_X = DRV_NWELL[0] - 0.4 - ROW_SPAN[1]
+LOGIC_Y = 1.5 * CELL_H - VDDW_RAIL_Y
+LOGIC_VSS_X = 10.0                              # VSS line up past the gate row's right end
 
 
 def contact_rows(y0, y1):
@@ -548,12 +563,8 @@ def draw_switch_gates(cell):
         y = TRACKS[track]
         pen.box("met2", min(xs) - 0.16, y - 0.13, max(xs) + 0.16, y + 0.13)
 
-    # GATE_H's met3 landing
-    pen.box("met2", feed_h["A"] - 0.16, TRACKS["T3"] - 0.13, 3.6 + 0.185, TRACKS["T3"] + 0.13)
-
-    # supplies: VDDW from its met2 line, VSS to the array's boundary line and the capacitor's
-    for x, y in ((NTAP_X - LOGIC_X, VDDW_RAIL_Y), (-LOGIC_X, VSS_RAIL_Y), (GLOBAL_VSS_X - LOGIC_X, VSS_RAIL_Y)):
-        pen.via(x, y)
+    # VSS line to the capacitor
+    pen.via(LOGIC_VSS_X, VSS_RAIL_Y)
     return inv0["A"] + 0.5
 
 
