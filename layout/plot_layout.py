@@ -36,7 +36,7 @@ def main():
     view.set_config("background-color", "#ffffff")
     view.set_config("grid-visible", "false")
     view.zoom_fit()
-    view.save_image(str(PNG), 1600, 300)
+    view.save_image(str(PNG), 1600, 210)
 
 
 if __name__ == "__main__":

@@ -15,3 +15,6 @@ implants must be 0.38 um apart or merged.
 
 The capacitor moved 0.1 um to the left, and the tap strip's nsdm runs down until it overlaps the gate row's tap,
 so those two implants are one shape.
+
+The gate row has since moved beside the drivers and the capacitor above it, so the tap strip's implant now ends
+with the switch. The capacitor's implant is kept 0.47 um from the strip's.
