@@ -2,7 +2,7 @@
 .subckt hot_rail_switch RAIL_W VWL VDDH VDDW VSS
 
 * rail switches, n-wells on VDDW
-XPH VWL GATE_H VDDH VDDW sky130_fd_pr__pfet_01v8 w=12.0 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ in series with an 8 um driver on every read, back-biased
+XPH VWL GATE_H VDDH VDDW sky130_fd_pr__pfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ in series with a 16 um driver on every read, back-biased
 XPW VWL GATE_W VDDW VDDW sky130_fd_pr__pfet_01v8 w=8.0 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ the rail has the half cycle before the wordline to settle
 
 * Each NOR waits for the other switch's gate to be high, so both gates are never low together.

@@ -3,12 +3,12 @@
 
 * clocked tail and input pair
 XMtail TAIL SAE VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as wide as the pair, so the tail leaves the pair most of the headroom
-XMin_bl X_BL BL TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.40 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 0.8 um2 of gate for matching, offset sigma 15 to 22 mV
-XMin_blb X_BLB BLB TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.40 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 0.8 um2 of gate for matching, offset sigma 15 to 22 mV
+XMin_bl X_BL BL TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.25 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ short, so the stack resolves fast on 1.33 V; offset sigma about 19 mV, far under the hot split
+XMin_blb X_BLB BLB TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.25 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ short, so the stack resolves fast on 1.33 V; offset sigma about 19 mV, far under the hot split
 
 * cross-coupled latch
-XMn_bl OUT_BL OUT_BLB X_BL VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.30 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ long, its mismatch is the second offset term
-XMn_blb OUT_BLB OUT_BL X_BLB VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.30 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ long, its mismatch is the second offset term
+XMn_bl OUT_BL OUT_BLB X_BL VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ slightly long, its mismatch is the second offset term
+XMn_blb OUT_BLB OUT_BL X_BLB VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ slightly long, its mismatch is the second offset term
 XMp_bl OUT_BL OUT_BLB VPWR VPWR sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ regeneration, holds the winning side high
 XMp_blb OUT_BLB OUT_BL VPWR VPWR sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ regeneration, holds the winning side high
 
