@@ -11,7 +11,7 @@ XMpre3_n PRE_B PRE2 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.15 ad=0.435 as
 
 * sense timer, its delay set by one long pull-down
 XMt1_p T1 GO VPWR VPWR sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ fast recovery
-XMt1_n T1 GO VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1.6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long, covers the drawn wordline's rise; the least hot split is at sf_cold
+XMt1_n T1 GO VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long, covers the drawn wordline's rise; the least hot split is at sf_cold
 XMt2_p T2 T1 VPWR VPWR sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ wide, so slow PMOS on 1.33 V add little at sf_cold
 XMt2_n T2 T1 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
 
