@@ -5,6 +5,8 @@ import os
 import sys
 from pathlib import Path
 
+import numpy as np
+
 if __package__ in (None, ""):
     sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
@@ -190,12 +192,61 @@ def powerup(waves):
 
 
 POWERUP_BENCHES = ("powerup", "powerup_reverse")
+VWL_SETTLE_NS = 3.0
+
+
+def words_before(cycles, stop):
+    """Contents of every written word after the writes of cycles[:stop]."""
+    memory = {}
+    for cycle in cycles[:stop]:
+        if cycle.op == "write":
+            memory[cycle.address] = cycle.data
+    return memory
+
+
+def reset_mid_write(waves, cycles, vdd, vhot):
+    """Bits lost in other words, the hot wordline rail after reset, and how much of the cut word was written."""
+    index = patterns.RESET_CYCLE
+    cut = cycles[index]
+    if cut.op != "write" or not cut.hot:
+        raise MeasureError(f"cycle {index} must be a hot write")
+    fall = patterns.fall_ns(index) * NS
+    next_rise = patterns.rise_ns(index + 1) * NS
+    asserted = first_crossing(waves.time, waves["rst_n"], vdd / 2, "fall", fall, next_rise)
+    selected = waves[wordline_name(cut)]
+    raised = first_crossing(waves.time, selected, vhot / 2, "rise", fall, next_rise)
+    if value_at(waves.time, selected, asserted) < vhot / 2:
+        raise MeasureError("RST_N falls outside the wordline pulse of the cut write")
+
+    deviation = np.abs(waves["x1.xhot.vwl"] - vhot)
+    after = (waves.time >= asserted + VWL_SETTLE_NS * NS) & (waves.time <= next_rise)
+    if not np.any(after):
+        raise MeasureError("no VWL samples between the settling time and the next rising edge")
+
+    before = words_before(cycles, index)
+    disturbed, written = 0, None
+    for read_index, cycle in enumerate(cycles):
+        if cycle.op != "read" or read_index <= index:
+            continue
+        word = q_word(waves, patterns.rise_ns(read_index + 1) * NS - SETTLE_NS * NS, vdd)
+        if cycle.address == cut.address:
+            written = patterns.WIDTH - bin(word ^ cut.data).count("1")
+        elif cycle.address not in before:
+            raise MeasureError(f"cycle {read_index} reads word {cycle.address}, which was never written")
+        else:
+            disturbed += bin(word ^ before[cycle.address]).count("1")
+    if written is None:
+        raise MeasureError("the sequence never reads back the cut word")
+    return {"disturbed_bits": disturbed, "vwl_after_reset_mv": float(deviation[after].max()) * 1e3,
+            "written_new_bits": written, "reset_after_wordline_ns": (asserted - raised) / NS}
 
 
 def figures(bench, waves, vdd, vhot):
     if bench in POWERUP_BENCHES:
         return powerup(waves)
     cycles = patterns.SEQUENCES[bench]
+    if bench == "reset_mid_write":
+        return reset_mid_write(waves, cycles, vdd, vhot)
     result = {"errors": read_errors(waves, cycles, vdd)}
     if bench == "read_access":
         hot, cold = access_times(waves, cycles, vdd)

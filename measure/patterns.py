@@ -43,6 +43,15 @@ def fall_ns(index):
     return rise_ns(index) + PERIOD_NS / 2
 
 
+def initial_words(cycles):
+    """Word that every cell row holds at time zero: the complement of its first write, so every write must flip it."""
+    words = {}
+    for cycle in cycles:
+        if cycle.op == "write" and cycle.address not in words:
+            words[cycle.address] = ~cycle.data & ((1 << WIDTH) - 1)
+    return {address: words.get(address, 0) for address in range(len(HOT_WORDS) + 12)}
+
+
 def expected_reads(cycles):
     """Map each read cycle's index to the word that it must return."""
     memory = {}
@@ -129,9 +138,44 @@ def _active_power():
 ACTIVE_POWER = _active_power()
 POWER_FIRST = len(ACTIVE_POWER) - POWER_CYCLES
 
+# Hot word 2 is rewritten with its complement, and RST_N falls in the middle of that write's wordline pulse.
+RESET_WORD = 2
+RESET_OLD = 0x0F0F
+RESET_NEW = 0xF0F0
+RESET_CYCLE = 7
+RESET_AFTER_FALL_NS = 1.0
+RESET_WIDTH_NS = 3.0
+
+RESET_MID_WRITE = [
+    idle(),
+    write(0, 0x3C3C),
+    write(1, 0x5555),
+    write(RESET_WORD, RESET_OLD),
+    write(3, 0xAAAA),
+    write(5, 0x9669),
+    write(10, 0x6996),
+    write(RESET_WORD, RESET_NEW),
+    idle(),
+    read(0),
+    read(1),
+    read(3),
+    read(5),
+    read(10),
+    read(RESET_WORD),
+    idle(),
+]
+
+
+def reset_pulse_ns():
+    """RST_N low and high again at the bench's source, inside the low phase of the interrupted write."""
+    start = fall_ns(RESET_CYCLE) + RESET_AFTER_FALL_NS
+    return start, start + RESET_WIDTH_NS
+
+
 SEQUENCES = {
     "read_access": READ_ACCESS,
     "march": MARCH,
     "read_energy": READ_ENERGY,
     "active_power": ACTIVE_POWER,
+    "reset_mid_write": RESET_MID_WRITE,
 }

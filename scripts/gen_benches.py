@@ -39,9 +39,14 @@ COMMON_SAVES = ["clk"] + [f"q{i}" for i in range(WIDTH)] + [
     "x1.dh0", "x1.dbh0", "x1.dc0", "x1.dbc0", "x1.pre_b_h", "x1.pre_b_c",
 ] + [f"x1.cwl{row}" for row in range(12)]
 CURRENTS = ["i(vvdd)", "i(vvddc)", "i(vvddw)", "i(vvddh)"]
+RESET_SAVES = ["clk", "rst_n"] + [f"q{i}" for i in range(WIDTH)] + [
+    "x1.wlen", "x1.wen_h", "x1.rail_w", "x1.xhot.vwl"] + [f"x1.xhot.wl{row}" for row in range(4)]
 
-# Keeper node of each output multiplexer that is high when Q is high
+# Keeper node of each output multiplexer that is high when Q is high, and its partner
 MUX_TRUE_NODE = "x1.xmux{bit}.comp_n"
+MUX_COMP_NODE = "x1.xmux{bit}.true_n"
+HOT_ROWS = len(patterns.HOT_WORDS)
+COLD_ROWS = 12
 
 
 def pwl(points):
@@ -74,11 +79,59 @@ def input_levels(cycles):
     return steps
 
 
+def reset_source(pulse):
+    """RST_N released before the first edge, and pulled low once more over pulse (start, stop) if given."""
+    release = patterns.RESET_RELEASE_NS
+    points = [(0, "0"), (release, "0"), (release + patterns.EDGE_NS, "{vdd}")]
+    if pulse:
+        start, stop = pulse
+        points += [(start, "{vdd}"), (start + patterns.EDGE_NS, "0"),
+                   (stop, "0"), (stop + patterns.EDGE_NS, "{vdd}")]
+    return "PWL(" + " ".join(f"{time:g}n {level}" if time else f"0 {level}" for time, level in points) + ")"
+
+
+def reset_state():
+    """Nodesets of the internal supplies and control lines as reset leaves them, with CLK low and no access."""
+    high, hot = "{vdd}", "{vhot}"
+    nets = {"x1.xhot.vwl": hot}
+    nets.update({f"x1.ar{i}": "0" for i in range(4)})
+    nets.update({f"x1.dr{i}": "0" for i in range(WIDTH)})
+    for name in ("acc_h", "acc_c", "wr", "rail_w", "sel_h", "sel_c", "wlen", "wen_h", "wen_c", "go_h", "go_c",
+                 "pre_b_h", "pre_b_c", "sae_h", "sae_c", "sensed_h", "sensed_c"):
+        nets[f"x1.{name}"] = "0"
+    nets.update({"x1.pre_req_h": high, "x1.pre_req_c": high})
+    nets.update({f"x1.row_b{row}": high for row in range(HOT_ROWS + COLD_ROWS)})
+    nets.update({f"x1.xhot.wl{row}": "0" for row in range(HOT_ROWS)})
+    nets.update({f"x1.cwl{row}": "0" for row in range(COLD_ROWS)})
+    for column in range(WIDTH):
+        nets.update({f"x1.hbl{column}": hot, f"x1.hblb{column}": hot,
+                     f"x1.cbl{column}": high, f"x1.cblb{column}": high})
+        nets.update({f"x1.dh{column}": "0", f"x1.dbh{column}": "0", f"x1.dc{column}": "0", f"x1.dbc{column}": "0"})
+    items = [f"v({net})={level}" for net, level in nets.items()]
+    return [".nodeset " + " ".join(items[i:i + 8]) for i in range(0, len(items), 8)]
+
+
+def cell_state(cycles):
+    """Every cell holds the complement of the first word written to its row."""
+    lines = []
+    for address, word in patterns.initial_words(cycles).items():
+        if address < HOT_ROWS:
+            prefix, rail = f"x1.xhot.xc{address}", "{vhot}"
+        else:
+            prefix, rail = f"x1.xcold.xc{address - HOT_ROWS}", "{vdd}"
+        items = []
+        for bit in range(WIDTH):
+            one = (word >> bit) & 1
+            items.append(f"v({prefix}_{bit}.q)={rail if one else 0} v({prefix}_{bit}.qb)={0 if one else rail}")
+        lines += [".ic " + " ".join(items[i:i + 4]) for i in range(0, WIDTH, 4)]
+    return lines
+
+
 def ramp(value, start_ns):
     return f"PWL(0 0 {start_ns:g}n 0 {start_ns + RAMP_NS:g}n {value})"
 
 
-def deck(name, title, cycles, saves, supplies=None, stop_ns=None, clocked=True):
+def deck(name, title, cycles, saves, supplies=None, stop_ns=None, clocked=True, reset_pulse=None):
     stop_ns = stop_ns or patterns.rise_ns(len(cycles)) + TAIL_NS
     lines = [title, HEADER, ""]
     lines += [f".include $ROOT/{path}" for path in INCLUDES]
@@ -89,8 +142,7 @@ def deck(name, title, cycles, saves, supplies=None, stop_ns=None, clocked=True):
     if clocked:
         lines.append(f"VSCLK SCLK 0 PULSE(0 {{vdd}} {patterns.FIRST_RISE_NS:g}n {patterns.EDGE_NS:g}n "
                      f"{patterns.EDGE_NS:g}n {half:g}n {patterns.PERIOD_NS:g}n)")
-        lines.append(f"VSRST SRST 0 PWL(0 0 {patterns.RESET_RELEASE_NS:g}n 0 "
-                     f"{patterns.RESET_RELEASE_NS + patterns.EDGE_NS:g}n {{vdd}})")
+        lines.append(f"VSRST SRST 0 {reset_source(reset_pulse)}")
     else:
         lines.append("VSCLK SCLK 0 0")
         lines.append("VSRST SRST 0 0")
@@ -110,9 +162,14 @@ def deck(name, title, cycles, saves, supplies=None, stop_ns=None, clocked=True):
         lines += ["", "* output latches start at the word before the first read"]
         ic = []
         for bit in range(WIDTH):
-            level = "{vdd}" if (patterns.INITIAL_Q >> bit) & 1 else "0"
-            ic.append(f"v({MUX_TRUE_NODE.format(bit=bit)})={level}")
-        lines.append(".ic " + " ".join(ic))
+            one = (patterns.INITIAL_Q >> bit) & 1
+            ic.append(f"v({MUX_TRUE_NODE.format(bit=bit)})={'{vdd}' if one else 0}")
+            ic.append(f"v({MUX_COMP_NODE.format(bit=bit)})={0 if one else '{vdd}'}")
+        lines += [".ic " + " ".join(ic[i:i + 8]) for i in range(0, len(ic), 8)]
+        lines += ["", "* Start from reset and from stored words. Without these the operating point can fail",
+                  "* at ff with a low supply, and the fallback transient one leaves cells half-way."]
+        lines += reset_state()
+        lines += cell_state(cycles)
     lines += ["", ".control", "set filetype=binary", "save " + " ".join(saves + CURRENTS),
               f"tran {TSTEP_NS:g}n {stop_ns:g}n", "write tran.raw",
               ".endc", ".end", ""]
@@ -137,6 +194,8 @@ def main():
              supplies=powerup_supplies(reverse=False), stop_ns=POWERUP_STOP_NS, clocked=False),
         deck("powerup_reverse", "QUESP power-up with VDDH first, outside the supply rule", [], POWERUP_SAVES,
              supplies=powerup_supplies(reverse=True), stop_ns=POWERUP_STOP_NS, clocked=False),
+        deck("reset_mid_write", "QUESP reset in the middle of a hot write", patterns.RESET_MID_WRITE,
+             RESET_SAVES, reset_pulse=patterns.reset_pulse_ns()),
     ]
     stale = []
     for name, text in decks:

@@ -185,3 +185,88 @@ def test_precharge_lead():
     hot, cold = macro.precharge_lead(waves, patterns.READ_ACCESS, VDD, VHOT)
     assert hot == pytest.approx(-0.2, abs=0.02)
     assert cold == pytest.approx(0.2, abs=0.02)
+
+
+class ResetWaves(macro.Waves):
+    """Read-back words of the reset sequence, with the reset pulse, the cut row's wordline and VWL."""
+
+    def __init__(self, words, vwl_after=VHOT, reset=True, wordline_end_ns=4.0):
+        cycles = patterns.RESET_MID_WRITE
+        self.time = np.arange(0, patterns.rise_ns(len(cycles)) * NS + 2 * NS, STEP)
+        t = self.time
+        index = patterns.RESET_CYCLE
+        fall = patterns.fall_ns(index) * NS
+        start, stop = patterns.reset_pulse_ns()
+        rst = edge(t, 2.0 * NS, 0, VDD)
+        if reset:
+            rst = rst * edge(t, start * NS, 0, 1, rising=False) + edge(t, stop * NS, 0, VDD)
+            rst = np.minimum(rst, VDD)
+        wordline = edge(t, fall + 0.3 * NS, 0, VDD) * edge(t, fall + wordline_end_ns * NS, 0, 1, rising=False)
+        vwl = np.full(t.size, VHOT)
+        vwl[(t >= patterns.rise_ns(index) * NS) & (t < start * NS)] = VDD
+        vwl[(t >= start * NS) & (t < patterns.rise_ns(index + 1) * NS)] = vwl_after
+        q = np.full(t.size, patterns.INITIAL_Q, dtype=np.int64)
+        for read_index, cycle in enumerate(cycles):
+            if cycle.op == "read":
+                q[t >= patterns.fall_ns(read_index) * NS + 2 * NS] = words[cycle.address]
+        self.data = {"rst_n": rst, "x1.xhot.vwl": vwl, f"x1.xhot.wl{patterns.RESET_WORD}": wordline}
+        for bit in range(patterns.WIDTH):
+            self.data[f"q{bit}"] = ((q >> bit) & 1) * VDD
+
+    def __getitem__(self, name):
+        return self.data[name]
+
+
+def reset_words(**changes):
+    words = macro.words_before(patterns.RESET_MID_WRITE, patterns.RESET_CYCLE)
+    words[patterns.RESET_WORD] = patterns.RESET_NEW
+    words.update({int(key[1:]): value for key, value in changes.items()})
+    return words
+
+
+def test_reset_clean_write_completes():
+    waves = ResetWaves(reset_words())
+    result = macro.reset_mid_write(waves, patterns.RESET_MID_WRITE, VDD, VHOT)
+    assert result["disturbed_bits"] == 0
+    assert result["written_new_bits"] == 16
+    assert result["vwl_after_reset_mv"] == pytest.approx(0.0, abs=1e-6)
+    assert result["reset_after_wordline_ns"] == pytest.approx(0.75, abs=0.05)
+
+
+def test_reset_counts_disturbed_bits_in_other_words_only():
+    old, new = patterns.RESET_OLD, patterns.RESET_NEW
+    waves = ResetWaves(reset_words(w0=0x3C3C ^ 0x0003, w10=0x6996 ^ 0x8000, **{f"w{patterns.RESET_WORD}": old}))
+    result = macro.reset_mid_write(waves, patterns.RESET_MID_WRITE, VDD, VHOT)
+    assert result["disturbed_bits"] == 3
+    assert result["written_new_bits"] == 0
+    mixed = ResetWaves(reset_words(**{f"w{patterns.RESET_WORD}": (new & 0xFF00) | (old & 0x00FF)}))
+    assert macro.reset_mid_write(mixed, patterns.RESET_MID_WRITE, VDD, VHOT)["written_new_bits"] == 8
+
+
+def test_reset_vwl_offset_either_side():
+    high = ResetWaves(reset_words(), vwl_after=VDD)
+    low = ResetWaves(reset_words(), vwl_after=VHOT - 0.05)
+    assert macro.reset_mid_write(high, patterns.RESET_MID_WRITE, VDD, VHOT)["vwl_after_reset_mv"] == \
+        pytest.approx(400.0, abs=0.5)
+    assert macro.reset_mid_write(low, patterns.RESET_MID_WRITE, VDD, VHOT)["vwl_after_reset_mv"] == \
+        pytest.approx(50.0, abs=0.5)
+
+
+def test_reset_must_land_inside_the_pulse():
+    with pytest.raises(MeasureError):
+        macro.reset_mid_write(ResetWaves(reset_words(), reset=False), patterns.RESET_MID_WRITE, VDD, VHOT)
+    with pytest.raises(MeasureError):
+        macro.reset_mid_write(ResetWaves(reset_words(), wordline_end_ns=0.8), patterns.RESET_MID_WRITE, VDD, VHOT)
+
+
+def test_reset_missing_vector_fails():
+    waves = ResetWaves(reset_words())
+    del waves.data["x1.xhot.vwl"]
+    with pytest.raises(KeyError):
+        macro.reset_mid_write(waves, patterns.RESET_MID_WRITE, VDD, VHOT)
+
+
+def test_initial_words_flip_on_first_write():
+    words = patterns.initial_words(patterns.READ_ACCESS)
+    assert words[1] == 0xAAAA and words[2] == 0x5555 and words[0] == 0x5555
+    assert words[15] == 0 and len(words) == 16

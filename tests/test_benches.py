@@ -1,0 +1,91 @@
+import re
+from pathlib import Path
+
+import pytest
+
+from measure import patterns
+
+ROOT = Path(__file__).resolve().parent.parent
+CLOCKED_DECKS = ["read_access", "march", "read_energy", "active_power", "reset_mid_write"]
+PRESET = re.compile(r"v\(([^)]+)\)=")
+
+
+def subcircuits():
+    """Name of every subcircuit under netlist/, with its instances and the nets that it names."""
+    result = {}
+    for path in (ROOT / "netlist").glob("*.spice"):
+        name = None
+        for line in path.read_text().splitlines():
+            words = line.split("$")[0].split()
+            if not words or words[0].startswith("*"):
+                continue
+            if words[0].lower() == ".subckt":
+                name = words[1].lower()
+                result[name] = {"nets": {w.lower() for w in words[2:]}, "instances": {}}
+            elif words[0].lower() == ".ends":
+                name = None
+            elif name and words[0][0] in "Xx":
+                nodes = [w.lower() for w in words[1:] if "=" not in w]
+                result[name]["instances"][words[0].lower()] = nodes[-1]
+                result[name]["nets"].update(nodes[:-1])
+            elif name and words[0][0] in "CcRr":
+                result[name]["nets"].update(w.lower() for w in words[1:3])
+    return result
+
+
+def resolves(node, cells):
+    """True if a flattened name such as x1.xhot.xc0_0.q is a net of the macro."""
+    parts = node.lower().split(".")
+    if len(parts) < 2 or parts[0] != "x1":
+        return False
+    cell = "quesp"
+    for instance in parts[1:-1]:
+        cell = cells.get(cell, {}).get("instances", {}).get(instance)
+        if cell is None:
+            return False
+    return parts[-1] in cells.get(cell, {}).get("nets", set())
+
+
+def presets(deck):
+    text = (ROOT / "bench" / f"{deck}.sp").read_text()
+    names = []
+    for line in text.splitlines():
+        if line.startswith((".ic", ".nodeset")):
+            names += PRESET.findall(line)
+    return names
+
+
+def test_resolver_refuses_wrong_names():
+    cells = subcircuits()
+    assert resolves("x1.xhot.xc3_15.qb", cells)
+    assert resolves("x1.xmux0.comp_n", cells)
+    assert not resolves("x1.xhot.xc4_0.q", cells)
+    assert not resolves("x1.xcold.xc0_0.qq", cells)
+    assert not resolves("xhot.xc0_0.q", cells)
+
+
+@pytest.mark.parametrize("deck", CLOCKED_DECKS)
+def test_every_preset_node_exists(deck):
+    cells = subcircuits()
+    names = presets(deck)
+    assert len(names) > 2 * 16 * 16
+    missing = [name for name in names if not resolves(name, cells)]
+    assert not missing, missing[:10]
+
+
+@pytest.mark.parametrize("deck", CLOCKED_DECKS)
+def test_every_cell_starts_from_a_stored_word(deck):
+    names = set(presets(deck))
+    for row in range(4):
+        for bit in range(16):
+            assert f"x1.xhot.xc{row}_{bit}.q" in names and f"x1.xhot.xc{row}_{bit}.qb" in names
+    for row in range(12):
+        assert f"x1.xcold.xc{row}_15.q" in names
+
+
+def test_reset_pulse_inside_the_cut_write():
+    start, stop = patterns.reset_pulse_ns()
+    assert patterns.RESET_MID_WRITE[patterns.RESET_CYCLE].op == "write"
+    assert patterns.fall_ns(patterns.RESET_CYCLE) < start < stop < patterns.rise_ns(patterns.RESET_CYCLE + 1)
+    text = (ROOT / "bench" / "reset_mid_write.sp").read_text()
+    assert f"{start:g}n {{vdd}} {start + patterns.EDGE_NS:g}n 0" in text
