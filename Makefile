@@ -3,8 +3,9 @@
 PYTHON ?= python3
 SIGNOFF ?= signoff
 JOBS ?= 4
+CROSSING_JOBS ?= 2
 
-.PHONY: all netlists benches read test unit check-generated signoff clean
+.PHONY: all netlists benches read test unit check-generated signoff crossings clean
 
 all: netlists benches sequencer read
 
@@ -32,6 +33,10 @@ signoff: sequencer
 	$(SIGNOFF) run signoff/quesp.toml -j $(JOBS)
 
 test: check-generated sequencer unit signoff
+
+# each block's shortest bench at the corner crossings, outside CI; writes doc/crossings.md
+crossings: sequencer
+	$(PYTHON) scripts/crossings.py --jobs $(CROSSING_JOBS)
 
 clean:
 	rm -rf build

@@ -1,0 +1,50 @@
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "scripts"))
+
+import crossings  # noqa: E402
+
+
+def test_printed_figures_from_both_logs(tmp_path):
+    (tmp_path / "run.log").write_text("Initial Transient Solution\nhot_offset_mv = -3.5\nnode = v(x)\n")
+    (tmp_path / "post.log").write_text("snm_mv = 228.06\nerrors = 0\n")
+    assert crossings.printed_figures(tmp_path) == {"hot_offset_mv": -3.5, "snm_mv": 228.06, "errors": 0.0}
+
+
+def test_operating_point_names_the_stepping(tmp_path):
+    log = tmp_path / "run.log"
+    log.write_text("Using SPARSE 1.3\n\nInitial Transient Solution\n")
+    assert crossings.operating_point(log) == "direct"
+    log.write_text("Note: Starting dynamic gmin stepping\nWarning: Dynamic gmin stepping failed\n"
+                   "Note: Starting true gmin stepping\n")
+    assert crossings.operating_point(log) == "dynamic gmin stepping, true gmin stepping"
+    assert crossings.operating_point(tmp_path / "missing.log") == "no log"
+
+
+def test_tightest_binding_limit_in_either_order():
+    rows = [{"name": "loose", "figure": "b.x", "min": 80}, {"name": "tight", "figure": "b.x", "min": 120},
+            {"name": "wide", "figure": "b.y", "max": 5}, {"name": "narrow", "figure": "b.y", "max": 2},
+            {"name": "spread", "figure": "b.x", "samples": 200, "statistic": "sigma", "stretch": True}]
+    for order in (rows, rows[::-1]):
+        bounds = crossings.limits(order)
+        assert bounds["b.x"]["min"] == 120 and bounds["b.y"]["max"] == 2
+        assert "spread" not in bounds["b.x"]["rows"]
+    assert crossings.judge(119.9, bounds["b.x"]) is False
+    assert crossings.judge(120.0, bounds["b.x"]) is True
+    assert crossings.judge(2.5, bounds["b.y"]) is False
+
+
+def test_crossing_folder_names():
+    names = {crossing.name: crossing.folder() for crossing in crossings.CROSSINGS}
+    assert names["ff_0_low"] == "ff_hot_temp_0.0_vdd_1.62"
+    assert names["ss_raised"] == "ss_cold_vhot_1.47"
+
+
+def test_missing_run_is_a_failure(tmp_path, monkeypatch):
+    monkeypatch.setattr(crossings, "ROOT", tmp_path)
+    monkeypatch.setattr(crossings.subprocess, "run", lambda *args, **kwargs: type(
+        "Done", (), {"returncode": 1, "stdout": "", "stderr": ""})())
+    result = crossings.run(crossings.CROSSINGS[0], "powerup", [])
+    assert result.failure.startswith("no run folder")
