@@ -218,6 +218,9 @@ def reset_mid_write(waves, cycles, vdd, vhot):
     if value_at(waves.time, selected, asserted) < vhot / 2:
         raise MeasureError("RST_N falls outside the wordline pulse of the cut write")
 
+    window = (waves.time >= fall) & (waves.time <= next_rise)
+    others = [waves[f"x1.xhot.wl{row}"][window].max() for row in patterns.HOT_WORDS if row != cut.address]
+
     deviation = np.abs(waves["x1.xhot.vwl"] - vhot)
     after = (waves.time >= asserted + VWL_SETTLE_NS * NS) & (waves.time <= next_rise)
     if not np.any(after):
@@ -238,7 +241,8 @@ def reset_mid_write(waves, cycles, vdd, vhot):
     if written is None:
         raise MeasureError("the sequence never reads back the cut word")
     return {"disturbed_bits": disturbed, "vwl_after_reset_mv": float(deviation[after].max()) * 1e3,
-            "written_new_bits": written, "reset_after_wordline_ns": (asserted - raised) / NS}
+            "written_new_bits": written, "reset_after_wordline_ns": (asserted - raised) / NS,
+            "stray_wordline_mv": float(max(others)) * 1e3}
 
 
 def figures(bench, waves, vdd, vhot):

@@ -139,11 +139,13 @@ ACTIVE_POWER = _active_power()
 POWER_FIRST = len(ACTIVE_POWER) - POWER_CYCLES
 
 # Hot word 2 is rewritten with its complement, and RST_N falls in the middle of that write's wordline pulse.
+# At ff_hot the pulse runs from 0.7 ns to 3.1 ns after the clock falls, and RST_N reaches the macro 0.2 ns
+# after its source.
 RESET_WORD = 2
 RESET_OLD = 0x0F0F
 RESET_NEW = 0xF0F0
 RESET_CYCLE = 7
-RESET_AFTER_FALL_NS = 1.0
+RESET_AFTER_FALL_NS = 1.7
 RESET_WIDTH_NS = 3.0
 
 RESET_MID_WRITE = [

@@ -190,7 +190,7 @@ def test_precharge_lead():
 class ResetWaves(macro.Waves):
     """Read-back words of the reset sequence, with the reset pulse, the cut row's wordline and VWL."""
 
-    def __init__(self, words, vwl_after=VHOT, reset=True, wordline_end_ns=4.0):
+    def __init__(self, words, vwl_after=VHOT, reset=True, wordline_end_ns=4.0, stray=0.0):
         cycles = patterns.RESET_MID_WRITE
         self.time = np.arange(0, patterns.rise_ns(len(cycles)) * NS + 2 * NS, STEP)
         t = self.time
@@ -209,7 +209,10 @@ class ResetWaves(macro.Waves):
         for read_index, cycle in enumerate(cycles):
             if cycle.op == "read":
                 q[t >= patterns.fall_ns(read_index) * NS + 2 * NS] = words[cycle.address]
-        self.data = {"rst_n": rst, "x1.xhot.vwl": vwl, f"x1.xhot.wl{patterns.RESET_WORD}": wordline}
+        self.data = {f"x1.xhot.wl{row}": np.zeros_like(t) for row in patterns.HOT_WORDS}
+        self.data.update({"rst_n": rst, "x1.xhot.vwl": vwl, f"x1.xhot.wl{patterns.RESET_WORD}": wordline})
+        self.data["x1.xhot.wl0"] = edge(t, start * NS + 0.2 * NS, 0, stray) * \
+            edge(t, start * NS + 0.5 * NS, 0, 1, rising=False)
         for bit in range(patterns.WIDTH):
             self.data[f"q{bit}"] = ((q >> bit) & 1) * VDD
 
@@ -230,7 +233,14 @@ def test_reset_clean_write_completes():
     assert result["disturbed_bits"] == 0
     assert result["written_new_bits"] == 16
     assert result["vwl_after_reset_mv"] == pytest.approx(0.0, abs=1e-6)
-    assert result["reset_after_wordline_ns"] == pytest.approx(0.75, abs=0.05)
+    assert result["reset_after_wordline_ns"] == pytest.approx(1.45, abs=0.05)
+    assert result["stray_wordline_mv"] == pytest.approx(0.0, abs=1e-6)
+
+
+def test_reset_stray_wordline_peak():
+    waves = ResetWaves(reset_words(), stray=1.5)
+    assert macro.reset_mid_write(waves, patterns.RESET_MID_WRITE, VDD, VHOT)["stray_wordline_mv"] == \
+        pytest.approx(1500.0, abs=1.0)
 
 
 def test_reset_counts_disturbed_bits_in_other_words_only():
