@@ -115,14 +115,18 @@ def cell_state(cycles):
     lines = []
     for address, word in patterns.initial_words(cycles).items():
         if address < HOT_ROWS:
-            prefix, rail = f"x1.xhot.xc{address}", "{vhot}"
+            cells, rail = [f"x1.xhot.xc{address}_{bit}" for bit in range(WIDTH)], "{vhot}"
         else:
-            prefix, rail = f"x1.xcold.xc{address - HOT_ROWS}", "{vdd}"
+            cells, rail = [f"x1.xcold.xc{address - HOT_ROWS}_{bit}" for bit in range(WIDTH)], "{vdd}"
         items = []
-        for bit in range(WIDTH):
+        for bit, cell in enumerate(cells):
             one = (word >> bit) & 1
-            items.append(f"v({prefix}_{bit}.q)={rail if one else 0} v({prefix}_{bit}.qb)={0 if one else rail}")
-        lines += [".ic " + " ".join(items[i:i + 4]) for i in range(0, WIDTH, 4)]
+            names = [cell + "."]
+            if address < HOT_ROWS:
+                names.append(cell + "_")
+            for name in names:
+                items.append(f"v({name}q)={rail if one else 0} v({name}qb)={0 if one else rail}")
+        lines += [".ic " + " ".join(items[i:i + 4]) for i in range(0, len(items), 4)]
     return lines
 
 
@@ -166,7 +170,9 @@ def deck(name, title, cycles, saves, supplies=None, stop_ns=None, clocked=True, 
             ic.append(f"v({MUX_COMP_NODE.format(bit=bit)})={0 if one else '{vdd}'}")
         lines += [".ic " + " ".join(ic[i:i + 8]) for i in range(0, len(ic), 8)]
         lines += ["", "* Start from reset and from stored words. Without these the operating point can fail",
-                  "* at ff with a low supply, and the fallback transient one leaves cells half-way."]
+                  "* at ff with a low supply, and the fallback transient one leaves cells half-way.",
+                  "* Hot cells are set under both names: the extracted subarray calls a node xc0_0_q where",
+                  "* the schematic has xc0_0.q, and ngspice ignores the name that the netlist lacks."]
         lines += reset_state()
         lines += cell_state(cycles)
     lines += ["", ".control", "set filetype=binary", "save " + " ".join(saves + CURRENTS),

@@ -62,6 +62,12 @@ def test_resolver_refuses_wrong_names():
     assert not resolves("x1.xhot.xc4_0.q", cells)
     assert not resolves("x1.xcold.xc0_0.qq", cells)
     assert not resolves("xhot.xc0_0.q", cells)
+    assert extracted_hot_cell("x1.xhot.xc3_15_qb") and not extracted_hot_cell("x1.xhot.xc4_0_q")
+
+
+def extracted_hot_cell(name):
+    """Names that the drawn subarray's extraction gives a hot cell's nodes, flat under x1.xhot."""
+    return re.fullmatch(r"x1\.xhot\.xc[0-3]_(1[0-5]|[0-9])_qb?", name) is not None
 
 
 @pytest.mark.parametrize("deck", CLOCKED_DECKS)
@@ -69,7 +75,7 @@ def test_every_preset_node_exists(deck):
     cells = subcircuits()
     names = presets(deck)
     assert len(names) > 2 * 16 * 16
-    missing = [name for name in names if not resolves(name, cells)]
+    missing = [name for name in names if not resolves(name, cells) and not extracted_hot_cell(name)]
     assert not missing, missing[:10]
 
 
@@ -78,7 +84,8 @@ def test_every_cell_starts_from_a_stored_word(deck):
     names = set(presets(deck))
     for row in range(4):
         for bit in range(16):
-            assert f"x1.xhot.xc{row}_{bit}.q" in names and f"x1.xhot.xc{row}_{bit}.qb" in names
+            for node in ("q", "qb"):
+                assert f"x1.xhot.xc{row}_{bit}.{node}" in names and f"x1.xhot.xc{row}_{bit}_{node}" in names
     for row in range(12):
         assert f"x1.xcold.xc{row}_15.q" in names
 
