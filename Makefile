@@ -6,6 +6,8 @@ LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 SIGNOFF ?= signoff
 JOBS ?= 4
 CROSSING_JOBS ?= 2
+# --schematic simulates the hot subarray's schematic in place of its extraction
+CROSSING_FLAGS ?=
 
 .PHONY: all netlists benches layout read test unit check-generated signoff crossings clean
 
@@ -42,7 +44,7 @@ test: check-generated sequencer unit signoff
 
 # each block's shortest bench at the corner crossings, outside CI; writes doc/crossings.md
 crossings: sequencer layout
-	$(PYTHON) scripts/crossings.py --jobs $(CROSSING_JOBS)
+	$(PYTHON) scripts/crossings.py --jobs $(CROSSING_JOBS) $(CROSSING_FLAGS)
 
 clean:
 	rm -rf build
