@@ -3,7 +3,8 @@ Design review
 
 The plan was worked through by reviewers who had no part in it, with only the specification and the plan in hand.
 They traced concrete cases by hand and reported faults that they could show. The table keeps each finding, how
-the design answers it, and the run that covers it now. A second reading of the plan added case 10.
+the design answers it, and the run that covers it now. A second reading of the plan added case 10. Case 11 came up in the macro runs,
+not in a reading of the plan.
 
 .. list-table::
    :header-rows: 1
@@ -78,7 +79,8 @@ the design answers it, and the run that covers it now. A second reading of the p
        later, so the word is left partly written.
      - minor
      - The datasheet states that an access cut by reset leaves its word undefined.
-     - Not run yet (the Icarus reset test and a transistor run at ff_hot with reset mid-write).
+     - ``reset_mid_write`` at ff_hot, with the project rows reset_disturbed_bits and reset_wordline_rail. The
+       Icarus reset test is not built yet.
    * - 10
      - No row checked the bitline split at the sense enable or the sense amplifier's offset. A slow wordline or
        a short timer shrinks only the split, and matched transistors still read a 20 mV split right, so the
@@ -89,3 +91,14 @@ the design answers it, and the run that covers it now. A second reading of the p
        samples of each amplifier at every corner, and a goal for each corner holds the least split over all
        corners above five of that corner's offset sigmas.
      - ``read_access`` at every corner, ``sa_offset`` at every corner, and the split goals.
+   * - 11
+     - The macro decks gave ngspice no starting state for the cells and the output latches. At ff, 0 C, with
+       1.62 V and 1.47 V the operating point failed, gmin stepping took about 13 minutes, and a transient
+       operating point can leave cells and latches half-way. At tt it converged with every cold cell at its
+       metastable point.
+     - major
+     - The deck writer sets both nodes of every cell to the complement of the first word written to its row, both
+       keeper nodes of each output multiplexer, and nodesets on VWL and the lines that reset defines. A test
+       checks every preset name against the netlists.
+     - The ngspice log of every macro run at the five corners and the four crossings shows no gmin or source
+       stepping (``doc/crossings.md`` and ``reset_mid_write`` at every corner).

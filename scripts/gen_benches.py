@@ -45,6 +45,7 @@ RESET_SAVES = ["clk", "rst_n"] + [f"q{i}" for i in range(WIDTH)] + [
 MUX_TRUE_NODE = "x1.xmux{bit}.comp_n"
 MUX_COMP_NODE = "x1.xmux{bit}.true_n"
 HOT_ROWS = len(patterns.HOT_WORDS)
+HOT_HIGH_V = 1.2
 COLD_ROWS = 12
 
 
@@ -114,19 +115,17 @@ def cell_state(cycles):
     """Every cell holds the complement of the first word written to its row."""
     lines = []
     for address, word in patterns.initial_words(cycles).items():
-        if address < HOT_ROWS:
-            cells, rail = [f"x1.xhot.xc{address}_{bit}" for bit in range(WIDTH)], "{vhot}"
-        else:
-            cells, rail = [f"x1.xcold.xc{address - HOT_ROWS}_{bit}" for bit in range(WIDTH)], "{vdd}"
         items = []
-        for bit, cell in enumerate(cells):
+        for bit in range(WIDTH):
             one = (word >> bit) & 1
-            names = [cell + "."]
             if address < HOT_ROWS:
-                names.append(cell + "_")
-            for name in names:
-                items.append(f"v({name}q)={rail if one else 0} v({name}qb)={0 if one else rail}")
-        lines += [".ic " + " ".join(items[i:i + 4]) for i in range(0, len(items), 4)]
+                for cell in (f"x1.xhot.xc{address}_{bit}.", f"x1.xhot.xc{address}_{bit}_"):
+                    items.append(f"v({cell}q)={HOT_HIGH_V if one else 0} v({cell}qb)={0 if one else HOT_HIGH_V}")
+            else:
+                cell = f"x1.xcold.xc{address - HOT_ROWS}_{bit}."
+                items.append(f"v({cell}q)={'{vdd}' if one else 0} v({cell}qb)={0 if one else '{vdd}'}")
+        keyword = ".nodeset " if address < HOT_ROWS else ".ic "
+        lines += [keyword + " ".join(items[i:i + 4]) for i in range(0, len(items), 4)]
     return lines
 
 
@@ -171,8 +170,9 @@ def deck(name, title, cycles, saves, supplies=None, stop_ns=None, clocked=True, 
         lines += [".ic " + " ".join(ic[i:i + 8]) for i in range(0, len(ic), 8)]
         lines += ["", "* Start from reset and from stored words. Without these the operating point can fail",
                   "* at ff with a low supply, and the fallback transient one leaves cells half-way.",
-                  "* Hot cells are set under both names: the extracted subarray calls a node xc0_0_q where",
-                  "* the schematic has xc0_0.q, and ngspice ignores the name that the netlist lacks."]
+                  "* Hot cell nodes are xc0_0_q in the extracted subarray and xc0_0.q in its schematic, so both",
+                  "* names are nodeset. ngspice skips a missing node only when the value is a plain number, so",
+                  "* the high side is a fixed 1.2 V, below the lowest VDDH, and the cell settles to its rail."]
         lines += reset_state()
         lines += cell_state(cycles)
     lines += ["", ".control", "set filetype=binary", "save " + " ".join(saves + CURRENTS),

@@ -87,7 +87,17 @@ def test_every_cell_starts_from_a_stored_word(deck):
             for node in ("q", "qb"):
                 assert f"x1.xhot.xc{row}_{bit}.{node}" in names and f"x1.xhot.xc{row}_{bit}_{node}" in names
     for row in range(12):
-        assert f"x1.xcold.xc{row}_15.q" in names
+        for bit in range(16):
+            assert f"x1.xcold.xc{row}_{bit}.q" in names and f"x1.xcold.xc{row}_{bit}.qb" in names
+
+
+@pytest.mark.parametrize("deck", CLOCKED_DECKS)
+def test_presets_that_may_miss_a_node_hold_plain_numbers(deck):
+    """A parameter on a line that names a missing node stops ngspice with a syntax error."""
+    text = (ROOT / "bench" / f"{deck}.sp").read_text()
+    for line in text.splitlines():
+        if "xhot.xc" in line:
+            assert line.startswith(".nodeset ") and "{" not in line, line[:80]
 
 
 def test_reset_pulse_inside_the_cut_write():

@@ -1,0 +1,37 @@
+# Macro decks: no operating point at ff with a low supply
+
+## What failed
+
+A hot write and read run at ff, 0 C, with the 1.8 V supplies at 1.62 V and VDDH at 1.47 V spent about 13 minutes in
+gmin stepping before its transient started, and 37 minutes for 287 ns in all. We cut the `read_access` deck of that
+time to a 4 ns stop and ran it at the same crossing (`--corner ff_hot --at temp=0 --at vdd=1.62`, schematic). The
+direct Newton iteration failed at once, ngspice began dynamic gmin stepping, and it had found no operating point
+after 11 minutes, when the machine ran short of memory and the run was ended.
+
+## Cause
+
+Nothing in the decks said which state the 256 cells and the 16 output latches were in. With RST_N low and CLK low
+the logic is defined, but every cell is a bistable pair that the operating point must pick a side of. At tt the
+Newton iteration still converged, but it left every cold cell at its metastable point (0.72 V on both nodes in the
+log of a tt `read_access` run of the old deck). A cell left there resolves in the first nanoseconds of the transient
+by numerical noise. At ff with the low supply the iteration did not converge, and the stepping that ngspice falls
+back on is slow on 4,000 transistors and may end on a transient operating point with the same half-way cells.
+
+## Fix
+
+`scripts/gen_benches.py` now gives every clocked macro deck a starting state:
+
+- `.ic` on both nodes of every cold cell, holding the complement of the first word that the sequence writes to that
+  row, so every write must flip its cells.
+- `.ic` on both keeper nodes of each output multiplexer (only one of them was set before).
+- `.nodeset` on VWL at VDDH, the sequencer's outputs as reset leaves them, the timing and region control lines,
+  the row selects, wordlines, bitlines and sense amplifier outputs.
+
+ngspice stops with a syntax error on an `.ic` or `.nodeset` whose node is missing, so a test checks every preset
+name against the netlists. That is also why the hot cells get no preset: the drawn subarray's extraction calls a
+node `xc0_0_q` where the schematic has `xc0_0.q`, and the same deck must serve both. The operating point puts
+them at full levels on its own.
+
+The same cut deck at the same crossing then found its operating point by direct iteration, with no gmin or source
+stepping. The logs of the full decks at every corner and crossing show the same; `doc/crossings.md` lists the
+crossings.
