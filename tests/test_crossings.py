@@ -48,3 +48,23 @@ def test_missing_run_is_a_failure(tmp_path, monkeypatch):
         "Done", (), {"returncode": 1, "stdout": "", "stderr": ""})())
     result = crossings.run(crossings.CROSSINGS[0], "powerup", [])
     assert result.failure.startswith("no run folder")
+
+
+def test_run_that_ngspice_voided_is_a_failure(tmp_path, monkeypatch):
+    crossing = crossings.CROSSINGS[3]
+    folder = tmp_path / crossings.OUT / crossing.name / "powerup" / "spec" / "powerup" / crossing.folder()
+    folder.mkdir(parents=True)
+    (folder / "post.log").write_text("vddw_reverse_ua = 4.8\nhot_wl_max_mv = 12\n")
+    (folder / "run.log").write_text("Initial Transient Solution\n")
+    monkeypatch.setattr(crossings, "ROOT", tmp_path)
+    specs = [{"name": "powerup_current", "figure": "powerup.vddw_reverse_ua", "max": 100},
+             {"name": "powerup_wordline", "figure": "powerup.hot_wl_max_mv", "max": 300}]
+
+    def finish(stdout):
+        return lambda *args, **kwargs: type("Done", (), {"returncode": 1, "stdout": stdout, "stderr": ""})()
+
+    monkeypatch.setattr(crossings.subprocess, "run", finish("row powerup_current, met\n"))
+    clean = crossings.run(crossing, "powerup", specs)
+    assert clean.failure == "" and clean.figures["vddw_reverse_ua"] == 4.8 and clean.operating_point == "direct"
+    monkeypatch.setattr(crossings.subprocess, "run", finish("row powerup_current, not measured: 1 of 1 runs\n"))
+    assert "not measured" in crossings.run(crossing, "powerup", specs).failure
