@@ -68,3 +68,17 @@ def test_run_that_ngspice_voided_is_a_failure(tmp_path, monkeypatch):
     assert clean.failure == "" and clean.figures["vddw_reverse_ua"] == 4.8 and clean.operating_point == "direct"
     monkeypatch.setattr(crossings.subprocess, "run", finish("row powerup_current, not measured: 1 of 1 runs\n"))
     assert "not measured" in crossings.run(crossing, "powerup", specs).failure
+
+
+def test_reread_takes_the_last_run_or_fails(tmp_path, monkeypatch):
+    crossing = crossings.CROSSINGS[0]
+    monkeypatch.setattr(crossings, "ROOT", tmp_path)
+    specs = [{"name": "cold_snm", "figure": "snm_cold.snm_mv", "min": 80}]
+    assert crossings.reread(crossing, "snm_cold", specs).failure == "no earlier run to read"
+    out = tmp_path / crossings.OUT / crossing.name / "snm_cold"
+    folder = out / "spec" / "snm_cold" / crossing.folder()
+    folder.mkdir(parents=True)
+    (folder / "post.log").write_text("snm_mv = 339.5\n")
+    (out / "sim.log").write_text("row cold_snm, met on the schematic\n")
+    result = crossings.reread(crossing, "snm_cold", specs)
+    assert result.failure == "" and result.figures == {"snm_mv": 339.5}
