@@ -28,10 +28,21 @@ class Crossing:
     settings: tuple
     text: str
 
-    def folder(self):
-        """Run folder name that signoff gives this corner with these settings."""
+    def applied(self, bench):
+        """The settings that the bench's deck takes: temperature always, a supply only where the deck uses it.
+
+        signoff refuses a setting that a deck never reads, and a cell bench with fixed biases sees only the
+        crossing's process and temperature.
+        """
+        deck = (ROOT / "bench" / f"{bench}.sp").read_text() if bench else ""
+        return tuple(item for item in self.settings
+                     if item.startswith("temp=") or re.search(r"\{\s*" + item.split("=")[0] + r"\b", deck))
+
+    def folder(self, bench=None):
+        """Run folder name that signoff gives this corner with the settings that the bench takes."""
+        settings = self.applied(bench) if bench else self.settings
         return self.corner + "".join(f"_{key}_{float(value)}" for key, value in
-                                     (item.split("=") for item in self.settings))
+                                     (item.split("=") for item in settings))
 
 
 CROSSINGS = [
@@ -171,7 +182,7 @@ def expected_figures(bench, specs):
 def run(crossing, bench, specs, schematic=False):
     out = OUT / crossing.name / bench
     command = ["signoff", "sim", CONFIG, bench, "--corner", crossing.corner, "-j", "1", "--out", str(out)]
-    for item in crossing.settings:
+    for item in crossing.applied(bench):
         command += ["--at", item]
     command += SIM_OPTIONS[bench] + (["--schematic"] if schematic else [])
     try:
@@ -200,10 +211,10 @@ def reread(crossing, bench, specs):
 
 def collect(crossing, bench, specs, stdout, returncode, stderr):
     out = OUT / crossing.name / bench
-    result = Result(crossing, bench, ROOT / out / "spec" / bench / crossing.folder())
+    result = Result(crossing, bench, ROOT / out / "spec" / bench / crossing.folder(bench))
     samples = sorted(result.folder.parent.glob(result.folder.name + "_sample_*"))
     if not result.folder.is_dir() and not samples:
-        result.failure = f"no run folder {crossing.folder()} (exit {returncode})"
+        result.failure = f"no run folder {crossing.folder(bench)} (exit {returncode})"
         return result
     if result.folder.is_dir():
         result.figures = printed_figures(result.folder)
@@ -331,7 +342,8 @@ def write_doc(results, specs, command, started, finished, schematic, chosen):
         "200 samples and are held, with the least split of `read_access` at the same crossing, to the split goals. "
         "A missed limit or a failed run is set in bold. signoff runs `read_access` twice at each crossing, because "
         "the row split_hot_raised_rail adds a run with VDDH at 1.47 V, and the table gives the run at the "
-        "crossing's own settings.",
+        "crossing's own settings. The hot cell benches hold their own fixed biases and the cold cell benches use "
+        "no VDDH, so they take only the settings that their decks read.",
         "",
         "| Bench | Figure | Limit | Row | " + " | ".join(c.name for c in CROSSINGS) + " |",
         "|---|---|---|---|" + "---|" * len(CROSSINGS),

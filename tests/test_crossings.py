@@ -44,6 +44,8 @@ def test_crossing_folder_names():
 
 def test_missing_run_is_a_failure(tmp_path, monkeypatch):
     monkeypatch.setattr(crossings, "ROOT", tmp_path)
+    (tmp_path / "bench").mkdir()
+    (tmp_path / "bench" / "powerup.sp").write_text("VVDD VDD 0 {vdd}\n")
     monkeypatch.setattr(crossings.subprocess, "run", lambda *args, **kwargs: type(
         "Done", (), {"returncode": 1, "stdout": "", "stderr": ""})())
     result = crossings.run(crossings.CROSSINGS[0], "powerup", [])
@@ -52,11 +54,13 @@ def test_missing_run_is_a_failure(tmp_path, monkeypatch):
 
 def test_run_that_ngspice_voided_is_a_failure(tmp_path, monkeypatch):
     crossing = crossings.CROSSINGS[3]
-    folder = tmp_path / crossings.OUT / crossing.name / "powerup" / "spec" / "powerup" / crossing.folder()
+    folder = tmp_path / crossings.OUT / crossing.name / "powerup" / "spec" / "powerup" / crossing.folder("powerup")
     folder.mkdir(parents=True)
     (folder / "post.log").write_text("vddw_reverse_ua = 4.8\nhot_wl_max_mv = 12\n")
     (folder / "run.log").write_text("Initial Transient Solution\n")
     monkeypatch.setattr(crossings, "ROOT", tmp_path)
+    (tmp_path / "bench").mkdir()
+    (tmp_path / "bench" / "powerup.sp").write_text("VVDD VDD 0 {vdd}\nVVDDH VDDH 0 {vhot}\n")
     specs = [{"name": "powerup_current", "figure": "powerup.vddw_reverse_ua", "max": 100},
              {"name": "powerup_wordline", "figure": "powerup.hot_wl_max_mv", "max": 300}]
 
@@ -76,9 +80,21 @@ def test_reread_takes_the_last_run_or_fails(tmp_path, monkeypatch):
     specs = [{"name": "cold_snm", "figure": "snm_cold.snm_mv", "min": 80}]
     assert crossings.reread(crossing, "snm_cold", specs).failure == "no earlier run to read"
     out = tmp_path / crossings.OUT / crossing.name / "snm_cold"
-    folder = out / "spec" / "snm_cold" / crossing.folder()
+    (tmp_path / "bench").mkdir()
+    (tmp_path / "bench" / "snm_cold.sp").write_text("Vrail rail 0 {vdd}\n")
+    folder = out / "spec" / "snm_cold" / crossing.folder("snm_cold")
     folder.mkdir(parents=True)
     (folder / "post.log").write_text("snm_mv = 339.5\n")
     (out / "sim.log").write_text("row cold_snm, met on the schematic\n")
     result = crossings.reread(crossing, "snm_cold", specs)
     assert result.failure == "" and result.figures == {"snm_mv": 339.5}
+
+
+def test_settings_follow_what_the_deck_reads():
+    raised = next(c for c in crossings.CROSSINGS if c.name == "ss_raised")
+    low = next(c for c in crossings.CROSSINGS if c.name == "ff_0_low")
+    assert raised.applied("read_access") == ("vhot=1.47",)
+    assert raised.applied("snm_cold") == ()
+    assert low.applied("snm_hot") == ("temp=0",)
+    assert low.applied("snm_cold") == ("temp=0", "vdd=1.62")
+    assert low.folder("snm_hot") == "ff_hot_temp_0.0"
