@@ -206,17 +206,20 @@ def draw_tap_row():
 # Wordline driver, one a row, left of the array and mirrored with its row. Both devices are
 # folded in two along vertical strips that run through all four rows, so the sources sit on
 # the row edges and are shared with the next row, and the drains meet in the middle.
-DRV_P = (-5.97, -1.97)                         # two 4.0 um fingers, 8.0 um
+DRV_P = (-9.97, -1.97)                         # two 8.0 um fingers, 16.0 um
 DRV_N = (-1.45, -0.95)                         # two 0.5 um fingers, 1.0 um
 NTAP = (DRV_P[0] - 0.71, DRV_P[0] - 0.3)
 NTAP_X = sum(NTAP) / 2
 DRV_N_X = sum(DRV_N) / 2
-VWL_X = sum(DRV_P) / 2
 DRV_GATES = ((0.67, 0.82), (1.10, 1.25))
 DRV_MID = CELL_H / 2
 ROW_B_X = DRV_N[1] + 0.335
-P_CONTACTS = [DRV_P[0] + 0.2 + 0.4 * k for k in range(10)]
+P_CONTACTS = [DRV_P[0] + 0.2 + 0.4 * k for k in range(20)]
 DRV_NWELL = (NTAP[0] - 0.18, DRV_P[1] + 0.18)
+
+# The sources stay in li, with a via to a VWL line at the middle of each half of the strip,
+# because met1 along them would sit beside the drain's met1 and load the wordline.
+VWL_LINES = (DRV_P[0] + 2.0, DRV_P[1] - 2.0)
 
 
 def draw_driver():
@@ -255,17 +258,16 @@ def draw_driver():
         for x in P_CONTACTS:
             pen.licon(x, y)
         pen.box("li", P_CONTACTS[0] - 0.165, y - 0.085, P_CONTACTS[-1] + 0.165, y + 0.085)
-        for x in P_CONTACTS:
-            pen.mcon(x, y)
-        pen.box("met1", P_CONTACTS[0] - 0.145, y - 0.16, P_CONTACTS[-1] + 0.145, y + 0.16)
-        pen.via(VWL_X, y)
+        for x in VWL_LINES:
+            pen.li_to_met2(x, y)
 
         pen.licon(DRV_N_X, y)
         pen.box("li", DRV_N_X - 0.1, y - 0.165, DRV_N_X + 0.1, y + 0.165)
         pen.mcon(DRV_N_X, y)
         pen.box("met1", DRV_N_X - 0.16, y - 0.16, 0.16, y + 0.16)
         pen.via(0, y)
-    pen.box("met2", VWL_X - 0.13, -0.16, VWL_X + 0.13, CELL_H + 0.16)
+    for x in VWL_LINES:
+        pen.box("met2", x - 0.13, -0.16, x + 0.13, CELL_H + 0.16)
 
     # n-well tap to VDDW
     pen.licon(NTAP_X, DRV_MID)
@@ -275,18 +277,22 @@ def draw_driver():
     return cell
 
 
-# Rail switch. The 12 um and 8 um PMOS continue the driver's PMOS strip below row 0 as five 4 um
-# fingers, two on GATE_W and three on GATE_H, so they share its VDDW n-well and its VWL line.
-# Contact rows run down from y = 0 at a 0.43 um pitch.
-SWITCH_PITCH = 0.43
-SWITCH_ROWS = ["VWL", "VDDW", "VWL", "VDDH", "VWL", "VDDH"]
+# Rail switch. The 20 um and 8 um PMOS continue the right half of the driver's PMOS strip below
+# row 0 as seven 4 um fingers, two on GATE_W and five on GATE_H, so they share its VDDW n-well
+# and its VWL line. Contact rows run down from y = 0 at a 0.43 um pitch. The first finger sits
+# 0.06 um lower, because its poly end must keep 0.075 um from the wide strip's lower edge.
+SWITCH_P = (DRV_P[1] - 4.0, DRV_P[1])
+SWITCH_CONTACTS = [SWITCH_P[0] + 0.2 + 0.4 * k for k in range(10)]
+SWITCH_PITCH, SWITCH_DROP = 0.43, 0.49
+SWITCH_ROWS = ["VWL", "VDDW", "VWL", "VDDH", "VWL", "VDDH", "VWL", "VDDH"]
 WELL_TAP_ROWS = (1,)                            # n-well taps on the VDDW row
-GATE_W_FINGERS, GATE_H_FINGERS = (0, 1), (2, 3, 4)
+GATE_W_FINGERS, GATE_H_FINGERS = (0, 1), (2, 3, 4, 5, 6)
+VWL_X = VWL_LINES[1]
 VDDH_X = VWL_X - 0.63
 VDDH_RAIL_ROW = 3                               # its met1 runs on into the tap row's VDDH rail
 GATE_BAR = (DRV_P[1] + 0.075, DRV_P[1] + 0.225)
 SWITCH_CONTACT_X = DRV_P[1] + 0.36
-GATE_W_Y, GATE_H_Y = -0.5, -1.75
+GATE_W_Y, GATE_H_Y = -0.56, -1.81
 
 # VWL capacitor, above the gate row, with its gate on the driver source row between rows 1 and 2
 CAP_LENGTH, CAP_WIDTH = 3.0, 4.0
@@ -295,14 +301,20 @@ CAP_X, CAP_Y = DRV_NWELL[0] - 0.54 - CAP_LENGTH - 0.36, CAP_GATE_Y + 0.36
 
 
 def switch_row_y(row):
-    return -SWITCH_PITCH * row
+    return 0 if row == 0 else -SWITCH_DROP - SWITCH_PITCH * (row - 1)
+
+
+def finger_y(finger):
+    if finger == 0:
+        return -0.275
+    return (switch_row_y(finger) + switch_row_y(finger + 1)) / 2
 
 
 def draw_switch(cell):
     pen = Pen(cell)
     bottom = switch_row_y(len(SWITCH_ROWS) - 1)
-    pen.box("diff", DRV_P[0], bottom - 0.125, DRV_P[1], 0)
-    pen.box("psdm", DRV_P[0] - 0.125, bottom - 0.25, DRV_P[1] + 0.125, 0)
+    pen.box("diff", SWITCH_P[0], bottom - 0.125, SWITCH_P[1], 0)
+    pen.box("psdm", SWITCH_P[0] - 0.125, bottom - 0.25, SWITCH_P[1] + 0.125, 0)
     pen.box("tap", NTAP[0], bottom - 0.125, NTAP[1], 0)
     pen.box("nsdm", NTAP[0] - 0.125, bottom - 0.25, NTAP[1] + 0.125, 0)
     pen.box("nwell", DRV_NWELL[0], bottom - 0.31, DRV_NWELL[1], 0)
@@ -310,11 +322,11 @@ def draw_switch(cell):
     # contact rows (row 0 is the driver's source row)
     for row, net in enumerate(SWITCH_ROWS[1:], 1):
         y = switch_row_y(row)
-        for x in P_CONTACTS:
+        for x in SWITCH_CONTACTS:
             pen.licon(x, y)
             pen.mcon(x, y)
-        pen.box("li", P_CONTACTS[0] - 0.165, y - 0.085, P_CONTACTS[-1] + 0.165, y + 0.085)
-        left, right = P_CONTACTS[0] - 0.145, P_CONTACTS[-1] + 0.145
+        pen.box("li", SWITCH_CONTACTS[0] - 0.165, y - 0.085, SWITCH_CONTACTS[-1] + 0.165, y + 0.085)
+        left, right = SWITCH_CONTACTS[0] - 0.145, SWITCH_CONTACTS[-1] + 0.145
         if net == "VWL":
             pen.via(VWL_X, y)
         elif net == "VDDH":
@@ -336,11 +348,11 @@ def draw_switch(cell):
 
     # gate fingers, each set joined by a bar at the right with its contact beside it
     for finger in range(len(SWITCH_ROWS) - 1):
-        y = -SWITCH_PITCH * (finger + 0.5)
-        pen.box("poly", DRV_P[0] - 0.13, y - 0.075, GATE_BAR[1], y + 0.075)
+        y = finger_y(finger)
+        pen.box("poly", SWITCH_P[0] - 0.13, y - 0.075, GATE_BAR[1], y + 0.075)
     for fingers, y in ((GATE_W_FINGERS, GATE_W_Y), (GATE_H_FINGERS, GATE_H_Y)):
-        top = -SWITCH_PITCH * (fingers[0] + 0.5) + 0.075
-        low = -SWITCH_PITCH * (fingers[-1] + 0.5) - 0.075
+        top = finger_y(fingers[0]) + 0.075
+        low = finger_y(fingers[-1]) - 0.075
         pen.box("poly", GATE_BAR[0], low, GATE_BAR[1], top)
         pen.box("poly", GATE_BAR[1] - 0.05, y - 0.165, SWITCH_CONTACT_X + 0.135, y + 0.165)
         pen.licon(SWITCH_CONTACT_X, y)
@@ -361,13 +373,16 @@ def draw_switch(cell):
         pen.box("met3", landing_x - 0.15, y - 0.15, SWITCH_CONTACT_X, y + 0.15)
         pen.box("met3", landing_x - 0.15, y - 0.15, landing_x + 0.15, track_y)
 
-    # gate row supplies: VSS along the bottom to the array's boundary line, VDDW onto the
-    # drivers' well tap, and the gate row's n-well joined to the drivers'
+    # Gate row supplies. The switch reaches below the gate row, so VSS steps down at the row's
+    # right end and runs under the switch to the array's boundary line. VDDW goes onto the
+    # drivers' well tap, and the gate row's n-well is joined to the drivers'.
     rail_end = LOGIC_X + ROW_SPAN[1]
     vss_y = LOGIC_Y + VSS_RAIL_Y
-    pen.box("met1", rail_end - 0.1, vss_y - 0.17, 0.16, vss_y + 0.17)
-    pen.via(0, vss_y)
-    pen.box("met2", -0.13, vss_y - 0.16, 0.13, TAP_Y)
+    low_y = min(vss_y, bottom - 0.44)
+    pen.box("met1", rail_end - 0.1, low_y - 0.17, rail_end + 0.24, vss_y + 0.17)
+    pen.box("met1", rail_end - 0.1, low_y - 0.17, 0.16, low_y + 0.17)
+    pen.via(0, low_y)
+    pen.box("met2", -0.13, low_y - 0.16, 0.13, TAP_Y)
     vddw_y = LOGIC_Y + VDDW_RAIL_Y
     pen.box("met1", rail_end - 0.1, vddw_y - 0.17, NTAP_X + 0.16, vddw_y + 0.17)
     pen.box("nwell", rail_end - 0.1, LOGIC_Y + P_BOTTOM - 0.18, DRV_NWELL[0] + 0.1, vddw_y + 0.45)
@@ -388,7 +403,7 @@ def draw_vwl_capacitor(pen):
     pen.box("poly", middle - 0.135, CAP_GATE_Y, middle + 0.135, y0)
     pen.poly_contact(middle, CAP_GATE_Y)
     pen.mcon(middle, CAP_GATE_Y)
-    pen.box("met1", middle - 0.145, CAP_GATE_Y - 0.16, P_CONTACTS[0], CAP_GATE_Y + 0.16)
+    pen.box("met1", middle - 0.145, CAP_GATE_Y - 0.16, VWL_LINES[0], CAP_GATE_Y + 0.16)
 
     # source, drain and body tap to the gate row's VSS line
     bar_y = y1 + 0.475
