@@ -8,8 +8,8 @@ it with klayout.db under the kit's logic rules (not the SRAM rules) and writes `
 ![Hot subarray layout](hot_subarray_layout.png)
 
 The array sits on the right, with the bitlines leaving at the bottom edge where the column periphery goes. The
-drivers are the column on the left of the array, with the rail switch just below them. The switch's gate row is
-placed further left, beside the drivers, and the VWL capacitor sits above the gate row.
+drivers are the column on the left of the array, with the rail switch below the right half of their PMOS. The
+switch's gate row is placed further left, beside the drivers, and the VWL capacitor sits above the gate row.
 
 ## Floorplan
 
@@ -18,11 +18,11 @@ placed further left, beside the drivers, and the VWL capacitor sits above the ga
 | Bitcell | 5.35 x 1.92 um | rows mirrored in y, columns in x |
 | Array | 85.6 x 7.68 um | 16 columns by 4 rows |
 | Tap rows | 1.5 um above and below the array | substrate taps on VSS, n-well taps on VDDH, VSS and VDDH rails |
-| Drivers | 6.4 um wide, left of the array | one per row, pitch-matched |
-| Rail switch | 2.2 um tall, below the drivers | five fingers on the driver PMOS strip |
+| Drivers | 10.9 um wide with the well tap strip, left of the array | one per row, pitch-matched |
+| Rail switch | 3.2 um tall, below the drivers | seven 4 um fingers under the right half of the driver PMOS strip |
 | Gate row | 11.4 x 6.3 um, left of the drivers and the switch | VSS rail along the bottom edge |
 | VWL capacitor | 3.7 x 4.0 um of diffusion, above the gate row | gate 4 um wide and 3 um long |
-| Bounding box | 104.6 x 12.1 um, 1268 um2 (`hot_subarray.area_um2`) | includes the space under the array that the column periphery takes |
+| Bounding box | 108.6 x 12.9 um, 1396 um2 (`hot_subarray.area_um2`) | includes the space under the array that the column periphery takes |
 
 Every port of `hot_subarray` is labelled in the top cell: BL0 to BL15 and BLB0 to BLB15 on met2 at the bottom
 edge, ROW_B0 to ROW_B3 on met1 at each driver's input contact, RAIL_W on met2 in the gate row, VSS and VDDH on
@@ -47,22 +47,31 @@ the pull-ups, so the cell extracts as nfet_01v8_lvt and pfet_01v8.
 
 ## Drivers and rail switch
 
-The driver PMOS (8.0 um) and NMOS (1.0 um) are each folded into two fingers on vertical strips that run through all
-four rows. The sources sit on the row edges and are shared with the next row, and the drains meet in the middle of
-the row, where the wordline strap leaves for the array. ROW_B enters on a poly bar beyond the NMOS.
+The driver PMOS (16 um) and NMOS (1.0 um) are each folded into two fingers on vertical strips that run through all
+four rows, so the PMOS strip is 8 um wide. The sources sit on the row edges and are shared with the next row, and
+the drains meet in the middle of the row, where the wordline strap leaves for the array. ROW_B enters on a poly
+bar beyond the NMOS.
 
-The rail switches (12 um on GATE_H, 8 um on GATE_W) continue the driver PMOS strip below row 0 as five 4 um
-fingers, two on GATE_W next to the drivers and three on GATE_H below them. The contact rows from row 0 down are
-VWL, VDDW, VWL, VDDH, VWL and VDDH, so the switches share the drivers' n-well and VWL line without any extra well.
-The n-well is tapped on VDDW by an n+ strip beside the driver PMOS, with contacts in every driver row and in the
-switch's VDDW row. The upper VDDH row runs on in met1 into the tap row's VDDH rail.
+The PMOS sources are left in li, with a via in the middle of each half of the strip to one of two VWL lines in
+met2. A met1 line on each source row, as the 8 um driver had, would sit beside the drain's met1 and load the
+wordline (see the capacitance table below). By hand estimate the li adds about 10 ohms at the source, which is
+small against the driver itself.
+
+The rail switches (20 um on GATE_H, 8 um on GATE_W) continue the right half of the driver PMOS strip below row 0
+as seven 4 um fingers, two on GATE_W next to the drivers and five on GATE_H below them. The contact rows from
+row 0 down are VWL, VDDW, VWL, VDDH, VWL, VDDH, VWL and VDDH, so the switches share the drivers' n-well and VWL
+line without any extra well. The strip narrows from 8 um to 4 um at row 0's source contacts, and the first
+finger sits 0.06 um lower than the pitch would put it, so that its poly end stays 0.075 um from the wide part.
+The n-well is tapped on VDDW by an n+ strip beside the driver PMOS, with contacts in every driver row and in
+the switch's VDDW row. The upper VDDH row runs on in met1 into the tap row's VDDH rail.
 
 The gate row of the switch (the inverter, the two NOR gates, the two switch gate drivers and the two feedback
 inverters) is a strip of static gates on VDDW, with the NMOS below and the PMOS above. It is placed left of the
 drivers, so that the block is no taller than the array and the switch. Its VDDW rail lines up with the well tap
 of driver row 1 and joins it in met1, and its n-well is drawn on into the drivers' well. The n-wells of the
 switches, the drivers and the gate row are therefore one well on VDDW, and it lies at least 3.6 um from the cells'
-VDDH wells. The gate row's VSS rail runs along the bottom edge, under the switch, to the array's VSS line on the
+VDDH wells. The switch reaches further down than the gate row, so the gate row's VSS rail
+steps down at its right end and runs along the bottom edge, under the switch, to the array's VSS line on the
 first column boundary. GATE_H and GATE_W cross the drivers' supply lines in met3, from the switch's gate contacts
 to their tracks in the gate row.
 
@@ -73,7 +82,7 @@ the gate row.
 ## Checks
 
 `signoff run signoff/hot_subarray.toml` checks the block: zero DRC errors in KLayout and in Magic, and netgen
-matches the extraction to the schematic uniquely. The extraction holds 424 devices (256 nfet_01v8_lvt, 150
+matches the extraction to the schematic uniquely. The extraction holds 426 devices (256 nfet_01v8_lvt, 152
 pfet_01v8, 18 nfet_01v8), which netgen reduces to 413 after it merges the parallel fingers.
 `signoff extract signoff/hot_subarray.toml hot_subarray` repeats the match in a few seconds.
 
@@ -83,59 +92,55 @@ carries copies of the devices it sees in the column periphery. The limit of 0.55
 for the wordline driver and half of the 0.50 ns sense timer.
 
 The figures below are from the extracted layout, in one `signoff run signoff/hot_subarray.toml -j 2` that ended
-SIGNOFF PASS with zero DRC errors in both decks, a unique LVS match and the planted fault caught.
+SIGNOFF PASS with zero DRC errors in both decks, a unique LVS match and the planted fault caught. The earlier
+column is the drawing with the 8 um driver and the 12 um read switch, from the run of the same command before
+this redraw.
 
-| Corner | Split time, extracted layout |
-|---|---|
-| tt | 0.133 ns |
-| ss_cold | 0.246 ns |
-| ff_hot | 0.085 ns |
-| sf_cold | 0.218 ns |
-| fs_hot | 0.149 ns |
-
-The 8 um driver and the 12 um read switch took between 0.05 and 0.15 ns off the split at every corner, against
-the drawing with the 4 um driver and the 8 um switch.
+| Corner | Split time, extracted layout | Earlier drawing, extracted layout |
+|---|---|---|
+| tt | 0.103 ns | 0.133 ns |
+| ss_cold | 0.181 ns | 0.246 ns |
+| ff_hot | 0.069 ns | 0.085 ns |
+| sf_cold | 0.152 ns | 0.218 ns |
+| fs_hot | 0.117 ns | 0.149 ns |
 
 The extraction is capacitance only (the default), so the poly and met1 resistance of the wordline is not in these
 figures. The wordline is strapped in met1 at every cell, which keeps that resistance small.
 
+The wiring capacitance of each net is the sum of its capacitors in `build/extracted/hot_subarray.spice`, to
+ground and to every other net, as `signoff extract` wrote it for this drawing and for the earlier one. The
+device junctions are not included, because they are in the devices' own areas.
+
+| Net | This drawing | Earlier drawing |
+|---|---|---|
+| WL0 | 27.2 fF | 26.4 fF |
+| WL1 | 27.1 fF | 26.2 fF |
+| VWL | 14.5 fF | 11.1 fF |
+
+The twice as long drain of the 16 um driver adds 0.8 fF to the wordline, mostly to VWL, to the VDDW well and to
+the next wordline. Most of the wordline's capacitance is in the array, where the strap and the poly cross
+every cell. We tried the driver as four 4 um fingers in each row as well, which kept the block narrower. Its
+drains sit 0.48 um from the sources instead of 0.96 um, and the wordline came to 28.3 fF with met1 on the
+sources and to 27.5 fF with li sources.
+
 ## In the macro
 
 `signoff/quesp.toml` gives hot_subarray its layout, so every macro deck simulates the extraction of the drawn block
-while the rest of the macro stays schematic.
+while the rest of the macro stays schematic. The macro's figures are given in the datasheet.
 
-The `rail_switch` bench (a hot write, then a hot read, on the subarray with its precharge) was run on the extraction
-at five corners with `signoff sim signoff/quesp.toml rail_switch --corner tt,ss_cold,ff_hot,sf_cold,fs_hot`. VWL
-stays well inside its 50 mV row when the rail returns to VDDH after the write.
+The `rail_switch` bench (a hot write, then a hot read, on the subarray with its precharge) was run on this
+extraction at five corners with `signoff sim signoff/quesp.toml rail_switch --corner tt,ss_cold,ff_hot,sf_cold,fs_hot
+-j 2`. VWL stays well inside its 50 mV row when the rail returns to VDDH after the write.
 
 | Corner | VWL above VDDW, extracted hot subarray |
 |---|---|
-| tt | 13.6 mV |
-| ss_cold | 14.3 mV |
-| ff_hot | 9.6 mV |
-| sf_cold | 12.3 mV |
-| fs_hot | 13.1 mV |
-
-One `read_access` run at tt, from `signoff sim signoff/quesp.toml read_access --corner tt`, with and without
-`--schematic`:
-
-| Figure | Extracted hot subarray | Schematic hot subarray |
-|---|---|---|
-| Hot read access | 1.401 ns | 1.444 ns |
-| Cold read access | 1.290 ns | 1.290 ns |
-| Hot less cold | 0.112 ns | 0.155 ns |
-| Wrong bits | 0 | 0 |
-| VWL above VDDW after a hot write | 13.5 mV | 12.1 mV |
-| Hot wordline on reads, away from vhot | 2.2 mV | 0.7 mV |
-| Least hot bitline split at the sense enable | 90.2 mV | 622.1 mV |
-
-The hot split misses its 100 mV row on the extraction. The hot sense enable rises about 0.2 ns after the hot
-wordline starts to rise, and the extracted wordline is slower than the schematic one, which has no wire loads. In
-the read of row 1, WL1 is at 0.92 V on the extraction and at 1.40 V on the schematic at 76.0 ns, and the sense
-enable crosses half of vhot at 76.01 ns in both runs. The other corners of the macro have not
-been run on the extraction.
+| tt | 12.2 mV |
+| ss_cold | 12.6 mV |
+| ff_hot | 7.8 mV |
+| sf_cold | 11.1 mV |
+| fs_hot | 11.6 mV |
 
 ## Planted fault
 
-The planted layout fault `tests/faults/nwell_vddh.patch` moves the switch's well tap from its VDDW row to its two
+The planted layout fault `tests/faults/nwell_vddh.patch` moves the switch's well tap from its VDDW row to its three
 VDDH rows. The well then joins VDDH to VDDW, and LVS fails with the two ports shorted.
