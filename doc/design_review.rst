@@ -71,9 +71,10 @@ not in a reading of the plan.
    * - 8
      - Once the hot subarray is drawn, hot_minus_cold compares an extracted hot path with a schematic cold one.
      - minor
-     - The row is held on the netlist as built. The schematic figure will come from ``signoff sim
-       --schematic`` and stand beside it in the datasheet.
-     - Open until the layout lands.
+     - The row is held on the netlist as built, with the hot subarray extracted. The schematic figure comes from
+       ``signoff sim --schematic``. The drawn block's schematic carries no wire estimates, since LVS fails on
+       ideal elements, so its schematic figure has no in-array wire load.
+     - ``read_access`` at every corner on the extraction in CI, and the ``--schematic`` run in the datasheet.
    * - 9
      - RST_N falling in the middle of a hot write resets RAIL_W and DR at once while WEN_H falls a gate or two
        later, so the word is left partly written.
@@ -102,3 +103,42 @@ not in a reading of the plan.
        checks every preset name against the netlists.
      - The ngspice log of every macro run at the five corners and the four crossings shows no gmin or source
        stepping (``doc/crossings.md`` and ``reset_mid_write`` at every corner).
+   * - 12
+     - The sense timers fired long after the bitline had fallen (least split at SAE 1190 mV hot and 1518 mV cold,
+       where five offset sigmas need about 110 mV), and the cold timer was lengthened to keep hot_minus_cold met,
+       so the macro's access at ss_cold was the cold region's 2.95 ns. At sf_cold the hot wordline reached 50%
+       0.15 ns after the cold one, and SAE to Q took 0.5 ns hot against 0.3 ns cold.
+     - serious
+     - Each timer has one long stage (1.3 um hot, 1.0 um cold), so SAE fires about 0.1 ns past the wordline's
+       50% point where the split is least. The hot path is fast at its causes: a 16 um wordline driver behind a
+       20 um read switch for the drawn wordline's 45 fF, 2 um row inverters, a 10 um hot SAE driver, and hot
+       amplifier inputs of 1.5/0.25 um. On the extracted subarray the least split is 371 mV hot and 398 mV cold
+       (tt), access is at most 2.03 ns hot and 1.91 ns cold (ss_cold), and hot minus cold at most 0.24 ns
+       (sf_cold). Project rows hold both accesses to 2.5 ns.
+     - ``read_access`` at every corner (hot_access_project, cold_access_project, split rows and offset goals).
+   * - 13
+     - The sense amplifier kicked the high bitline down by half a volt when SAE fired, while the wordline was
+       still high, and the precharge restored it on sixteen bitlines every read.
+     - minor
+     - The kick is the input channel's charge drawn through the gate. Isolation removes it but adds about 1.3 fF
+       to each bitline and slows the amplifier, so it is kept, smaller with the shorter hot inputs (404 mV at
+       sf_cold). The read cell dips at most 20 mV, and ``sa_offset`` reads on floating bitlines of the column's
+       capacitance, which take the kick.
+     - ``sense_column`` at every corner (read_cell_dip rows, kick as stretch rows), ``sa_offset`` at every corner.
+   * - 14
+     - Read energy was three times the plan's budget (1347 fJ hot and 2620 fJ cold from the array pins, ratio
+       0.514, all supplies 0.743) and active power 188.5 uW against 200 uW, with the extraction still to add.
+     - major
+     - The bitlines discharge fully within 0.2 ns of the wordline whatever the timer, so re-timing saved little
+       energy. After it, with the hot subarray extracted, a hot read costs 1249 fJ and a cold one 2449 fJ from the
+       array pins (ratio 0.510, all supplies 0.723), and active power is 191.1 uW at tt. Most of the excess is in
+       the sense amplifiers and their enable lines; the block breakdown comes with the datasheet.
+     - ``read_energy`` and ``active_power`` at tt.
+   * - 15
+     - At the rising edge that ends a hot write VWL rose 0.10 to 0.19 V above VDDW for about 0.1 ns, while both
+       rail switches were off.
+     - serious
+     - The write switch's fast gate edge coupled into the floating VWL. The switch gates now turn off through
+       0.42/0.6 um pull-ups, and a 4/3 um MOS capacitor (about 100 fF) sits on VWL. The overshoot is 8 to 13 mV in
+       ``rail_switch`` and at most 32 mV in ``read_access``, both on the extraction.
+     - ``rail_switch`` and ``read_access`` at every corner (rail_switch_overshoot, rail_overshoot).

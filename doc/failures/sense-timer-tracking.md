@@ -11,3 +11,10 @@ At sf_cold the hot timer runs from 1.33 V with slow PMOS, while the cold one run
 ## Fix
 
 The hot timer has two long stages instead of four, and its sense enable driver PMOS is 6 um instead of 4 um. The cold timer keeps four stages with 1.35 um NMOS so that its path is level with the hot one at sf_cold. Hot minus cold from GO to D is now at most 0.11 ns (sf_cold). At the other corners the hot path is faster, down to 0.35 ns at ss_cold, so the cold region carries about 0.2 ns more than it needs at those corners.
+
+## Later
+
+The fix above met hot_minus_cold by holding the cold timer long. With the cold low bitline at 0 V 0.6 ns before SAE,
+the cold region set the macro's access at ss_cold (2.95 ns). Both timers now have one long stage each, and the hot
+path was made fast at its causes instead: a 16 um hot wordline driver behind a 20 um read switch, a 10 um hot SAE
+driver, and a hot amplifier with shorter input and latch devices. The note on the drawn wordline has the figures.
