@@ -100,5 +100,6 @@ not in a reading of the plan.
      - The deck writer sets both nodes of every cell to the complement of the first word written to its row, both
        keeper nodes of each output multiplexer, and nodesets on VWL and the lines that reset defines. A test
        checks every preset name against the netlists.
-     - The ngspice log of every macro run at the five corners and the four crossings shows no gmin or source
-       stepping (``doc/crossings.md`` and ``reset_mid_write`` at every corner).
+     - ``reset_mid_write`` at the five corners and ``read_access`` at the four crossings found their operating
+       points with no gmin or source stepping, with every cell at a full level. The power-up decks, which start
+       from zero supplies, still need gmin stepping at three crossings and are pending.

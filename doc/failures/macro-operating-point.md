@@ -19,19 +19,21 @@ back on is slow on 4,000 transistors and may end on a transient operating point 
 
 ## Fix
 
-`scripts/gen_benches.py` now gives every clocked macro deck a starting state:
+`scripts/gen_benches.py` now gives every clocked macro deck a starting state. Every cell holds the complement of
+the first word that the sequence writes to its row, so every write must flip its cells:
 
-- `.ic` on both nodes of every cold cell, holding the complement of the first word that the sequence writes to that
-  row, so every write must flip its cells.
-- `.ic` on both keeper nodes of each output multiplexer (only one of them was set before).
+- `.ic` on both nodes of every cold cell, and on both keeper nodes of each output multiplexer (only one of them was
+  set before).
+- `.nodeset` on both nodes of every hot cell, under both of its names. The drawn subarray's extraction calls a node
+  `xc0_0_q` where the schematic has `xc0_0.q`, and the same deck must serve both. ngspice skips a preset on a
+  missing node only when its value is a plain number (with a parameter it stops with a syntax error), so the high
+  side is set to 1.2 V, below the lowest VDDH, and the cell settles to its rail.
 - `.nodeset` on VWL at VDDH, the sequencer's outputs as reset leaves them, the timing and region control lines,
   the row selects, wordlines, bitlines and sense amplifier outputs.
 
-ngspice stops with a syntax error on an `.ic` or `.nodeset` whose node is missing, so a test checks every preset
-name against the netlists. That is also why the hot cells get no preset: the drawn subarray's extraction calls a
-node `xc0_0_q` where the schematic has `xc0_0.q`, and the same deck must serve both. The operating point puts
-them at full levels on its own.
+A test checks every preset name against the netlists, or against the extraction's naming for the hot cells.
 
 The same cut deck at the same crossing then found its operating point by direct iteration, with no gmin or source
-stepping. The logs of the full decks at every corner and crossing show the same; `doc/crossings.md` lists the
-crossings.
+stepping. So did `reset_mid_write` at the five corners (drawn subarray as extracted) and `read_access` at the four
+crossings (schematic), with every cell at a full level. The power-up decks start from zero supplies and have no
+starting state. They still need dynamic gmin stepping at three of the crossings, which is on the pending list.
