@@ -79,9 +79,13 @@ not in a reading of the plan.
      - RST_N falling in the middle of a hot write resets RAIL_W and DR at once while WEN_H falls a gate or two
        later, so the word is left partly written.
      - minor
-     - The datasheet states that an access cut by reset leaves its word undefined.
-     - ``reset_mid_write`` at ff_hot, with the project rows reset_disturbed_bits and reset_wordline_rail. The
-       Icarus reset test is not built yet.
+     - The datasheet states that an access cut by reset leaves its word undefined. The first transistor run
+       found more: the reset also cleared the address register, so hot row 0 opened onto the cut write's
+       bitlines and lost 4 bits of word 0 at ff_hot with the subarray extracted. The address register now
+       resets on the clock edge, so a reset only lowers the flags and the open row closes where it is.
+     - ``reset_mid_write`` at ff_hot, with the project rows reset_disturbed_bits and reset_wordline_rail, and the
+       sequencer's testbench (``make sequencer-tb``) on the RTL and the synthesised netlist. The Icarus reset
+       test is not built yet.
    * - 10
      - No row checked the bitline split at the sense enable or the sense amplifier's offset. A slow wordline or
        a short timer shrinks only the split, and matched transistors still read a 20 mV split right, so the

@@ -28,10 +28,18 @@ module quesp_sequencer (
     assign hot          = A[3:2] == 2'b00;
     assign write_enable = CE & WE;
 
-    // address and access flags
+    // address register: reset with the clock, so that a reset in the middle of an
+    // access never moves the address under an open row; the flags below clear at once
+    always_ff @(posedge CLK) begin
+        if (!RST_N)
+            AR <= '0;
+        else if (CE)
+            AR <= A;
+    end
+
+    // access flags
     always_ff @(posedge CLK or negedge RST_N) begin
         if (!RST_N) begin
-            AR     <= '0;
             ACC_H  <= 1'b0;
             ACC_C  <= 1'b0;
             WR     <= 1'b0;
@@ -39,8 +47,6 @@ module quesp_sequencer (
             SEL_H  <= 1'b0;
             SEL_C  <= 1'b0;
         end else begin
-            if (CE)
-                AR <= A;
             ACC_H  <= CE & hot;
             ACC_C  <= CE & ~hot;
             WR     <= write_enable;

@@ -30,13 +30,19 @@ module sequencer_tb;
         return ce ? {hot, !hot, we, we && hot, !we && hot, !we && !hot} : 6'b0;
     endfunction
 
+    // the address register resets with the clock, the flags and data at once
+    always @(posedge CLK) begin
+        if (!RST_N)
+            want_ar <= '0;
+        else if (CE)
+            want_ar <= A;
+    end
+
     always @(posedge CLK or negedge RST_N) begin
         if (!RST_N) begin
-            want_ar    <= '0;
             want_dr    <= '0;
             want_flags <= '0;
         end else begin
-            if (CE) want_ar <= A;
             if (CE && WE) want_dr <= D;
             want_flags <= flags(CE, WE, A);
         end
@@ -63,6 +69,18 @@ module sequencer_tb;
         end
     endtask
 
+    // flags and data only, for the time before the first edge in reset
+    task automatic check_flags(string where);
+        logic [5:0] seen;
+        seen = {ACC_H, ACC_C, WR, RAIL_W, SEL_H, SEL_C};
+        checks++;
+        if ($isunknown(DR) || $isunknown(seen) || DR !== want_dr || seen !== want_flags) begin
+            failures++;
+            $display("FAIL %s at %0t: DR=%b flags=%b, expected DR=%h flags=%b",
+                     where, $time, DR, seen, want_dr, want_flags);
+        end
+    endtask
+
     // Commands change on the falling edge and are checked 5 ns after the rising one.
     task automatic cycle(logic ce, logic we, logic [3:0] a, logic [15:0] d, string where);
         @(negedge CLK);
@@ -79,8 +97,10 @@ module sequencer_tb;
         seed = 20261224;
 
         // Reset falls just after time 0 so that the flops see an edge on RST_N.
+        // Before the first edge only the flags and data are known; the address
+        // register clears at the first rising edge in reset.
         #0.5 RST_N = 1'b0;
-        #2 check("reset held");
+        #2 check_flags("reset held");
         repeat (2) @(posedge CLK);
         #5 check("reset held over edges");
         @(negedge CLK) RST_N = 1'b1;
@@ -101,7 +121,7 @@ module sequencer_tb;
         // reset in the middle of a cycle
         @(negedge CLK);
         #3 RST_N = 1'b0;
-        #2 check("asynchronous reset");
+        #2 check("asynchronous reset, address held to the edge");
         @(posedge CLK);
         #5 check("reset holds over an edge");
         @(negedge CLK) RST_N = 1'b1;

@@ -16,6 +16,9 @@ bitlines at full swing. Its wordline stood above 0.3 V for 0.39 ns at ff_hot (pe
 
 ## Fix
 
-Not made yet. The wordline enable must fall before a reset address can reach the rows, for example by gating WLEN
-with RST_N directly in the timing block. The project rows reset_disturbed_bits and reset_wordline_rail hold ff_hot,
-where nothing was lost.
+The address register no longer clears at once on reset. It resets on the next rising edge while RST_N is low,
+and the access flags still clear at once. A reset in an access therefore ends the wordline pulse through ACC_H and
+ACC_C, with the address held, and the address moves to word 0 only at an edge, when the wordline enable is low.
+`reset_mid_write` with the subarray extracted (`signoff sim`, one run each) then lost no bit of another word at
+ff_hot or fs_hot, and VWL was back on VDDH (2 uV off at both). The word being written is left partly written, as
+the datasheet states. The sequencer's testbench expects the new reset and passes on the RTL and the netlist.
