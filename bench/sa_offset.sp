@@ -28,6 +28,9 @@ Csae_c sae_c 0 4.2f $ wire estimate, 16 columns at 2.6 um
 * the wire estimate of 3.4 um a row). The least over the corners is taken, sf_cold, since the
 * smallest bitline moves most under the amplifier's kick. Hot 4 rows: 3.75 fF (4.33 fF at
 * fs_hot). Cold 12 rows: 8.37 fF (9.45 fF at ss_cold).
+* The precharge's keeper pair came later and adds about 0.7 fF a bitline (the other keeper's gate
+* and its own drain). It is left out: the smaller bitline is the pessimistic one for the kick, and
+* the keepers stay off for splits and kicks below a PMOS threshold.
 Cbl_h bl_h 0 3.75f
 Cblb_h blb_h 0 3.75f
 Cbl_c bl_c 0 8.37f

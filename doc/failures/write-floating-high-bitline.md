@@ -20,5 +20,13 @@ The old decks hid this. They gave the cells no starting state, so a cell often h
 
 ## Fix
 
-Not made yet. Either the side that must stay high needs a pull-up during writes (the precharge device kept on for
-that side, or a PMOS in the write driver), or the write must not start before the driven side has fallen.
+The precharge block now has a cross-coupled PMOS keeper on each column: each bitline has a minimum PMOS to its
+region's rail, gated by the other bitline. Once the write driver has pulled one side low, the keeper holds the other
+side at the rail against the written cell's read current. In a read the keepers stay off until a bitline is a PMOS
+threshold below the rail, which is far past the split that the amplifiers need.
+
+`read_access` at ff, 0 C, 1.62 V and VDDH 1.47 V (`signoff sim --corner ff_hot --at temp=0 --at vdd=1.62`, subarray
+extracted) then wrote and read every word with no error. Both bitlines still dip to about 0.5 V for some 0.2 ns as the
+wordline rises, and the keeper lifts the high side back to 1.59 V within 0.5 ns, so the cell flips. At tt the keeper
+cost 30 mV of hot split at SAE (371 to 341 mV) and 17 mV of cold split, and changed neither access time by more than
+13 ps.
