@@ -3,8 +3,8 @@ Design review
 
 The plan was worked through by reviewers who had no part in it, with only the specification and the plan in hand.
 They traced concrete cases by hand and reported faults that they could show. The table keeps each finding, how
-the design answers it, and the run that covers it now. A second reading of the plan added case 10. Case 11 came up in the macro runs,
-not in a reading of the plan.
+the design answers it, and the run that covers it now. A second reading of the plan added case 10. Cases 11 to 16 came up in the
+macro runs and the corner crossings, not in a reading of the plan.
 
 .. list-table::
    :header-rows: 1
@@ -147,3 +147,12 @@ not in a reading of the plan.
        0.42/0.6 um pull-ups, and a 4/3 um MOS capacitor (about 100 fF) sits on VWL. The overshoot is 8 to 13 mV in
        ``rail_switch`` and at most 32 mV in ``read_access``, both on the extraction.
      - ``rail_switch`` and ``read_access`` at every corner (rail_switch_overshoot, rail_overshoot).
+   * - 16
+     - At the crossing ff, 0 C, 1.62 V with VDDH 1.47 V the first cold write was lost. The write driver pulled one
+       bitline low, and the other, left floating, fell to 0.33 V through the written cell's access device, so the
+       cell kept its word.
+     - serious
+     - The precharge block gained a cross-coupled PMOS keeper: once one bitline is low, the other is held at the
+       region's rail. It stays off through a read split. At that crossing every word then wrote and read right;
+       at tt it cost 30 mV of hot split and 17 mV of cold split at SAE.
+     - ``read_access`` at the crossing (``make crossings``) and at every corner in CI.

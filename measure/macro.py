@@ -125,6 +125,30 @@ def rail_overshoot(waves, vdd):
     return (float(waves["x1.xhot.vwl"][mask].max()) - vdd) * 1e3
 
 
+def bitline_undershoot(waves, cycles, vdd):
+    """Deepest level below VSS of the accessed region's saved bitlines (columns 0 and 15), in mV.
+
+    Each access is watched from its clock fall to the next rising edge, when the precharge returns. A bitline
+    below VSS turns on the access devices of the unselected cells on it and forward-biases its junctions.
+    """
+    deepest = None
+    for index, cycle in enumerate(cycles):
+        if cycle.op == "idle":
+            continue
+        prefix = "h" if cycle.hot else "c"
+        fall = clock_fall(waves, index, vdd)
+        nominal_rise = patterns.rise_ns(index + 1) * NS
+        next_rise = first_crossing(waves.time, waves["clk"], vdd / 2, "rise", fall, nominal_rise + 2 * NS)
+        window = (waves.time >= fall) & (waves.time <= next_rise)
+        for column in (0, 15):
+            for line in (f"x1.{prefix}bl{column}", f"x1.{prefix}blb{column}"):
+                value = -float(waves[line][window].min()) * 1e3
+                deepest = value if deepest is None else max(deepest, value)
+    if deepest is None:
+        raise MeasureError("the sequence has no access")
+    return deepest
+
+
 def precharge_lead(waves, cycles, vdd, vhot):
     """Least time from the precharge turning off (PRE_B at 50%) to the selected wordline at 50%, by region."""
     leads = {True: [], False: []}
@@ -269,6 +293,7 @@ def figures(bench, waves, vdd, vhot):
                       hot_wl_write_drop_mv=write_drop, hot_wl_read_error_mv=read_deviation,
                       wlen_margin_ns=wordline_margin(waves, cycles, vdd),
                       vwl_overshoot_mv=rail_overshoot(waves, vdd),
+                      bitline_undershoot_mv=bitline_undershoot(waves, cycles, vdd),
                       split_hot_mv=split_hot, split_cold_mv=split_cold)
         lead_hot, lead_cold = precharge_lead(waves, cycles, vdd, vhot)
         result.update(precharge_lead_hot_ns=lead_hot, precharge_lead_cold_ns=lead_cold)

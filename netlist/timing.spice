@@ -42,10 +42,15 @@ XE1 SENSED_H SENSED_C WDONE DONE_B VDD VSS gate_nor3_sense
 XL1 START ACC DONE_B WLEN_B VDD VSS gate_nand3
 XL2 WLEN_B WLEN VDD VSS gate_inv4
 
-* write enables end with the wordline
-XWH WLEN WR ACC_H WEN_H_B VDD VSS gate_nand3
+* write enables rise with the wordline enable and fall three delay stages after it, so that the
+* write drivers hold the low bitline until the wordline is down (it falls 0.5 to 1.0 ns after WLEN)
+XH1 WLEN WH1 VDD VSS gate_delay
+XH2 WH1 WH2 VDD VSS gate_delay
+XH3 WH2 WLEN_D_B VDD VSS gate_delay
+XH4 WLEN_B WLEN_D_B WLEN_W VDD VSS gate_nand2
+XWH WLEN_W WR ACC_H WEN_H_B VDD VSS gate_nand3
 XWH2 WEN_H_B WEN_H VDD VSS gate_inv4
-XWC WLEN WR ACC_C WEN_C_B VDD VSS gate_nand3
+XWC WLEN_W WR ACC_C WEN_C_B VDD VSS gate_nand3
 XWC2 WEN_C_B WEN_C VDD VSS gate_inv4
 
 * sense go, held through the low phase so the amplifiers keep their result

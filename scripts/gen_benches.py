@@ -138,8 +138,11 @@ def deck(name, title, cycles, saves, supplies=None, stop_ns=None, clocked=True, 
     lines = [title, HEADER, ""]
     lines += [f".include $ROOT/{path}" for path in INCLUDES]
     # The KLU solver halves the transient time of the whole macro against Sparse 1.3 at the same
-    # tolerances. The decks run no .noise, which KLU does not support.
-    lines += ["", "* matrix solver", ".option klu"]
+    # tolerances. The decks run no .noise, which KLU does not support. Gear integration with a tight
+    # truncation error (trtol=1): against a 10 ps step limit, trapezoidal integration at the default
+    # trtol of 7 rang by tens of mV on quiet nodes and put the first hot read's Q 57 ps late, Gear at
+    # trtol 7 38 ps late, and Gear at trtol 1 8 ps late.
+    lines += ["", "* matrix solver and integration", ".option klu method=gear trtol=1"]
     lines += ["", "* supplies"]
     lines += [f"{src} {net} 0 {value}" for src, net, value in (supplies or SUPPLIES)]
     lines += ["", "* clock and reset through kit buffers"]

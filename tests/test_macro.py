@@ -305,3 +305,19 @@ def test_rail_overshoot_ignores_the_reset_phase():
     rail[waves.time < 1 * NS] = VDD + 0.5
     waves.data["x1.xhot.vwl"] = rail
     assert macro.rail_overshoot(waves, VDD) == pytest.approx(0.0, abs=0.5)
+
+
+def test_bitline_undershoot_after_a_write():
+    waves = Synthetic(patterns.READ_ACCESS, 2.0, 2.0)
+    index = next(i for i, cycle in enumerate(patterns.READ_ACCESS) if cycle.op == "write" and cycle.hot)
+    fall = patterns.fall_ns(index) * NS
+    line = waves.data["x1.hbl15"]
+    line[(waves.time > fall + 4 * NS) & (waves.time < fall + 9 * NS)] = -0.25
+    assert macro.bitline_undershoot(waves, patterns.READ_ACCESS, VDD) == pytest.approx(250.0, abs=0.5)
+
+
+def test_bitline_undershoot_ignores_the_time_before_the_first_access():
+    waves = Synthetic(patterns.READ_ACCESS, 2.0, 2.0)
+    waves.data["x1.cblb0"][waves.time < 5 * NS] = -0.5
+    # no bitline goes below VSS in an access, so the deepest level is the least read level, above VSS
+    assert macro.bitline_undershoot(waves, patterns.READ_ACCESS, VDD) < 0
