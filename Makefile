@@ -9,7 +9,7 @@ CROSSING_JOBS ?= 2
 # --schematic simulates the hot subarray's schematic in place of its extraction
 CROSSING_FLAGS ?=
 
-.PHONY: all netlists benches layout read test unit check-generated signoff crossings clean
+.PHONY: all netlists benches layout read test unit check-generated signoff signoff-hot signoff-quesp crossings clean
 
 all: netlists benches sequencer layout read
 
@@ -36,8 +36,14 @@ check-generated:
 	$(PYTHON) scripts/gen_netlists.py --check
 	$(PYTHON) scripts/gen_benches.py --check
 
+# The two configurations run side by side, the drawn block on two cores, each one's output kept together.
 signoff: sequencer layout
-	$(SIGNOFF) run signoff/hot_subarray.toml -j $(JOBS)
+	$(MAKE) --no-print-directory -j2 -Otarget signoff-hot signoff-quesp
+
+signoff-hot:
+	$(SIGNOFF) run signoff/hot_subarray.toml -j 2
+
+signoff-quesp:
 	$(SIGNOFF) run signoff/quesp.toml -j $(JOBS)
 
 test: check-generated sequencer unit signoff

@@ -3,7 +3,7 @@ Design review
 
 The plan was worked through by reviewers who had no part in it, with only the specification and the plan in hand.
 They traced concrete cases by hand and reported faults that they could show. The table keeps each finding, how
-the design answers it, and the run that covers it now. A second reading of the plan added case 10. Cases 11 to 16 came up in the
+the design answers it, and the run that covers it now. A second reading of the plan added case 10. Cases 11 to 17 came up in the
 macro runs and the corner crossings, not in a reading of the plan.
 
 .. list-table::
@@ -156,3 +156,14 @@ macro runs and the corner crossings, not in a reading of the plan.
        region's rail. It stays off through a read split. At that crossing every word then wrote and read right;
        at tt it cost 30 mV of hot split and 17 mV of cold split at SAE.
      - ``read_access`` at the crossing (``make crossings``) and at every corner in CI.
+   * - 17
+     - After a write the driven bitline went below VSS and stayed there until the next precharge, which gives
+       the unselected cells' low-threshold access devices a positive gate-source voltage. The first figures
+       (up to 436 mV) were partly trapezoidal ringing in the macro runs, whose steps grew to the 0.5 ns print
+       step.
+     - serious
+     - The write enables now fall three delay stages after WLEN, once the wordline is down, and the write
+       driver's clamps are long, so the pull-down lets go over about 0.4 ns. The macro decks run Gear
+       integration with trtol 1, which put Q within 8 ps of a 10 ps-step reference. The project row
+       bitline_undershoot holds the bitlines to 100 mV below VSS.
+     - ``read_access`` at every corner (bitline_undershoot).

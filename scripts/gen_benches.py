@@ -133,7 +133,7 @@ def ramp(value, start_ns):
     return f"PWL(0 0 {start_ns:g}n 0 {start_ns + RAMP_NS:g}n {value})"
 
 
-def deck(name, title, cycles, saves, supplies=None, stop_ns=None, clocked=True, reset_pulse=None):
+def deck(name, title, cycles, saves, supplies=None, stop_ns=None, clocked=True, reset_pulse=None, trtol=1):
     stop_ns = stop_ns or patterns.rise_ns(len(cycles)) + TAIL_NS
     lines = [title, HEADER, ""]
     lines += [f".include $ROOT/{path}" for path in INCLUDES]
@@ -141,8 +141,8 @@ def deck(name, title, cycles, saves, supplies=None, stop_ns=None, clocked=True, 
     # tolerances. The decks run no .noise, which KLU does not support. Gear integration with a tight
     # truncation error (trtol=1): against a 10 ps step limit, trapezoidal integration at the default
     # trtol of 7 rang by tens of mV on quiet nodes and put the first hot read's Q 57 ps late, Gear at
-    # trtol 7 38 ps late, and Gear at trtol 1 8 ps late.
-    lines += ["", "* matrix solver and integration", ".option klu method=gear trtol=1"]
+    # trtol 7 38 ps late, at trtol 3 18 ps late, and at trtol 1 8 ps late.
+    lines += ["", "* matrix solver and integration", f".option klu method=gear trtol={trtol}"]
     lines += ["", "* supplies"]
     lines += [f"{src} {net} 0 {value}" for src, net, value in (supplies or SUPPLIES)]
     lines += ["", "* clock and reset through kit buffers"]
@@ -198,7 +198,10 @@ def powerup_supplies(reverse):
 def main():
     decks = [
         deck("read_access", "QUESP read access, both regions", patterns.READ_ACCESS, COMMON_SAVES),
-        deck("march", "QUESP march over all sixteen words", patterns.MARCH, COMMON_SAVES[: 1 + WIDTH] + ["x1.wlen"]),
+        # The march only counts wrong bits, and 18 ps is far inside its margins at tt, so it runs at trtol 3:
+        # it is the longest run in CI.
+        deck("march", "QUESP march over all sixteen words", patterns.MARCH, COMMON_SAVES[: 1 + WIDTH] + ["x1.wlen"],
+             trtol=3),
         deck("read_energy", "QUESP read energy, both regions", patterns.READ_ENERGY, COMMON_SAVES[: 1 + WIDTH]),
         deck("active_power", "QUESP active power at 50 MHz", patterns.ACTIVE_POWER, COMMON_SAVES[: 1 + WIDTH]),
         deck("powerup", "QUESP power-up in the legal order, reset held low", [], POWERUP_SAVES,

@@ -35,7 +35,8 @@ wordline's 50% point, while the bitline falls about 10 V/ns.
 
 ## Fix
 
-The macro decks use `.option klu method=gear trtol=1` (`scripts/gen_benches.py`). Every figure in the datasheet and
+The macro decks use `.option klu method=gear trtol=1` (`scripts/gen_benches.py`), except the march, which only
+counts wrong bits and runs at trtol 3: it is the longest run in CI, and 18 ps is far inside its margins at tt. Every figure in the datasheet and
 the README comes from runs made after this change, and figures of earlier runs quoted in older notes carry the old
 integration's error. The block and cell benches keep trapezoidal integration: their print steps are 5 to 10 ps, so
 their steps never grow long enough to ring.
