@@ -158,6 +158,9 @@ def operating_point(log):
     """How ngspice found the operating point: 'direct', or the stepping that it needed."""
     if not log.is_file():
         return "no log"
+    deck = log.with_name("run.sp")
+    if deck.is_file() and re.search(r"^\s*tran\s.*\buic\s*$", deck.read_text(errors="replace"), re.M):
+        return "none, starts from 0 V (uic)"
     found = STEPPING.findall(log.read_text(errors="replace"))
     if not found:
         return "direct"

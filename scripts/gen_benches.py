@@ -181,8 +181,11 @@ def deck(name, title, cycles, saves, supplies=None, stop_ns=None, clocked=True, 
                   "* the high side is a fixed 1.2 V, below the lowest VDDH, and the cell settles to its rail."]
         lines += reset_state()
         lines += cell_state(cycles)
+    if not clocked:
+        lines += ["", "* Every supply is at 0 V at time zero, so every node is too: the run starts there (uic) and",
+                  "* needs no operating point, which a circuit with no supply can only find by gmin stepping."]
     lines += ["", ".control", "set filetype=binary", "save " + " ".join(saves + CURRENTS),
-              f"tran {TSTEP_NS:g}n {stop_ns:g}n", "write tran.raw",
+              f"tran {TSTEP_NS:g}n {stop_ns:g}n" + ("" if clocked else " uic"), "write tran.raw",
               ".endc", ".end", ""]
     return name, "\n".join(lines)
 

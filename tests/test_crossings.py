@@ -98,3 +98,10 @@ def test_settings_follow_what_the_deck_reads():
     assert low.applied("snm_hot") == ("temp=0",)
     assert low.applied("snm_cold") == ("temp=0", "vdd=1.62")
     assert low.folder("snm_hot") == "ff_hot_temp_0.0"
+
+
+def test_operating_point_of_a_run_from_zero(tmp_path):
+    (tmp_path / "run.sp").write_text("* deck\n.control\ntran 0.5n 300n uic\n.endc\n")
+    log = tmp_path / "run.log"
+    log.write_text("Initial Transient Solution\n")
+    assert crossings.operating_point(log) == "none, starts from 0 V (uic)"
