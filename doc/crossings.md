@@ -2,9 +2,9 @@
 
 # Corner crossings
 
-The signed-off corners hold the 1.8 V supply and the hot rail at fixed pairs. The specification's ranges also allow the pairs in between, so each block's shortest bench is run once, outside CI, at four crossings of process, temperature and the two supplies. All figures come from the schematic with estimated wire loads, the hot subarray's too.
+The signed-off corners hold the 1.8 V supply and the hot rail at fixed pairs. The specification's ranges also allow the pairs in between, so each block's shortest bench is run once, outside CI, at four crossings of process, temperature and the two supplies. The macro benches simulate the extracted hot subarray and the schematic of every other block, with estimated wire loads. The block benches simulate schematics.
 
-This file was written by `python3 scripts/crossings.py --jobs 2 --schematic --only read_access,snm_hot,wm_hot,snm_cold,wm_cold,sense_column`, which ran from 2026-12-24 10:22 to 2026-12-24 10:47 (machine time) and reran read_access, snm_hot, wm_hot, snm_cold, wm_cold, sense_column. The other benches were read from the folders of the run before it. Each run's deck, logs and tables are kept under `build/crossings/CROSSING/BENCH/`.
+This file was written by `python3 scripts/crossings.py --jobs 3 --only snm_cold,wm_cold`, which ran from 2026-12-24 19:31 to 2026-12-24 19:31 (machine time) and reran snm_cold, wm_cold. The other benches were read from the folders of the run before it. Each run's deck, logs and tables are kept under `build/crossings/CROSSING/BENCH/`.
 
 | Crossing | Corner and settings | Process, temperature, 1.8 V supply, VDDH |
 |---|---|---|
@@ -36,26 +36,31 @@ A figure is held to the tightest binding limit among the rows that name it. The 
 | wm_hot | wm_mv | at least 200 mV | wm_mean_tt, wm_mean_ss_cold and more | 826.1 | 651.7 | 703.5 | 822.6 |
 | snm_cold | snm_mv | at least 80 mV | cold_snm | 326.4 | 483.8 | 397.2 | 339.5 |
 | wm_cold | wm_mv | at least 200 mV | cold_write_trip | 978.5 | 709.6 | 548.3 | 677.9 |
-| sa_offset | cold_offset_mv sigma | no limit | split goals below | 22.31 | 20.02 | 17.91 | 18.79 |
-| sa_offset | hot_offset_mv sigma | no limit | split goals below | 15.17 | 13.93 | 14.71 | 14.91 |
-| sense_column | errors | at most 0 bits | function_corners | **run failed** | **run failed** | **run failed** | **run failed** |
-| sense_column | mux_hot_minus_cold_ns | at most 0.1 ns | mux_leg_hot_minus_cold | **run failed** | **run failed** | **run failed** | **run failed** |
-| read_access | cold_ns | at most 2.5 ns | cold_access_project, cold_access | 1.151 | 1.092 | 1.913 | **run failed** |
-| read_access | errors | at most 0 bits | function_corners | 0 | 0 | 0 | **run failed** |
-| read_access | hot_minus_cold_ns | at most 0.3 ns | hot_minus_cold | 0.248 | **0.3066** (missed) | -0.04479 | **run failed** |
-| read_access | hot_ns | at most 2.5 ns | hot_access_project, hot_access | 1.399 | 1.398 | 1.868 | **run failed** |
-| read_access | hot_wl_read_error_mv | at most 30 mV | hot_wordline_read | 1.096 | 0.7329 | 0.4758 | **run failed** |
-| read_access | hot_wl_write_drop_mv | at most 30 mV | hot_wordline_write | -3.595 | -1.672 | 0.6279 | **run failed** |
-| read_access | precharge_lead_cold_ns | at least 0.1 ns | precharge_lead_cold | 0.327 | 0.2972 | 0.4768 | **run failed** |
-| read_access | precharge_lead_hot_ns | at least 0.1 ns | precharge_lead_hot | 0.2152 | 0.1931 | 0.4112 | **run failed** |
-| read_access | split_cold_mv | at least 100 mV | split_cold | 1200 | 457.2 | 515.6 | **run failed** |
-| read_access | split_hot_mv | at least 100 mV | split_hot, split_hot_raised_rail | 1098 | 962.2 | 607.7 | **run failed** |
-| read_access | vwl_overshoot_mv | at most 50 mV | rail_overshoot | 6.997 | 20.32 | 11.44 | **run failed** |
-| read_access | wlen_margin_ns | at least 2 ns | wordline_margin | 6.944 | 7.327 | 4.844 | **run failed** |
-| powerup | hot_wl_max_mv | at most 300 mV | powerup_wordline | 203.1 | 250 | 279.3 | 218.5 |
-| powerup | vddw_reverse_ua | at most 100 uA | powerup_current | 1.74 | 9.068 | 2.162 | 1.966 |
-| read_access, sa_offset | split_hot_mv - 5 x hot_offset_mv sigma | at least 0 mV | goals split_hot_over_5sigma_* | 1022 | 892.6 | 534.1 | **run failed** |
-| read_access, sa_offset | split_cold_mv - 5 x cold_offset_mv sigma | at least 0 mV | goals split_cold_over_5sigma_* | 1089 | 357 | 426.1 | **run failed** |
+| sa_offset | cold_offset_mv sigma | no limit | split goals below | 21.58 | 19.53 | 17.08 | 18.25 |
+| sa_offset | hot_offset_mv sigma | no limit | split goals below | 18.58 | 17.62 | 18.59 | 19.03 |
+| sense_column | cold_cell_dip_mv | at most 40 mV | read_cell_dip_cold | 21.5 | 14.99 | 11.78 | 15.58 |
+| sense_column | errors | at most 0 bits | function_corners | 0 | 0 | 0 | 0 |
+| sense_column | hot_cell_dip_mv | at most 40 mV | read_cell_dip_hot | 3.733 | 5.696 | 4.41 | 3.433 |
+| sense_column | mux_hot_minus_cold_ns | at most 0.1 ns | mux_leg_hot_minus_cold | 0.01037 | 0.02741 | -0.0301 | -0.02247 |
+| sense_column | cold_kick_mv | no limit | split goals below | 424.6 | 393.8 | 305.7 | 312.7 |
+| sense_column | hot_kick_mv | no limit | split goals below | 261.4 | 247.8 | 297.7 | 321 |
+| read_access | bitline_undershoot_mv | at most 100 mV | bitline_undershoot | 59.45 | 67.77 | 60.83 | 70.31 |
+| read_access | cold_ns | at most 2.5 ns | cold_access_project, cold_access | 1.074 | 1.028 | 1.89 | 1.304 |
+| read_access | errors | at most 0 bits | function_corners | 0 | 0 | 0 | 0 |
+| read_access | hot_minus_cold_ns | at most 0.3 ns | hot_minus_cold | 0.1779 | 0.2054 | -0.1106 | -0.1021 |
+| read_access | hot_ns | at most 2.5 ns | hot_access_project, hot_access | 1.252 | 1.234 | 1.779 | 1.202 |
+| read_access | hot_wl_read_error_mv | at most 30 mV | hot_wordline_read | 0.7052 | 0.1092 | 0.01143 | 0.04233 |
+| read_access | hot_wl_write_drop_mv | at most 30 mV | hot_wordline_write | -0.2295 | -0.02488 | 0.0005195 | 0.005898 |
+| read_access | precharge_lead_cold_ns | at least 0.1 ns | precharge_lead_cold | 0.2996 | 0.2855 | 0.5218 | 0.3576 |
+| read_access | precharge_lead_hot_ns | at least 0.1 ns | precharge_lead_hot | 0.198 | 0.1851 | 0.5072 | 0.356 |
+| read_access | split_cold_mv | at least 100 mV | split_cold | 1133 | 556 | 522.4 | 642.3 |
+| read_access | split_hot_mv | at least 100 mV | split_hot, split_hot_raised_rail | 978.3 | 495.9 | 409.2 | 400.4 |
+| read_access | vwl_overshoot_mv | at most 50 mV | rail_overshoot | 37.62 | 42.39 | 27.92 | 30.09 |
+| read_access | wlen_margin_ns | at least 2 ns | wordline_margin | 7.088 | 7.495 | 5.146 | 6.447 |
+| powerup | hot_wl_max_mv | at most 300 mV | powerup_wordline | 128.6 | 170.5 | 183 | 148.4 |
+| powerup | vddw_reverse_ua | at most 100 uA | powerup_current | 2.884 | 13.49 | 15.2 | 9.61 |
+| read_access, sa_offset | split_hot_mv - 5 x hot_offset_mv sigma | at least 0 mV | goals split_hot_over_5sigma_* | 885.4 | 407.8 | 316.3 | 305.2 |
+| read_access, sa_offset | split_cold_mv - 5 x cold_offset_mv sigma | at least 0 mV | goals split_cold_over_5sigma_* | 1025 | 458.3 | 437 | 551.1 |
 
 ## Operating point
 
@@ -63,13 +68,9 @@ ngspice's log of each macro run says whether the operating point needed gmin or 
 
 | Bench | sf_70 | fs_0 | ss_raised | ff_0_low |
 |---|---|---|---|---|
-| read_access | direct | direct | direct | direct |
-| powerup | dynamic gmin stepping | dynamic gmin stepping | dynamic gmin stepping | direct |
+| read_access | direct | dynamic gmin stepping | dynamic gmin stepping | dynamic gmin stepping |
+| powerup | none, starts from 0 V (uic) | none, starts from 0 V (uic) | none, starts from 0 V (uic) | none, starts from 0 V (uic) |
 
 ## Failed runs
 
-- read_access at ff_0_low: row hot_access, not measured: 1 of 1 runs gave no value: at ff_hot temp=0.0 vdd=1.62, the post of bench read_access exited with 1: macro.py: cycle 8: Q does not
-- sense_column at sf_70: row mux_leg_hot_minus_cold, not measured: 1 of 1 runs gave no value: at sf_cold temp=70.0, no line 'mux_hot_minus_cold_ns = number' was printed (only: errors, h
-- sense_column at fs_0: row mux_leg_hot_minus_cold, not measured: 1 of 1 runs gave no value: at fs_hot temp=0.0, no line 'mux_hot_minus_cold_ns = number' was printed (only: errors, hot
-- sense_column at ss_raised: row mux_leg_hot_minus_cold, not measured: 1 of 1 runs gave no value: at ss_cold vhot=1.47, no line 'mux_hot_minus_cold_ns = number' was printed (only: errors); 
-- sense_column at ff_0_low: row mux_leg_hot_minus_cold, not measured: 1 of 1 runs gave no value: at ff_hot temp=0.0 vdd=1.62, no line 'mux_hot_minus_cold_ns = number' was printed (only: er
+Every run gave its figures.
