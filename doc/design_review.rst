@@ -106,8 +106,10 @@ macro runs and the corner crossings, not in a reading of the plan.
        keeper nodes of each output multiplexer, and nodesets on VWL and the lines that reset defines. A test
        checks every preset name against the netlists.
      - ``reset_mid_write`` at the five corners and ``read_access`` at the four crossings found their operating
-       points with no gmin or source stepping, with every cell at a full level. The power-up decks, which start
-       from zero supplies, still need gmin stepping at three crossings and are pending.
+       points with no gmin or source stepping under the Sparse 1.3 solver, with every cell at a full level. The
+       macro decks have since moved to KLU, which halves their run time; with it, dynamic gmin stepping is
+       needed and completes in some runs (ss_cold, and three crossings), which stays pending
+       (macro_operating_point). The power-up decks start from 0 V with ``uic`` and need no operating point.
    * - 12
      - The sense timers fired long after the bitline had fallen (least split at SAE 1190 mV hot and 1518 mV cold,
        where five offset sigmas need about 110 mV), and the cold timer was lengthened to keep hot_minus_cold met,
