@@ -119,9 +119,10 @@ macro runs and the corner crossings, not in a reading of the plan.
      - Each timer has one long stage (1.3 um hot, 1.0 um cold), so SAE fires about 0.1 ns past the wordline's
        50% point where the split is least. The hot path is fast at its causes: a 16 um wordline driver behind a
        20 um read switch for the drawn wordline's 45 fF, 2 um row inverters, a 10 um hot SAE driver, and hot
-       amplifier inputs of 1.5/0.25 um. On the extracted subarray the least split is 371 mV hot and 398 mV cold
-       (tt), access is at most 2.03 ns hot and 1.91 ns cold (ss_cold), and hot minus cold at most 0.24 ns
-       (sf_cold). Project rows hold both accesses to 2.5 ns.
+       amplifier inputs of 1.5/0.25 um. In the CI run on a clean clone of 07a4939 (subarray extracted, Gear
+       integration), the least split is 396 mV hot and 524 mV cold (ss_cold), access is at most 1.95 ns hot and
+       1.88 ns cold (ss_cold), and hot minus cold at most 0.245 ns (sf_cold). Project rows hold both accesses to
+       2.5 ns.
      - ``read_access`` at every corner (hot_access_project, cold_access_project, split rows and offset goals).
    * - 13
      - The sense amplifier kicked the high bitline down by half a volt when SAE fired, while the wordline was
@@ -138,8 +139,11 @@ macro runs and the corner crossings, not in a reading of the plan.
      - major
      - The bitlines discharge fully within 0.2 ns of the wordline whatever the timer, so re-timing saved little
        energy. After it, with the hot subarray extracted, a hot read costs 1249 fJ and a cold one 2449 fJ from the
-       array pins (ratio 0.510, all supplies 0.723), and active power is 191.1 uW at tt. Most of the excess is in
-       the sense amplifiers and their enable lines; the block breakdown comes with the datasheet.
+       array pins (ratio 0.510, all supplies 0.723), and active power was 191.1 uW at tt, all from trapezoidal
+       runs. After the write-path changes of cases 16 and 17, and with Gear integration, the CI run on 07a4939
+       gives 1281 and 2505 fJ (ratio 0.511, all supplies 0.739) and active power 217 uW, over its 200 uW limit:
+       writes cost about 0.6 pJ more from VDD and a cold write about 0.9 pJ more from VDDC. That row is pending;
+       the block breakdown comes with the datasheet.
      - ``read_energy`` and ``active_power`` at tt.
    * - 15
      - At the rising edge that ends a hot write VWL rose 0.10 to 0.19 V above VDDW for about 0.1 ns, while both

@@ -2,10 +2,18 @@
 """Print the figures of a signoff run (its spec/values.csv) as a Markdown table, one column a corner."""
 
 import csv
+import re
 import sys
 from collections import OrderedDict
 
 CORNERS = ["tt", "ss_cold", "ff_hot", "sf_cold", "fs_hot"]
+SAMPLE = re.compile(r"^(\S+) sample \d+$")
+
+
+def cell(value):
+    if isinstance(value, list):
+        return f"{min(value):.4g} to {max(value):.4g} ({len(value)} samples)"
+    return f"{value:.4g}"
 
 
 def main(path):
@@ -13,8 +21,13 @@ def main(path):
     with open(path, newline="") as handle:
         for record in csv.DictReader(handle):
             where = record["where"].split(",")[0].strip()
-            rows.setdefault(record["row"], {"unit": record["unit"], "netlist": record["netlist"]})[where] = \
-                float(record["value"])
+            row = rows.setdefault(record["row"], {"unit": record["unit"], "netlist": record["netlist"]})
+            # a row judged on every sample prints its least and greatest value over the samples
+            sample = SAMPLE.match(where)
+            if sample:
+                row.setdefault(sample.group(1), []).append(float(record["value"]))
+            else:
+                row[where] = float(record["value"])
     if not rows:
         sys.exit(f"{path}: no figures")
     wheres = CORNERS + sorted({w for row in rows.values() for w in row if w not in CORNERS + ["unit", "netlist"]})
@@ -22,7 +35,7 @@ def main(path):
     print("| Row | Unit | " + " | ".join(used) + " |")
     print("|---|---|" + "---|" * len(used))
     for name, row in rows.items():
-        cells = [f"{row[w]:.4g}" if w in row else "" for w in used]
+        cells = [cell(row[w]) if w in row else "" for w in used]
         print(f"| {name} | {row['unit']} | " + " | ".join(cells) + " |")
 
 

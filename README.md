@@ -40,43 +40,44 @@ which CI prints, so the design is not signed off while that list has rows.
 
 ## Results
 
-All figures below come from the schematic (with junction areas and estimated wire loads), in the run of
-`.ci/run` on a clean clone on 2026-12-24 (`signoff run signoff/quesp.toml -j 6`, verdict SIGNOFF OPEN). None comes
-from an extracted layout, because that run came before the hot subarray was drawn. The macro decks now simulate its
-extraction, and that full run has not been repeated yet. The worst value over the corners that each row names is
-given. `doc/datasheet.md` has every figure at every corner.
+Every figure below comes from the run of `.ci/run` on a clean clone of commit 07a4939 on 2026-12-24
+(`signoff run signoff/quesp.toml -j 6`). The macro benches simulate the extracted hot subarray and the schematic of
+every other block; the block and cell benches simulate schematics. The worst value over the corners that each row
+names is given. That run ended SIGNOFF FAIL for one reason: active power, 217 uW against 200 uW, was not yet listed;
+it now stands in `signoff/pending` as an unmet row, so the verdict on this tree is SIGNOFF OPEN. `doc/datasheet.md`
+has every figure at every corner, and the corner crossings note the four crossings run outside CI.
 
 | Figure | Limit | Worst | Where |
 |---|---|---|---|
-| Hot read access, clock fall to Q at 10 fF | at most 4 ns (stretch 3 ns, extracted) | 2.50 ns | ss_cold |
-| Cold read access | at most 4 ns | 2.95 ns | ss_cold |
-| Hot access less cold access | at most 0.3 ns | 0.14 ns | sf_cold |
+| Hot read access, clock fall to Q at 10 fF | at most 4 ns (project row 2.5 ns, stretch 3 ns) | 1.95 ns | ss_cold |
+| Cold read access | at most 4 ns (project row 2.5 ns) | 1.88 ns | ss_cold |
+| Hot access less cold access | at most 0.3 ns | 0.245 ns | sf_cold |
 | Wrong bits, read_access (both regions, both values) | 0 | 0 | every corner |
 | Wrong bits, march over all sixteen words | 0 | 0 | tt |
 | Hot cell read SNM at 1.33 V, mean less 5 sigma of 200 samples | at least 80 mV | 194.8 mV | sf_cold |
 | Hot cell write trip at 1.62 V wordline and 1.47 V rail, mean less 5 sigma of 200 samples | at least 200 mV | 559.3 mV | fs_hot |
-| Hot-to-cold read energy, array pins | at most 0.6 | 0.514 (1347 fJ against 2620 fJ a read) | tt |
-| Hot-to-cold read energy, all supplies | stretch, at most 0.8 | 0.743 (3458 fJ against 4653 fJ a read) | tt |
-| Active power at 50 MHz, sequencer included | at most 200 uW | 188.5 uW | tt |
-| Hot wordline on writes, below vdd | at most 30 mV (project row) | 0.7 mV | ss_cold |
-| Hot wordline on reads, away from vhot | at most 30 mV (project row) | 5.2 mV | sf_cold |
-| WLEN low ahead of the next rising edge | at least 2 ns (project row) | 4.84 ns | ss_cold |
-| Least bitline split at SAE, hot and cold | at least 100 mV and five offset sigmas (project rows) | 1190 mV and 1518 mV | sf_cold, ss_cold |
-| Sense amplifier offset sigma, 200 samples at each corner, hot and cold | five sigmas below the least split (project goals) | 15.2 mV and 21.7 mV | ff_hot |
-| Current into VDDW in a legal power-up | at most 100 uA (project row) | 4.8 uA | ss_cold |
-| Current into VDDW with VDDH first (listed case, outside the supply rule) | stretch, printed | 9.2 mA | ff_hot |
+| Hot-to-cold read energy, array pins | at most 0.6 | 0.511 (1281 fJ against 2505 fJ a read) | tt |
+| Hot-to-cold read energy, all supplies | stretch, at most 0.8 | 0.739 (3349 fJ against 4531 fJ a read) | tt |
+| Active power at 50 MHz, sequencer included | at most 200 uW | **217.0 uW, unmet (pending)** | tt |
+| Least bitline split at SAE, hot and cold | at least 100 mV and five offset sigmas (project rows) | 396 mV and 524 mV | ss_cold |
+| Sense amplifier offset sigma, 200 samples at each corner, hot and cold | five sigmas below the least split (project goals) | 19.4 mV and 21.1 mV | ff_hot |
+| Bitline below VSS in an access | at most 100 mV (project row) | 79.6 mV | sf_cold |
+| VWL above VDDW | at most 50 mV (project row) | 43.4 mV | fs_hot |
+| WLEN low ahead of the next rising edge | at least 2 ns (project row) | 5.14 ns | ss_cold |
+| Reset in a hot write: bits changed in other words | 0 (project row) | 0 | ff_hot |
+| Current into VDDW in a legal power-up | at most 100 uA (project row) | 15.2 uA | ss_cold |
+| Current into VDDW with VDDH first (outside the supply rule) | stretch, printed | 25.2 mA | ff_hot |
 
-The real-number model, the sequencer's own benches and flow, and three of the four planted faults are not built yet,
-so their rows are open and the verdict is SIGNOFF OPEN, not PASS. The drawn hot subarray has its own configuration,
-`signoff/hot_subarray.toml`, with DRC, LVS, its bitline split row and the layout fault
-(`doc/hot_subarray_layout.md`).
+The drawn hot subarray has its own configuration, `signoff/hot_subarray.toml`, which ends SIGNOFF PASS with DRC,
+LVS, its bitline split row and the layout fault (`doc/hot_subarray_layout.md`, 1396 um2). The real-number model, the
+sequencer's own benches and flow, and two of the four planted faults are not built yet, so their rows are open.
 
 ## Pins
 
 | Pin | Direction | Level | Function |
 |---|---|---|---|
 | CLK | input | 1.8 V | The rising edge registers the command, the access runs in the low phase |
-| RST_N | input | 1.8 V | Asynchronous reset, active low |
+| RST_N | input | 1.8 V | Reset, active low: clears the access flags at once and the address register at the next rising edge |
 | CE | input | 1.8 V | Access enable, registered |
 | WE | input | 1.8 V | 1 writes, 0 reads, registered |
 | A[3:0] | input | 1.8 V | Word address, 0 to 3 hot, 4 to 15 cold |
@@ -103,15 +104,20 @@ netgen (which signoff runs on the layout), and `signoff`. Two commands do the re
 |---|---|
 | `make` | Types out the arrays, the top netlist and the macro decks, synthesises the sequencer to kit cells and writes its SPICE view, draws the hot subarray, then runs one read at tt |
 | `make test` | Checks that the generated views are current, runs the pytest suite, and runs `signoff run` on `signoff/hot_subarray.toml` and `signoff/quesp.toml`, every bench and corner |
+| `make crossings` | Runs each block's shortest bench at the four corner crossings, outside CI, and writes the corner crossings note (50 minutes on three cores on 2026-12-24) |
 
 `.ci/run` installs the Debian and Python packages, prints `signoff/pending` and calls `make test`.
 
 ## Run time
 
-The whole of `.ci/run` took 21 min 54 s of wall time on the 8-core, 24 GB machine (7,314 s of CPU). One full-macro
-ngspice run (4,040 transistors, including the 836 of the synthesised sequencer) peaks at 2.99 GB of memory and takes
-4 to 6 minutes for the 14-cycle `read_access`, and about 10 minutes for the 34-cycle march. `.ci/run` gives signoff
-at most six cores, so at most six macro runs (about 18 GB) are in memory at once.
+The last whole `.ci/run` took about 45 minutes of wall time on the 8-core, 24 GB machine (19:51 to 20:36 by the
+machine's clock), of which 2608 s were the macro configuration's rows. That is over the 30-minute aim. The macro
+decks now integrate with Gear at a tight truncation error (trtol 1), which costs about twice the steps of the old
+trapezoidal runs but puts Q within 8 ps of a 10 ps-step reference where those were 57 ps off; the KLU solver wins
+back about half of that. A 14-cycle `read_access` takes 9 to 14 minutes under a full machine, the 34-cycle march
+about 17 minutes, and the 1000 offset samples and 2000 cell samples share the remaining cores. One full-macro
+ngspice run peaks at about 3 GB, so `.ci/run` gives signoff at most six cores. The drawn block's configuration runs
+beside it on two more.
 
 ## Layout of the repository
 
@@ -127,5 +133,5 @@ at most six cores, so at most six macro runs (about 18 GB) are in memory at once
 | `tb/` | The sequencer's Icarus testbench |
 | `doc/` | Datasheet, hot subarray layout, design review table, and notes on design failures in `doc/failures/` |
 
-The real-number model, the OpenROAD flow and three of the planted faults are not built yet. They stand in
+The real-number model, the OpenROAD flow and two of the planted faults are not built yet. They stand in
 `signoff/pending` with the rest of what is open.

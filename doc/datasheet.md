@@ -2,7 +2,25 @@
 
 QUESP is a 16 x 16 synchronous SRAM with a four-word hot region on VDDH (1.4 V) and a twelve-word cold region on
 VDDC (1.8 V). It reads or writes one whole word each cycle, since there is one column per bit and no column
-multiplexer.
+multiplexer. The hot region (cells, wordline drivers and rail switch) is drawn, and every macro figure below
+simulates its extracted netlist; the rest of the macro is simulated from its schematics.
+
+## Pins
+
+| Pin | Direction | Level | Function |
+|---|---|---|---|
+| CLK | input | 1.8 V | The rising edge registers the command, the access runs in the low phase |
+| RST_N | input | 1.8 V | Reset, active low: clears the access flags at once and the address register at the next rising edge |
+| CE | input | 1.8 V | Access enable, registered |
+| WE | input | 1.8 V | 1 writes, 0 reads, registered |
+| A[3:0] | input | 1.8 V | Word address, 0 to 3 hot, 4 to 15 cold |
+| D[15:0] | input | 1.8 V | Write data, registered on writes only |
+| Q[15:0] | output | 1.8 V | Read data, held until the next read, specified at 10 fF each |
+| VDD | supply | 1.8 V | Sequencer, timing, decoder, write drivers, output multiplexers |
+| VDDC | supply | 1.8 V | Cold array, its precharge, sense amplifiers, control and wordline drivers |
+| VDDH | supply | 1.4 V | Hot array, its precharge, sense amplifiers and control, the read wordline rail |
+| VDDW | supply | 1.8 V | Hot write wordline rail and the n-wells of the rail switches and hot drivers |
+| VSS | ground | 0 V | |
 
 ## Cycle
 
@@ -14,7 +32,9 @@ A command is registered on the rising edge of CLK and carried out in the low pha
    wordline.
 2. CLK falls. The accessed region's precharge turns off, and then WLEN rises and the decoder raises one wordline.
    On a read the region's sense timer fires the sense amplifiers, and WLEN falls once column 0's amplifier has
-   resolved. On a write the write drivers pull one bitline of each column low until the write timer ends WLEN.
+   resolved. On a write the write drivers pull one bitline of each column low, and the precharge block's keeper
+   holds the other at the rail, until the write timer ends WLEN. The write drivers let go about a nanosecond
+   later, once the wordline is down.
 3. On a read the output multiplexer latches the amplifier's result, shifts hot levels to 1.8 V and drives Q, which
    holds until the next read.
 
@@ -26,7 +46,7 @@ With CE low nothing moves but the sequencer's clock. The idle region keeps its p
 | Access time | from CLK falling through 50% to the last Q bit through 50%, worst of both data values, Q loaded with 10 fF |
 | Inputs | set up ahead of the rising edge, held after it (the benches change them 4 ns before the edge) |
 
-## Supplies
+## Supplies and reset
 
 | Pin | Nominal | Range |
 |---|---|---|
@@ -35,23 +55,47 @@ With CE low nothing moves but the sequencer's clock. The idle region keeps its p
 
 VDD and VDDW must never be more than 0.3 V below VDDH, at power-up, in operation and at power-down. The hot
 wordline drivers and the rail switches sit in n-wells on VDDW, so a VDDH that leads forward-biases their p+ sources.
-RST_N must stay low until every supply is up. A reset during an access leaves that word undefined.
+RST_N must stay low until every supply is up, and the clock must give one rising edge while it is low, which clears
+the address register.
+
+RST_N clears the access flags at once and the address register at the next rising edge, so a reset in the middle
+of an access ends that access's wordline pulse where it is and never moves the address under an open row. The word
+being accessed is left undefined; every other word keeps its data. `reset_mid_write` pulls RST_N low 1.7 ns into
+the wordline pulse of a hot write to word 2 that changes every bit, then reads back every word written before:
+
+| Run | Corner | Bits changed in other words | VWL off VDDH after reset | Bits of the cut word written |
+|---|---|---|---|---|
+| CI run named below, subarray extracted | ff_hot | 0 | 0.0012 mV | 8 of 16 |
+| `signoff sim signoff/quesp.toml reset_mid_write --corner ss_cold`, subarray extracted | ss_cold | 0 | 1.56 mV | 8 of 16 |
+
+## Hot subarray layout
+
+![Hot subarray layout](hot_subarray_layout.png)
+
+The drawn block holds the 4 x 16 hot cells, the four dual-rail wordline drivers, the rail switch with its gate
+drivers and the VWL capacitor, in 108.6 x 12.9 um (1396 um2, `hot_subarray.area_um2` in the CI run named below).
+It passes DRC in KLayout and Magic and LVS in netgen in `signoff/hot_subarray.toml`. Its layout note gives the
+floorplan and the cells.
 
 ## Results
 
-Every figure below is from the schematic, with junction areas and estimated wire loads, in the run of `.ci/run` on
-a clean clone on 2026-12-24 (`signoff run signoff/quesp.toml -j 6`, verdict SIGNOFF OPEN). The table was typed out
-from that run's `spec/values.csv` by `scripts/results_table.py`. The row names are those of `signoff/quesp.toml`
-and its locked limits, where each row's limit is given. Mismatch rows hold their mean or sigma over 200 samples.
+Every figure below comes from the run of `.ci/run` on a clean clone of commit 07a4939 on 2026-12-24
+(`signoff run signoff/quesp.toml -j 6`, 2608 s for the macro's rows). The macro benches (`read_access`, `march`,
+`read_energy`, `active_power`, `powerup`, `reset_mid_write`) simulate the extracted hot subarray and the schematic of
+every other block; the block and cell benches (`sense_column`, `rail_switch`, `sa_offset`, `snm_*`, `wm_*`)
+simulate schematics. That run ended SIGNOFF FAIL for one reason only: active_power, 217 uW against 200 uW, was not
+yet in `signoff/pending`, where it now stands as an unmet row. The table was typed out from the run's
+`spec/values.csv` by `scripts/results_table.py`; row names are those of `signoff/quesp.toml` and its locked limits,
+where each row's limit is given. Mismatch rows hold their mean or sigma over 200 samples.
 
 | Row | Unit | tt | ss_cold | ff_hot | sf_cold | fs_hot | ss_cold vhot=1.47 |
 |---|---|---|---|---|---|---|---|
-| hot_access | ns | 1.748 | 2.5 | 1.31 | 1.839 | 1.72 |  |
-| cold_access | ns | 2.018 | 2.953 | 1.559 | 1.703 | 1.766 |  |
-| hot_minus_cold | ns | -0.2708 | -0.4537 | -0.2485 | 0.1355 | -0.04593 |  |
+| hot_access | ns | 1.296 | 1.952 | 0.9511 | 1.303 | 1.255 |  |
+| cold_access | ns | 1.245 | 1.878 | 0.922 | 1.058 | 1.085 |  |
+| hot_minus_cold | ns | 0.05129 | 0.07434 | 0.02905 | 0.245 | 0.1694 |  |
 | function_corners | bits | 0 | 0 | 0 | 0 | 0 |  |
 | function_full | bits | 0 |  |  |  |  |  |
-| hot_access_3ns | ns | 1.748 | 2.5 | 1.31 | 1.839 | 1.72 |  |
+| hot_access_3ns | ns | 1.296 | 1.952 | 0.9511 | 1.303 | 1.255 |  |
 | snm_mean_tt | mV | 290.7 |  |  |  |  |  |
 | snm_sigma_tt | mV | 6.747 |  |  |  |  |  |
 | snm_mean_ss_cold | mV |  | 322.9 |  |  |  |  |
@@ -72,38 +116,79 @@ and its locked limits, where each row's limit is given. Mismatch rows hold their
 | wm_sigma_sf_cold | mV |  |  |  | 19.67 |  |  |
 | wm_mean_fs_hot | mV |  |  |  |  | 652.7 |  |
 | wm_sigma_fs_hot | mV |  |  |  |  | 18.68 |  |
-| energy_ratio |  | 0.5142 |  |  |  |  |  |
-| energy_ratio_all |  | 0.743 |  |  |  |  |  |
-| active_power | uW | 188.5 |  |  |  |  |  |
-| hot_wordline_write | mV | -1.298 | 0.7358 | -2.468 | -2.654 | -0.07049 |  |
-| hot_wordline_read | mV | 1.005 | 0.9563 | 2.744 | 5.163 | 1.417 |  |
-| wordline_margin | ns | 6.572 | 4.843 | 7.433 | 7.079 | 7.195 |  |
-| powerup_current | uA | 2.072 | 4.795 | 0.6433 | 3.508 | 0.6655 |  |
-| powerup_wordline | mV | 118.4 | 136.5 | 104.3 | 127.5 | 112.7 |  |
+| energy_ratio |  | 0.5113 |  |  |  |  |  |
+| energy_ratio_all |  | 0.7392 |  |  |  |  |  |
+| active_power | uW | 217 |  |  |  |  |  |
+| hot_wordline_write | mV | 0.002124 | 0.0005701 | 0.4215 | -2.169 | 0.1036 |  |
+| hot_wordline_read | mV | 0.1934 | 0.04345 | 0.1828 | 2.741 | 0.05459 |  |
+| wordline_margin | ns | 6.778 | 5.144 | 7.551 | 7.285 | 7.245 |  |
+| hot_access_project | ns | 1.296 | 1.952 | 0.9511 | 1.303 | 1.255 |  |
+| cold_access_project | ns | 1.245 | 1.878 | 0.922 | 1.058 | 1.085 |  |
+| rail_overshoot | mV | 35.76 | 28.14 | 38.35 | 36.49 | 43.38 |  |
+| bitline_undershoot | mV | 65.1 | 59.23 | 61.2 | 79.62 | 59.18 |  |
+| rail_switch_overshoot | mV | 12.15 | 12.57 | 7.758 | 11.07 | 11.64 |  |
+| powerup_current | uA | 12.36 | 15.2 | 4.756 | 5.628 | 1.671 |  |
+| powerup_wordline | mV | 159.1 | 183 | 133.7 | 145.7 | 149.2 |  |
 | cold_snm | mV | 391.7 | 397.2 | 357.1 | 360.2 | 455.8 |  |
 | cold_write_trip | mV | 732 | 548.3 | 907.6 | 976.8 | 708.5 |  |
-| powerup_reverse_current | uA | 7200 | 5554 | 9248 | 5551 | 6995 |  |
-| powerup_reverse_wordline | mV | 1380 | 1292 | 1373 | 1246 | 1287 |  |
-| mux_leg_hot_minus_cold | ns | -0.002699 | -0.00391 | -0.003503 | 0.02571 | 0.02395 |  |
-| split_hot | mV | 1258 | 1331 | 1287 | 1190 | 1283 |  |
-| split_cold | mV | 1740 | 1518 | 1857 | 1836 | 1874 |  |
-| split_hot_raised_rail | mV |  |  |  |  |  | 1397 |
-| offset_sigma_hot_tt | mV | 14.79 |  |  |  |  |  |
-| offset_sigma_hot_ss_cold | mV |  | 13.91 |  |  |  |  |
-| offset_sigma_hot_ff_hot | mV |  |  | 15.19 |  |  |  |
-| offset_sigma_hot_sf_cold | mV |  |  |  | 14.16 |  |  |
-| offset_sigma_hot_fs_hot | mV |  |  |  |  | 14.5 |  |
-| offset_sigma_cold_tt | mV | 19.95 |  |  |  |  |  |
-| offset_sigma_cold_ss_cold | mV |  | 17.91 |  |  |  |  |
-| offset_sigma_cold_ff_hot | mV |  |  | 21.66 |  |  |  |
-| offset_sigma_cold_sf_cold | mV |  |  |  | 21.43 |  |  |
-| offset_sigma_cold_fs_hot | mV |  |  |  |  | 20.69 |  |
-| precharge_lead_hot | ns | 0.2846 | 0.3559 | 0.218 | 0.1716 | 0.2138 |  |
-| precharge_lead_cold | ns | 0.3571 | 0.4769 | 0.2667 | 0.3344 | 0.3083 |  |
+| powerup_reverse_current | uA | 1.934e+04 | 1.449e+04 | 2.516e+04 | 1.449e+04 | 1.786e+04 |  |
+| powerup_reverse_wordline | mV | 1293 | 1267 | 1401 | 1176 | 1301 |  |
+| mux_leg_hot_minus_cold | ns | -0.006126 | -0.008687 | -0.005718 | 0.0214 | 0.01814 |  |
+| sense_kick_hot | mV | 283.6 | 254.5 | 295.4 | 271.3 | 247.5 |  |
+| sense_kick_cold | mV | 358.1 | 305.7 | 409.1 | 427.1 | 390.4 |  |
+| read_cell_dip_hot | mV | 5.054 | 3.511 | 6.811 | 2.164 | 7.143 |  |
+| read_cell_dip_cold | mV | 16.37 | 11.78 | 20.82 | 20.01 | 15.14 |  |
+| split_hot | mV | 659.1 | 395.6 | 800.8 | 791.7 | 519.3 |  |
+| split_cold | mV | 689.6 | 523.9 | 876.4 | 1183 | 562.6 |  |
+| split_hot_raised_rail | mV |  |  |  |  |  | 409.2 |
+| offset_sigma_hot_tt | mV | 18.59 |  |  |  |  |  |
+| offset_sigma_hot_ss_cold | mV |  | 17.28 |  |  |  |  |
+| offset_sigma_hot_ff_hot | mV |  |  | 19.35 |  |  |  |
+| offset_sigma_hot_sf_cold | mV |  |  |  | 17.43 |  |  |
+| offset_sigma_hot_fs_hot | mV |  |  |  |  | 17.92 |  |
+| offset_sigma_cold_tt | mV | 19.34 |  |  |  |  |  |
+| offset_sigma_cold_ss_cold | mV |  | 17.09 |  |  |  |  |
+| offset_sigma_cold_ff_hot | mV |  |  | 21.13 |  |  |  |
+| offset_sigma_cold_sf_cold | mV |  |  |  | 20.46 |  |  |
+| offset_sigma_cold_fs_hot | mV |  |  |  |  | 20.17 |  |
+| precharge_lead_hot | ns | 0.2877 | 0.4287 | 0.2197 | 0.1522 | 0.218 |  |
+| precharge_lead_cold | ns | 0.3438 | 0.5219 | 0.2568 | 0.2945 | 0.2988 |  |
+| reset_disturbed_bits | bits |  |  | 0 |  |  |  |
+| reset_wordline_rail | mV |  |  | 0.001159 |  |  |  |
+| snm_every_sample_sf_cold | mV |  |  |  | 204.3 to 243.1 (200 samples) |  |  |
 
+## Hot access less cold access, as built and on the schematic
+
+Design review case 8: with the hot subarray drawn, hot_minus_cold compares an extracted hot path with a schematic
+cold one. The row is held as built. The schematic figure comes from `signoff sim signoff/quesp.toml read_access --schematic` with a read_access deck and netlists identical to that commit's (one run a corner, 2026-12-24); the drawn block's
+schematic has no wire estimates, so it has no in-array wire load.
+
+| Netlist | tt | ss_cold | ff_hot | sf_cold | fs_hot |
+|---|---|---|---|---|---|
+| Hot subarray extracted (as built, CI) | 0.051 ns | 0.074 ns | 0.029 ns | 0.245 ns | 0.169 ns |
+| Schematic (`signoff sim --schematic`) | 0.053 ns | 0.079 ns | 0.031 ns | 0.249 ns | 0.173 ns |
+| Hot access, extracted | 1.296 ns | 1.952 ns | 0.951 ns | 1.303 ns | 1.255 ns |
+| Hot access, schematic | 1.298 ns | 1.956 ns | 0.954 ns | 1.308 ns | 1.258 ns |
+
+The limit is 0.3 ns, and both meet it at every corner. The extracted hot access is 2 to 5 ps shorter than the
+schematic's. The schematic has no in-array wire load, so the difference must come from the devices' junctions (the
+drawn cells share diffusion); it was not traced further.
+
+## Corner crossings
+
+Each block's shortest bench was run once, outside CI, at four crossings of process, temperature and the two
+supplies that the signed-off corners leave out (`make crossings`, with the subarray extracted): sf at 70 C, fs at
+0 C, ss with 1.62 V and VDDH 1.47 V, and ff at 0 C with 1.62 V and 1.47 V. Every run gave its figures and every figure
+met its tightest row; the corner crossings note has the table. Hot minus cold is at most 0.205 ns there (fs, 0 C),
+and the least hot split at SAE 400 mV (ff, 0 C, 1.62 V). The design has no kit resistors or capacitors, so the
+crossing of passives against transistors does not apply.
+
+## Waveforms
 
 ![Hot write, hot read and cold read at tt](read_tt.png)
 
-The plot shows cycles 9, 10 and 8 of the `read_access` run at tt in the same CI run, from the schematic. On the hot
-write the wordline rises to VDDW (1.8 V), and on the hot read it stays at VDDH (1.4 V). On hot reads the bitline that stays
-high drops by about 0.5 V at the moment SAE fires, and it is restored at the next precharge.
+The plot shows cycles 9, 10 and 8 of the `read_access` run at tt in the same CI run, with the hot subarray
+extracted, drawn by `scripts/plot_read.py`. On the hot write the wordline rises to VDDW (1.8 V) and stays up until
+after WLEN falls; on the hot read it stays at VDDH (1.4 V). As the written row opens, both bitlines dip for about
+0.3 ns and the keeper lifts the high one back to its rail. On reads the bitline that stays high is kicked down when
+SAE fires and is restored by the keeper and the next precharge.

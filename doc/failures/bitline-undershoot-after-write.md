@@ -21,6 +21,6 @@ a few tens of picoseconds, so part of its channel charge went into the bitline. 
 The timing block now holds the write enables three delay stages (about 1.3 ns at ff, 0 C) past WLEN through a NAND of
 WLEN_B and its delayed copy, so they still rise with WLEN but fall only after the wordline is down. The write
 driver's clamps are 0.42/2.0 um, so the pull-down's gate falls over about 0.4 ns and its channel charge drains to
-VSS while it still conducts. With both, and Gear integration, the deepest level below VSS is 50 to 76 mV at the five
-corners (`signoff sim signoff/quesp.toml read_access`, subarray extracted) and 71 mV at the crossing with a 10 ps
+VSS while it still conducts. With both, and Gear integration, the deepest level below VSS is 59 to 80 mV at the five
+corners (CI run on a clean clone of 07a4939, subarray extracted) and 71 mV at the crossing with a 10 ps
 step limit.
