@@ -60,8 +60,9 @@ the address register.
 
 RST_N clears the access flags at once and the address register at the next rising edge, so a reset in the middle
 of an access ends that access's wordline pulse where it is and never moves the address under an open row. The word
-being accessed is left undefined; every other word keeps its data. `reset_mid_write` pulls RST_N low 1.7 ns into
-the wordline pulse of a hot write to word 2 that changes every bit, then reads back every word written before:
+being accessed is left undefined; every other word keeps its data. `reset_mid_write` pulls RST_N low 1.7 ns after
+the clock falls in a hot write to word 2 that changes every bit (1.23 ns into the wordline pulse at ff_hot), then
+reads back every word written before. No other hot wordline rose above 109 mV (ff_hot).
 
 | Run | Corner | Bits changed in other words | VWL off VDDH after reset | Bits of the cut word written |
 |---|---|---|---|---|
