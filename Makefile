@@ -37,13 +37,13 @@ check-generated:
 	$(PYTHON) scripts/gen_benches.py --check
 
 # The two configurations run side by side, the drawn block on two cores, each one's output kept together.
-signoff: sequencer layout
+signoff:
 	$(MAKE) --no-print-directory -j2 -Otarget signoff-hot signoff-quesp
 
-signoff-hot:
+signoff-hot: sequencer layout
 	$(SIGNOFF) run signoff/hot_subarray.toml -j 2
 
-signoff-quesp:
+signoff-quesp: sequencer layout
 	$(SIGNOFF) run signoff/quesp.toml -j $(JOBS)
 
 test: check-generated sequencer unit signoff

@@ -31,6 +31,12 @@ def clock_fall(waves, index, vdd):
     return first_crossing(waves.time, waves["clk"], vdd / 2, "fall", start, start + patterns.PERIOD_NS * NS)
 
 
+def next_clock_rise(waves, index, fall, vdd):
+    """The rising clock edge that ends cycle 'index', found after its fall."""
+    nominal = patterns.rise_ns(index + 1) * NS
+    return first_crossing(waves.time, waves["clk"], vdd / 2, "rise", fall, nominal + 2 * NS)
+
+
 def q_word(waves, when, vdd):
     word = 0
     for bit in range(patterns.WIDTH):
@@ -104,8 +110,7 @@ def wordline_margin(waves, cycles, vdd):
         if cycle.op == "idle":
             continue
         fall = clock_fall(waves, index, vdd)
-        nominal_rise = patterns.rise_ns(index + 1) * NS
-        next_rise = first_crossing(waves.time, waves["clk"], vdd / 2, "rise", fall, nominal_rise + 2 * NS)
+        next_rise = next_clock_rise(waves, index, fall, vdd)
         ends = last_crossing(waves.time, waves["x1.wlen"], vdd / 2, fall, next_rise)
         if ends is None or value_at(waves.time, waves["x1.wlen"], next_rise) > vdd / 2:
             raise MeasureError(f"cycle {index}: the wordline enable is still high at the next rising edge")
@@ -137,8 +142,7 @@ def bitline_undershoot(waves, cycles, vdd):
             continue
         prefix = "h" if cycle.hot else "c"
         fall = clock_fall(waves, index, vdd)
-        nominal_rise = patterns.rise_ns(index + 1) * NS
-        next_rise = first_crossing(waves.time, waves["clk"], vdd / 2, "rise", fall, nominal_rise + 2 * NS)
+        next_rise = next_clock_rise(waves, index, fall, vdd)
         window = (waves.time >= fall) & (waves.time <= next_rise)
         for column in (0, 15):
             for line in (f"x1.{prefix}bl{column}", f"x1.{prefix}blb{column}"):
