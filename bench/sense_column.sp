@@ -58,21 +58,21 @@ Cwl_c5 wl_c5 0 4.2f $ wire estimate, 16 columns at 2.6 um
 
 * the other 15 cells of each selected row, bitlines held at the rail
 .subckt row_load_hot WL VDDH
-X1 VDDH VDDH WL VDDH 0 bitcell_hot
-X2 VDDH VDDH WL VDDH 0 bitcell_hot
-X3 VDDH VDDH WL VDDH 0 bitcell_hot
-X4 VDDH VDDH WL VDDH 0 bitcell_hot
-X5 VDDH VDDH WL VDDH 0 bitcell_hot
-X6 VDDH VDDH WL VDDH 0 bitcell_hot
-X7 VDDH VDDH WL VDDH 0 bitcell_hot
-X8 VDDH VDDH WL VDDH 0 bitcell_hot
-X9 VDDH VDDH WL VDDH 0 bitcell_hot
-X10 VDDH VDDH WL VDDH 0 bitcell_hot
-X11 VDDH VDDH WL VDDH 0 bitcell_hot
-X12 VDDH VDDH WL VDDH 0 bitcell_hot
-X13 VDDH VDDH WL VDDH 0 bitcell_hot
-X14 VDDH VDDH WL VDDH 0 bitcell_hot
-X15 VDDH VDDH WL VDDH 0 bitcell_hot
+X1 VDDH VDDH WL Q1 QB1 VDDH 0 bitcell_hot
+X2 VDDH VDDH WL Q2 QB2 VDDH 0 bitcell_hot
+X3 VDDH VDDH WL Q3 QB3 VDDH 0 bitcell_hot
+X4 VDDH VDDH WL Q4 QB4 VDDH 0 bitcell_hot
+X5 VDDH VDDH WL Q5 QB5 VDDH 0 bitcell_hot
+X6 VDDH VDDH WL Q6 QB6 VDDH 0 bitcell_hot
+X7 VDDH VDDH WL Q7 QB7 VDDH 0 bitcell_hot
+X8 VDDH VDDH WL Q8 QB8 VDDH 0 bitcell_hot
+X9 VDDH VDDH WL Q9 QB9 VDDH 0 bitcell_hot
+X10 VDDH VDDH WL Q10 QB10 VDDH 0 bitcell_hot
+X11 VDDH VDDH WL Q11 QB11 VDDH 0 bitcell_hot
+X12 VDDH VDDH WL Q12 QB12 VDDH 0 bitcell_hot
+X13 VDDH VDDH WL Q13 QB13 VDDH 0 bitcell_hot
+X14 VDDH VDDH WL Q14 QB14 VDDH 0 bitcell_hot
+X15 VDDH VDDH WL Q15 QB15 VDDH 0 bitcell_hot
 .ends
 .subckt row_load_cold WL VDDC
 X1 VDDC VDDC WL VDDC 0 bitcell_cold
@@ -97,10 +97,10 @@ Xrow_c4 wl_c4 vddc row_load_cold
 Xrow_c5 wl_c5 vddc row_load_cold
 
 * hot column 0, rows 0 to 3
-Xcell_h0 bl_h blb_h wl_h0 vddh 0 bitcell_hot
-Xcell_h1 bl_h blb_h wl_h1 vddh 0 bitcell_hot
-Xcell_h2 bl_h blb_h 0 vddh 0 bitcell_hot
-Xcell_h3 bl_h blb_h 0 vddh 0 bitcell_hot
+Xcell_h0 bl_h blb_h wl_h0 xcell_h0_q xcell_h0_qb vddh 0 bitcell_hot
+Xcell_h1 bl_h blb_h wl_h1 xcell_h1_q xcell_h1_qb vddh 0 bitcell_hot
+Xcell_h2 bl_h blb_h 0 xcell_h2_q xcell_h2_qb vddh 0 bitcell_hot
+Xcell_h3 bl_h blb_h 0 xcell_h3_q xcell_h3_qb vddh 0 bitcell_hot
 Cbl_h bl_h 0 1.36f $ wire estimate, 4 rows at 3.4 um
 Cblb_h blb_h 0 1.36f $ wire estimate, 4 rows at 3.4 um
 XMwrite_bl_h bl_h 0 0 0 sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
@@ -213,8 +213,8 @@ Xmux sel_h sel_c d_h db_h d_c db_c q vdd 0 output_mux
 Cq q 0 10f
 
 * written state: hot rows 0 to 3 hold 1 0 0 1, cold rows 4 to 15 hold 0 1 0 1 ...
-.ic v(xcell_h0.q)={vhot} v(xcell_h0.qb)=0 v(xcell_h1.q)=0 v(xcell_h1.qb)={vhot}
-.ic v(xcell_h2.q)=0 v(xcell_h2.qb)={vhot} v(xcell_h3.q)={vhot} v(xcell_h3.qb)=0
+.ic v(xcell_h0_q)={vhot} v(xcell_h0_qb)=0 v(xcell_h1_q)=0 v(xcell_h1_qb)={vhot}
+.ic v(xcell_h2_q)=0 v(xcell_h2_qb)={vhot} v(xcell_h3_q)={vhot} v(xcell_h3_qb)=0
 .ic v(xcell_c4.q)=0 v(xcell_c4.qb)={vdd} v(xcell_c5.q)={vdd} v(xcell_c5.qb)=0
 .ic v(xcell_c6.q)=0 v(xcell_c6.qb)={vdd} v(xcell_c7.q)={vdd} v(xcell_c7.qb)=0
 .ic v(xcell_c8.q)=0 v(xcell_c8.qb)={vdd} v(xcell_c9.q)={vdd} v(xcell_c9.qb)=0
@@ -224,10 +224,10 @@ Cq q 0 10f
 .ic v(xmux.true_n)={vdd} v(xmux.comp_n)=0 $ Q starts low
 
 .control
-save v(vdd) v(vddh) v(go_h) v(go_c) v(wl_h0) v(wl_h1) v(wl_c4) v(wl_c5) v(bl_h) v(blb_h) v(bl_c) v(blb_c) v(sae_h) v(sae_c) v(d_h) v(db_h) v(d_c) v(db_c) v(sensed_h) v(sensed_c) v(rx_h) v(rx_c) v(pre_b_h) v(pre_b_c) v(q) v(xcell_h0.q) v(xcell_h0.qb) v(xcell_c4.q) v(xcell_c4.qb) v(xcell_c5.q) v(xcell_c5.qb) v(xcell_h1.q) v(xcell_h1.qb)
+save v(vdd) v(vddh) v(go_h) v(go_c) v(wl_h0) v(wl_h1) v(wl_c4) v(wl_c5) v(bl_h) v(blb_h) v(bl_c) v(blb_c) v(sae_h) v(sae_c) v(d_h) v(db_h) v(d_c) v(db_c) v(sensed_h) v(sensed_c) v(rx_h) v(rx_c) v(pre_b_h) v(pre_b_c) v(q) v(xcell_h0_q) v(xcell_h0_qb) v(xcell_c4.q) v(xcell_c4.qb) v(xcell_c5.q) v(xcell_c5.qb) v(xcell_h1_q) v(xcell_h1_qb)
 tran 10p 45n
 set wr_singlescale
 set wr_vecnames
-wrdata sense_column.txt v(vdd) v(vddh) v(go_h) v(go_c) v(wl_h0) v(wl_h1) v(wl_c4) v(wl_c5) v(bl_h) v(blb_h) v(bl_c) v(blb_c) v(sae_h) v(sae_c) v(d_h) v(db_h) v(d_c) v(db_c) v(sensed_h) v(sensed_c) v(rx_h) v(rx_c) v(pre_b_h) v(pre_b_c) v(q) v(xcell_h0.q) v(xcell_h0.qb) v(xcell_c4.q) v(xcell_c4.qb) v(xcell_c5.q) v(xcell_c5.qb) v(xcell_h1.q) v(xcell_h1.qb)
+wrdata sense_column.txt v(vdd) v(vddh) v(go_h) v(go_c) v(wl_h0) v(wl_h1) v(wl_c4) v(wl_c5) v(bl_h) v(blb_h) v(bl_c) v(blb_c) v(sae_h) v(sae_c) v(d_h) v(db_h) v(d_c) v(db_c) v(sensed_h) v(sensed_c) v(rx_h) v(rx_c) v(pre_b_h) v(pre_b_c) v(q) v(xcell_h0_q) v(xcell_h0_qb) v(xcell_c4.q) v(xcell_c4.qb) v(xcell_c5.q) v(xcell_c5.qb) v(xcell_h1_q) v(xcell_h1_qb)
 .endc
 .end

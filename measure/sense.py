@@ -13,19 +13,20 @@ from measure.runfolder import post  # noqa: E402
 
 NS = 1e-9
 
-# clock falls of the bench's reads: (time, region, wordline, stored value, read cell)
+# Clock falls of the bench's reads: (time, region, wordline, stored value, read cell's Q and QB). A hot cell's
+# storage nodes are its ports, a cold cell's are inside it.
 READS = [
-    (5 * NS, "h", "wl_h0", 1, "xcell_h0"),
-    (15 * NS, "c", "wl_c4", 0, "xcell_c4"),
-    (25 * NS, "c", "wl_c5", 1, "xcell_c5"),
-    (35 * NS, "h", "wl_h1", 0, "xcell_h1"),
+    (5 * NS, "h", "wl_h0", 1, ("xcell_h0_q", "xcell_h0_qb")),
+    (15 * NS, "c", "wl_c4", 0, ("xcell_c4.q", "xcell_c4.qb")),
+    (25 * NS, "c", "wl_c5", 1, ("xcell_c5.q", "xcell_c5.qb")),
+    (35 * NS, "h", "wl_h1", 0, ("xcell_h1_q", "xcell_h1_qb")),
 ]
 SETTLE = 4.8 * NS
 
 SIGNALS = ["vdd", "vddh", "go_h", "go_c", "wl_h0", "wl_h1", "wl_c4", "wl_c5",
            "bl_h", "blb_h", "bl_c", "blb_c", "sae_h", "sae_c", "d_h", "db_h",
            "d_c", "db_c", "sensed_h", "sensed_c", "rx_h", "rx_c", "pre_b_h", "pre_b_c", "q"]
-SIGNALS += [f"{cell}.{node}" for *_, cell in READS for node in ("q", "qb")]
+SIGNALS += [node for *_, storage in READS for node in storage]
 
 
 class MeasureError(Exception):
@@ -92,7 +93,7 @@ def window_min(time, values, begin, end):
     return float(np.min(values[mask]))
 
 
-def measure_read(waves, start, region, wordline, value, cell):
+def measure_read(waves, start, region, wordline, value, storage):
     """Times and levels of one read, or None for a read that gave the wrong value."""
     time = waves["time"]
     vdd = value_at(time, waves["vdd"], start)
@@ -131,7 +132,7 @@ def measure_read(waves, start, region, wordline, value, cell):
     if sae_start is None or wl_fall is None:
         return None
     high_bitline = bl if value else blb
-    high_node = waves[f"{cell}.q" if value else f"{cell}.qb"]
+    high_node = waves[storage[0] if value else storage[1]]
     kick = value_at(time, high_bitline, sae_start) - window_min(time, high_bitline, sae_start, wl_fall)
     dip = rail - window_min(time, high_node, sae_start, wl_fall)
     result = {

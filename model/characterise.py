@@ -268,8 +268,8 @@ def slice_deck(header, netlist, cells, stop_ns):
 
     lines += ["", "* whole columns"]
     for column in REAL_COLUMNS:
-        lines += [f"XH{row}_{column} HBL{column} HBLB{column} HWL{row} VDDH_COL 0 bitcell_hot"
-                  for row in range(HOT_ROWS)]
+        lines += [f"XH{row}_{column} HBL{column} HBLB{column} HWL{row} XH{row}_{column}_Q XH{row}_{column}_QB "
+                  "VDDH_COL 0 bitcell_hot" for row in range(HOT_ROWS)]
         lines += [f"XHPRE{column} PRE_B_H HBL{column} HBLB{column} VDDH_COL precharge",
                   f"XHSA{column} SAE_H HBL{column} HBLB{column} DH{column} DBH{column} VDDH_COL 0 sense_amp_hot",
                   f"XHWD{column} WEN_H DR{column} HBL{column} HBLB{column} VDD_COL 0 write_driver"]
@@ -288,7 +288,7 @@ def slice_deck(header, netlist, cells, stop_ns):
     for column in range(WIDTH):
         if column in REAL_COLUMNS:
             continue
-        lines += [f"XH{HOT_ROW}_{column} 0 0 HWL{HOT_ROW} VDDH_LOAD 0 bitcell_hot_load",
+        lines += [f"XH{HOT_ROW}_{column} 0 0 HWL{HOT_ROW} 0 0 VDDH_LOAD 0 bitcell_hot_load",
                   f"XC{COLD_ROW - HOT_ROWS}_{column} 0 0 CWL{COLD_ROW - HOT_ROWS} VDDC_LOAD 0 bitcell_cold_load",
                   f"XHPRE{column} PRE_B_H VDDH_LOAD VDDH_LOAD VDDH_LOAD precharge_load",
                   f"XHSA{column} SAE_H 0 0 0 0 VDDH_LOAD 0 sense_amp_hot_load",
@@ -324,11 +324,12 @@ def slice_deck(header, netlist, cells, stop_ns):
     for column in REAL_COLUMNS:
         high = (patterns.INITIAL_Q >> column) & 1
         ics += [f"v(xmux{column}.comp_n)={'{vdd}' if high else 0}", f"v(xmux{column}.true_n)={0 if high else '{vdd}'}"]
-        for prefix, row, word, rail in (("xh", HOT_ROW, HOT_WORD, "{vhot}"),
-                                        ("xc", COLD_ROW - HOT_ROWS, COLD_WORD, "{vdd}")):
+        # a hot cell's storage nodes are its ports, a cold cell's are inside it
+        for cell, row, word, rail in (("xh{row}_{column}_", HOT_ROW, HOT_WORD, "{vhot}"),
+                                      ("xc{row}_{column}.", COLD_ROW - HOT_ROWS, COLD_WORD, "{vdd}")):
             one = not (word >> column) & 1
-            ics += [f"v({prefix}{row}_{column}.q)={rail if one else 0}",
-                    f"v({prefix}{row}_{column}.qb)={0 if one else rail}"]
+            prefix = cell.format(row=row, column=column)
+            ics += [f"v({prefix}q)={rail if one else 0}", f"v({prefix}qb)={0 if one else rail}"]
     lines += [".ic " + " ".join(ics[i:i + 6]) for i in range(0, len(ics), 6)]
     nodesets = ["v(vwl)={vhot}", "v(wlen)=0", "v(sae_h)=0", "v(sae_c)=0", "v(pre_b_h)=0", "v(pre_b_c)=0",
                 "v(pre_req_h)={vdd}", "v(pre_req_c)={vdd}"]

@@ -1,5 +1,7 @@
 * hot region 6T bitcell, 1.4 V rail
-.subckt bitcell_hot BL BLB WL VDDH VSS
+.subckt bitcell_hot BL BLB WL Q QB VDDH VSS
+* The storage nodes are ports, so the drawn array and its schematic name them alike (xc0_0_q) and a
+* bench can start both from the same stored word.
 
 * cross-coupled pair
 XMpullup_q Q QB VDDH VDDH sky130_fd_pr__pfet_01v8 w=0.42 l=0.30 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long pull-up so the bitline wins a write at fs_hot

@@ -51,8 +51,8 @@ RESET_SAVES = ["clk", "rst_n"] + [f"q{i}" for i in range(WIDTH)] + [
 # Keeper node of each output multiplexer that is high when Q is high, and its partner
 MUX_TRUE_NODE = "x1.xmux{bit}.comp_n"
 MUX_COMP_NODE = "x1.xmux{bit}.true_n"
+MUX_COMP_OUT = "x1.xmux{bit}.comp_q"
 HOT_ROWS = len(patterns.HOT_WORDS)
-HOT_HIGH_V = 1.2
 COLD_ROWS = 12
 
 
@@ -98,11 +98,11 @@ def reset_source(pulse):
 
 
 def reset_state():
-    """Nodesets of the internal supplies and control lines as reset leaves them, with CLK low and no access."""
+    """Initial levels of the internal supplies and control lines as reset leaves them, with CLK low and no access."""
     high, hot = "{vdd}", "{vhot}"
+    # The address and data registers have no reset, so they keep the level that they settle to until the first
+    # command loads them.
     nets = {"x1.xhot.vwl": hot}
-    nets.update({f"x1.ar{i}": "0" for i in range(4)})
-    nets.update({f"x1.dr{i}": "0" for i in range(WIDTH)})
     for name in ("acc_h", "acc_c", "wr", "rail_w", "sel_h", "sel_c", "wlen", "wen_h", "wen_c", "go_h", "go_c",
                  "pre_b_h", "pre_b_c", "sae_h", "sae_c", "sensed_h", "sensed_c"):
         nets[f"x1.{name}"] = "0"
@@ -115,11 +115,11 @@ def reset_state():
                      f"x1.cbl{column}": high, f"x1.cblb{column}": high})
         nets.update({f"x1.dh{column}": "0", f"x1.dbh{column}": "0", f"x1.dc{column}": "0", f"x1.dbc{column}": "0"})
     items = [f"v({net})={level}" for net, level in nets.items()]
-    return [".nodeset " + " ".join(items[i:i + 8]) for i in range(0, len(items), 8)]
+    return [".ic " + " ".join(items[i:i + 8]) for i in range(0, len(items), 8)]
 
 
 # Kit cells of the synthesised sequencer, their output pin and its level from the input levels. Flops sit at 0,
-# reset or nodeset so, and the clock gate's output follows CLK, which is low at time zero.
+# reset or set so, and the clock gate's output follows CLK, which is low at time zero.
 SEQUENCER_NETLIST = ROOT / "build/gen/quesp_sequencer.spice"
 SEQUENCER_CELLS = ROOT / "build/gen/sc_hd_cells.spice"
 CELL_LOGIC = {
@@ -155,10 +155,10 @@ def spice_cards(path):
 
 
 def sequencer_state():
-    """Nodesets of the synthesised sequencer's inner nets at time zero, with every input low and reset asserted.
+    """Levels of the synthesised sequencer's inner nets at time zero, with every input low and reset asserted.
 
-    The operating point at ss_cold needed gmin stepping without them. The nets are Yosys's names, so the decks
-    depend on the synthesis result, and check-generated finds them stale when it changes.
+    The nets are Yosys's names, so the decks depend on the synthesis result, and check-generated finds them stale
+    when it changes.
     """
     pins = {}
     for card in spice_cards(SEQUENCER_CELLS):
@@ -195,7 +195,7 @@ def sequencer_state():
         pending = left
     inner = sorted((net for net in levels if net not in ports), key=lambda net: (len(net), net))
     items = [f"v(x1.xseq.{net.lower()})={'{vdd}' if levels[net] else 0}" for net in inner]
-    return [".nodeset " + " ".join(items[i:i + 8]) for i in range(0, len(items), 8)]
+    return [".ic " + " ".join(items[i:i + 8]) for i in range(0, len(items), 8)]
 
 
 def cell_state(cycles):
@@ -203,16 +203,14 @@ def cell_state(cycles):
     lines = []
     for address, word in patterns.initial_words(cycles).items():
         items = []
+        # a hot cell's storage nodes are nets of the hot subarray, a cold cell's are inside the cell
+        cell, rail = ((f"x1.xhot.xc{address}_{{bit}}_", "{vhot}") if address < HOT_ROWS
+                      else (f"x1.xcold.xc{address - HOT_ROWS}_{{bit}}.", "{vdd}"))
         for bit in range(WIDTH):
             one = (word >> bit) & 1
-            if address < HOT_ROWS:
-                for cell in (f"x1.xhot.xc{address}_{bit}.", f"x1.xhot.xc{address}_{bit}_"):
-                    items.append(f"v({cell}q)={HOT_HIGH_V if one else 0} v({cell}qb)={0 if one else HOT_HIGH_V}")
-            else:
-                cell = f"x1.xcold.xc{address - HOT_ROWS}_{bit}."
-                items.append(f"v({cell}q)={'{vdd}' if one else 0} v({cell}qb)={0 if one else '{vdd}'}")
-        keyword = ".nodeset " if address < HOT_ROWS else ".ic "
-        lines += [keyword + " ".join(items[i:i + 4]) for i in range(0, len(items), 4)]
+            node = cell.format(bit=bit)
+            items.append(f"v({node}q)={rail if one else 0} v({node}qb)={0 if one else rail}")
+        lines += [".ic " + " ".join(items[i:i + 4]) for i in range(0, len(items), 4)]
     return lines
 
 
@@ -259,23 +257,22 @@ def deck(name, title, cycles, saves, supplies=None, stop_ns=None, clocked=True, 
         ic = []
         for bit in range(WIDTH):
             one = (patterns.INITIAL_Q >> bit) & 1
-            ic.append(f"v({MUX_TRUE_NODE.format(bit=bit)})={'{vdd}' if one else 0}")
-            ic.append(f"v({MUX_COMP_NODE.format(bit=bit)})={0 if one else '{vdd}'}")
+            high, low = ("{vdd}", "0") if one else ("0", "{vdd}")
+            ic += [f"v({MUX_TRUE_NODE.format(bit=bit)})={high}", f"v({MUX_COMP_NODE.format(bit=bit)})={low}",
+                   f"v(q{bit})={high}", f"v({MUX_COMP_OUT.format(bit=bit)})={low}"]
         lines += [".ic " + " ".join(ic[i:i + 8]) for i in range(0, len(ic), 8)]
-        lines += ["", "* Start from reset and from stored words. Without these the operating point can fail",
-                  "* at ff with a low supply, and the fallback transient one leaves cells half-way.",
-                  "* Hot cell nodes are xc0_0_q in the extracted subarray and xc0_0.q in its schematic, so both",
-                  "* names are nodeset. ngspice skips a missing node only when the value is a plain number, so",
-                  "* the high side is a fixed 1.2 V, below the lowest VDDH, and the cell settles to its rail."]
+        lines += ["", "* The run starts from reset and from stored words (uic), with no operating point. The macro's",
+                  "* operating point needed gmin stepping at some corners, and the stepping left cells half-way.",
+                  "* Nodes with no level here start at 0 V and settle under reset before the first edge."]
         lines += reset_state()
         lines += sequencer_state()
         lines += cell_state(cycles)
-    if not clocked:
+    else:
         lines += ["", "* Every supply is at 0 V at time zero, so every node is too: the run starts there (uic) and",
                   "* needs no operating point, which a circuit with no supply can only find by gmin stepping."]
     currents = SPLIT_CURRENTS if split else CURRENTS
     lines += ["", ".control", "set filetype=binary", "save " + " ".join(saves + currents),
-              f"tran {TSTEP_NS:g}n {stop_ns:g}n" + ("" if clocked else " uic"), "write tran.raw",
+              f"tran {TSTEP_NS:g}n {stop_ns:g}n uic", "write tran.raw",
               ".endc", ".end", ""]
     return name, "\n".join(lines)
 

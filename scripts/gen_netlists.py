@@ -45,11 +45,17 @@ def wire(name, net, length_um):
     return f"C{name} {net} VSS {length_um * FF_PER_UM:.3g}f"
 
 
-def cell_grid(rows, cell, supply, wires=True):
-    """Instances of one cell at every row and column, and the wire estimates of their lines."""
+def cell_grid(rows, cell, supply, wires=True, storage=False):
+    """Instances of one cell at every row and column, and the wire estimates of their lines.
+
+    With storage, each cell's storage nodes are nets of the array named as the drawn array's extraction names
+    them (XC0_0_Q, XC0_0_QB).
+    """
     lines = ["", "* cells"]
     for r in range(rows):
-        lines += [f"XC{r}_{c} BL{c} BLB{c} WL{r} {supply} VSS {cell}" for c in range(COLUMNS)]
+        for c in range(COLUMNS):
+            nodes = f" XC{r}_{c}_Q XC{r}_{c}_QB" if storage else ""
+            lines.append(f"XC{r}_{c} BL{c} BLB{c} WL{r}{nodes} {supply} VSS {cell}")
     if not wires:
         return lines
     lines += ["", "* wire estimates"]
@@ -67,7 +73,7 @@ def hot_subarray():
              "XRAIL RAIL_W VWL VDDH VDDW VSS hot_rail_switch", "", "* wordline drivers"]
     lines += [f"XDRV{r} ROW_B{r} WL{r} VWL VDDW VSS wl_driver_dual" for r in range(HOT_ROWS)]
     # Drawn, so its wires come from the extraction and it carries no estimates.
-    lines += cell_grid(HOT_ROWS, "bitcell_hot", "VDDH", wires=False)
+    lines += cell_grid(HOT_ROWS, "bitcell_hot", "VDDH", wires=False, storage=True)
     lines += [".ends", ""]
     return "\n".join(lines)
 

@@ -60,27 +60,27 @@ def presets(deck):
 
 def test_resolver_refuses_wrong_names():
     cells = subcircuits()
-    assert resolves("x1.xhot.xc3_15.qb", cells)
+    assert resolves("x1.xhot.xc3_15_qb", cells)
+    assert resolves("x1.xcold.xc11_15.qb", cells)
     assert resolves("x1.xmux0.comp_n", cells)
-    assert not resolves("x1.xhot.xc4_0.q", cells)
+    assert not resolves("x1.xhot.xc4_0_q", cells)
     assert not resolves("x1.xcold.xc0_0.qq", cells)
-    assert not resolves("xhot.xc0_0.q", cells)
-    assert extracted_hot_cell("x1.xhot.xc3_15_qb") and not extracted_hot_cell("x1.xhot.xc4_0_q")
-
-
-def extracted_hot_cell(name):
-    """Names that the drawn subarray's extraction gives a hot cell's nodes, flat under x1.xhot."""
-    return re.fullmatch(r"x1\.xhot\.xc[0-3]_(1[0-5]|[0-9])_qb?", name) is not None
+    assert not resolves("xhot.xc0_0_q", cells)
 
 
 @pytest.mark.parametrize("deck", CLOCKED_DECKS)
 def test_every_preset_node_exists(deck):
+    """The drawn subarray's extraction is flat and keeps the schematic's net names, so a deck that names only the
+    subarray's own nets serves both views."""
     cells = subcircuits()
     names = presets(deck)
     assert len(names) > 2 * 16 * 16
     top = "quesp_split" if deck in SPLIT_DECKS else "quesp"
-    missing = [name for name in names if not resolves(name, cells, top) and not extracted_hot_cell(name)]
+    outputs = {f"q{bit}" for bit in range(16)}
+    missing = [name for name in names if not resolves(name, cells, top) and name not in outputs]
     assert not missing, missing[:10]
+    inside_drawn = [name for name in names if name.startswith("x1.xhot.") and name.count(".") > 2]
+    assert not inside_drawn, inside_drawn[:10]
 
 
 @pytest.mark.parametrize("deck", CLOCKED_DECKS)
@@ -88,20 +88,27 @@ def test_every_cell_starts_from_a_stored_word(deck):
     names = set(presets(deck))
     for row in range(4):
         for bit in range(16):
-            for node in ("q", "qb"):
-                assert f"x1.xhot.xc{row}_{bit}.{node}" in names and f"x1.xhot.xc{row}_{bit}_{node}" in names
+            assert f"x1.xhot.xc{row}_{bit}_q" in names and f"x1.xhot.xc{row}_{bit}_qb" in names
     for row in range(12):
         for bit in range(16):
             assert f"x1.xcold.xc{row}_{bit}.q" in names and f"x1.xcold.xc{row}_{bit}.qb" in names
 
 
 @pytest.mark.parametrize("deck", CLOCKED_DECKS)
-def test_presets_that_may_miss_a_node_hold_plain_numbers(deck):
-    """A parameter on a line that names a missing node stops ngspice with a syntax error."""
-    text = (ROOT / "bench" / f"{deck}.sp").read_text()
-    for line in text.splitlines():
-        if "xhot.xc" in line:
-            assert line.startswith(".nodeset ") and "{" not in line, line[:80]
+def test_runs_start_from_their_initial_state(deck):
+    """Under uic ngspice ignores .nodeset, so a deck sets its state with .ic alone."""
+    lines = (ROOT / "bench" / f"{deck}.sp").read_text().splitlines()
+    assert not [line for line in lines if line.startswith(".nodeset")]
+    runs = [line for line in lines if line.startswith("tran ")]
+    assert len(runs) == 1 and runs[0].endswith(" uic")
+
+
+def test_stored_words_at_the_rails():
+    """Hot cells start at VDDH, cold cells and the output latches at VDD, with both nodes of each set."""
+    text = (ROOT / "bench" / "read_access.sp").read_text()
+    assert "v(x1.xhot.xc0_0_q)={vhot}" in text and "v(x1.xhot.xc0_0_qb)=0" in text
+    assert "v(x1.xcold.xc0_0.q)=0" in text and "v(x1.xcold.xc0_0.qb)={vdd}" in text
+    assert "v(q0)=0" in text and "v(q1)={vdd}" in text
 
 
 def test_reset_pulse_inside_the_cut_write():

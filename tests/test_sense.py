@@ -34,7 +34,7 @@ def waves_for(reads):
         waves["rx_" + region][:] = VDD
     q_level = 0.0
     q = np.zeros_like(time)
-    for (start, region, wordline, value, cell), delays in zip(sense.READS, reads):
+    for (start, region, wordline, value, storage), delays in zip(sense.READS, reads):
         rail = VHOT if region == "h" else VDD
         end = start + 5 * NS
         go = start + 0.4 * NS
@@ -60,7 +60,7 @@ def waves_for(reads):
         waves[wordline] = np.where(time > wl_fall, ramp(time, wl_fall, rail, 0), waves[wordline])
         sag = ramp(time, sae + delays.get("sag_at", 0.05) * NS, 0, 1) - ramp(time, wl_fall + 0.2 * NS, 0, 1)
         waves[high + region] -= np.where(window, delays.get("kick", 0.0) * sag, 0)
-        high_node, low_node = (f"{cell}.q", f"{cell}.qb")[::1 if value else -1]
+        high_node, low_node = storage[::1 if value else -1]
         waves[high_node] = rail - delays.get("dip", 0.0) * sag
         waves[low_node] = np.zeros_like(time)
         winner = ("d_" if value != delays.get("flip", False) else "db_") + region

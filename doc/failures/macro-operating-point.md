@@ -53,3 +53,46 @@ solution removed it, so the schematic and crossing runs stay on the pending list
 the nodesets and the sequences starting at their first command, ss_cold converged directly, but the runs at tt
 (read_access, march, read_energy, active_power and the model bench's macro read) needed dynamic gmin stepping,
 which completed in each. The row stays pending.
+
+## Hot cells half-way after the stepping, and the start without an operating point
+
+A `read_access` deck cut to a 4 ns stop at tt showed what the stepping left behind: every hot cell at 0.525 V on
+both nodes in the initial transient solution. Dynamic gmin stepping does not hold `.nodeset` values, so the hot
+cells, which had only nodesets, were half-way when the transient began and resolved by numerical noise in its
+first nanoseconds. Feeding the whole stepped solution back as `.nodeset` did not let the direct iteration converge
+with KLU, nor did `itl1=500` or `gshunt=1e-12`. Sparse 1.3 converged directly but takes 1.7 times as long for the
+transient.
+
+The macro decks now start without an operating point (`tran ... uic`). Every state that matters is set with
+`.ic`: the stored words of all 256 cells, both keeper nodes, Q and the inverse output of each output multiplexer,
+the reset levels of the sequencer's outputs and combinational nets, the control lines, row selects, wordlines,
+bitlines and VWL. Every other node starts at 0 V and settles under reset in the 5 ns before the first rising edge.
+The address and data registers have no reset, so they settle to a level of their own, which the first command
+overwrites.
+
+The hot cells needed one name in both views for this, because `.ic` on a missing node voids the run. The hot
+cell's storage nodes are now ports (`bitcell_hot BL BLB WL Q QB VDDH VSS`), and the hot subarray's schematic
+names them `XC0_0_Q`, which is also the name that the extraction keeps.
+
+We compared a `read_access` run started from the operating point (with every cell held by `.ic`) against the
+same deck with `uic`, both with the drawn subarray extracted, at tt and at ss_cold. At tt, 0.6 ns before the first
+rising edge, every cell, keeper, sense amplifier output and control line stood at the same rail in both runs. The
+nodes that differ are the address register (15 after the `uic` start, 0 from the operating point, both before the
+first command loads it), the low keeper node of each output multiplexer (0.18 V against 0 V, floating while both
+of its legs are off), the sense amplifiers' tails, and floating nodes inside series stacks, a few of them inside
+the sequencer's kit cells left at up to 2.15 V by the first picosecond of the run. Each of these is driven again
+by the first access that uses it. The figures of whole runs:
+
+| Figure | tt, operating point | tt, uic | ss_cold, operating point | ss_cold, uic |
+|---|---|---|---|---|
+| Hot access (ns) | 1.2960 | 1.2960 | 1.9539 | 1.9540 |
+| Cold access (ns) | 1.2446 | 1.2438 | 1.8765 | 1.8751 |
+| Least hot split at SAE (mV) | 657.95 | 656.06 | 387.65 | 402.54 |
+| Least cold split at SAE (mV) | 688.84 | 688.85 | 511.89 | 512.91 |
+| VWL above VDDW (mV) | 35.66 | 35.67 | 28.12 | 28.13 |
+| Bitline below VSS (mV) | 59.43 | 59.18 | 58.87 | 58.95 |
+| Analysis time (s), run alone | 441 | 356 | 380 | 362 |
+
+The hot split at ss_cold moved by 15 mV; the rest moved by less than 2 ps or 2 mV. The operating point took 92 s at
+tt (with stepping) and 22 s at ss_cold (direct). With no operating point, the `macro_operating_point` row leaves
+the pending list.
