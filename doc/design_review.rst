@@ -106,15 +106,15 @@ macro runs and the corner crossings, not in a reading of the plan.
        operating point can leave cells and latches half-way. At tt it converged with every cold cell at its
        metastable point.
      - major
-     - The deck writer sets both nodes of every cell to the complement of the first word written to its row, both
-       keeper nodes of each output multiplexer, and nodesets on VWL and the lines that reset defines. A test
-       checks every preset name against the netlists.
-     - ``reset_mid_write`` at the five corners and ``read_access`` at the four crossings found their operating
-       points with no gmin or source stepping under the Sparse 1.3 solver, with every cell at a full level. The
-       macro decks have since moved to KLU, which halves their run time; with it, dynamic gmin stepping is
-       needed and completes in some runs. At ss_cold it was the synthesised sequencer's inner nets, which the
-       deck writer now sets from the netlist at reset; the ``--schematic`` runs and three crossings stay pending
-       (macro_operating_point). The power-up decks start from 0 V with ``uic`` and need no operating point.
+     - The macro decks start without an operating point (``uic``). The deck writer sets both nodes of every cell
+       to the complement of the first word written to its row, both keeper nodes, Q and the inverse output of
+       each output multiplexer, the sequencer's reset levels and the lines that reset defines. The hot cell's
+       storage nodes are ports, so the drawn subarray and its schematic name them alike. With KLU, dynamic gmin
+       stepping had been needed at tt, and it left every hot cell at 0.525 V on both nodes, because nodesets do
+       not hold through the stepping. A test checks every preset name against the netlists.
+     - ``read_access`` at tt and ss_cold from the operating point against ``uic``: access within 2 ps, splits
+       within 15 mV (the macro operating point failure note). Every macro run in CI starts with ``uic``, so none
+       needs gmin stepping.
    * - 12
      - The sense timers fired long after the bitline had fallen (least split at SAE 1190 mV hot and 1518 mV cold,
        where five offset sigmas need about 110 mV), and the cold timer was lengthened to keep hot_minus_cold met,
