@@ -264,6 +264,9 @@ def deck(name, title, cycles, saves, supplies=None, stop_ns=None, clocked=True, 
         lines += ["", "* The run starts from reset and from stored words (uic), with no operating point. The macro's",
                   "* operating point needed gmin stepping at some corners, and the stepping left cells half-way.",
                   "* Nodes with no level here start at 0 V and settle under reset before the first edge."]
+        # The supplies too: a node that no .ic names starts at 0 V under uic, and a supply that stepped from there
+        # would couple a volt into every node beside it.
+        lines.append(".ic " + " ".join(f"v({net.lower()})={value}" for _, net, value in (supplies or SUPPLIES)))
         lines += reset_state()
         lines += sequencer_state()
         lines += cell_state(cycles)

@@ -76,8 +76,9 @@ def test_every_preset_node_exists(deck):
     names = presets(deck)
     assert len(names) > 2 * 16 * 16
     top = "quesp_split" if deck in SPLIT_DECKS else "quesp"
-    outputs = {f"q{bit}" for bit in range(16)}
-    missing = [name for name in names if not resolves(name, cells, top) and name not in outputs]
+    supplies = gen_benches.SPLIT_SUPPLIES if deck in SPLIT_DECKS else gen_benches.SUPPLIES
+    deck_nets = {f"q{bit}" for bit in range(16)} | {net.lower() for _, net, _ in supplies}
+    missing = [name for name in names if not resolves(name, cells, top) and name not in deck_nets]
     assert not missing, missing[:10]
     inside_drawn = [name for name in names if name.startswith("x1.xhot.") and name.count(".") > 2]
     assert not inside_drawn, inside_drawn[:10]
