@@ -74,25 +74,29 @@ The hot cells needed one name in both views for this, because `.ic` on a missing
 cell's storage nodes are now ports (`bitcell_hot BL BLB WL Q QB VDDH VSS`), and the hot subarray's schematic
 names them `XC0_0_Q`, which is also the name that the extraction keeps.
 
+The first `uic` decks left the supply nodes out of the `.ic` lists. ngspice then takes them at 0 V for the
+capacitor charges at time zero, so every supply stepped to its level in the first time step and coupled up to a
+volt into the nodes beside it: TRUE_N of each output multiplexer went to 2.7 V, the keeper's low node was left
+floating at 0.18 V, the address register settled at 15, and the model bench's first hot read came 25 ps early
+(model agreement 2.3% at tt against 0.15% from the operating point). The supply nodes are now set with the rest.
+
 We compared a `read_access` run started from the operating point (with every cell held by `.ic`) against the
 same deck with `uic`, both with the drawn subarray extracted, at tt and at ss_cold. At tt, 0.6 ns before the first
-rising edge, every cell, keeper, sense amplifier output and control line stood at the same rail in both runs. The
-nodes that differ are the address register (15 after the `uic` start, 0 from the operating point, both before the
-first command loads it), the low keeper node of each output multiplexer (0.18 V against 0 V, floating while both
-of its legs are off), the sense amplifiers' tails, and floating nodes inside series stacks, a few of them inside
-the sequencer's kit cells left at up to 2.15 V by the first picosecond of the run. Each of these is driven again
-by the first access that uses it. The figures of whole runs:
+rising edge, every cell, keeper, register, sense amplifier output and control line stood at the same level in
+both runs. The nodes that differ are floating: the sense amplifiers' tails (1.13 V against 1.40 V in the cold
+ones, still rising), and the middle nodes of series stacks in the decoders, the timing block and the sequencer's
+kit cells, up to 0.75 V apart. Each is driven again by the first access that uses it. The figures of whole runs:
 
 | Figure | tt, operating point | tt, uic | ss_cold, operating point | ss_cold, uic |
 |---|---|---|---|---|
 | Hot access (ns) | 1.2960 | 1.2960 | 1.9539 | 1.9540 |
-| Cold access (ns) | 1.2446 | 1.2438 | 1.8765 | 1.8751 |
-| Least hot split at SAE (mV) | 657.95 | 656.06 | 387.65 | 402.54 |
-| Least cold split at SAE (mV) | 688.84 | 688.85 | 511.89 | 512.91 |
-| VWL above VDDW (mV) | 35.66 | 35.67 | 28.12 | 28.13 |
-| Bitline below VSS (mV) | 59.43 | 59.18 | 58.87 | 58.95 |
-| Analysis time (s), run alone | 441 | 356 | 380 | 362 |
+| Cold access (ns) | 1.2446 | 1.2439 | 1.8765 | 1.8750 |
+| Least hot split at SAE (mV) | 657.95 | 657.13 | 387.65 | 394.75 |
+| Least cold split at SAE (mV) | 688.84 | 688.84 | 511.89 | 522.51 |
+| VWL above VDDW (mV) | 35.66 | 35.67 | 28.12 | 28.15 |
+| Bitline below VSS (mV) | 59.43 | 59.21 | 58.87 | 58.96 |
 
-The hot split at ss_cold moved by 15 mV; the rest moved by less than 2 ps or 2 mV. The operating point took 92 s at
-tt (with stepping) and 22 s at ss_cold (direct). With no operating point, the `macro_operating_point` row leaves
-the pending list.
+The splits at ss_cold moved by 7 and 11 mV; the rest moved by less than 2 ps or 1 mV. The model bench's transistor
+read at tt gives 1.2294 ns, and the model agreement 0.25%. Run alone on one core, the operating point had taken
+92 s at tt (with stepping) and 22 s at ss_cold (direct) of a run of about 440 s. With no operating point, the
+`macro_operating_point` row leaves the pending list.
