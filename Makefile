@@ -12,7 +12,7 @@ ENERGY_JOBS ?= 1
 CROSSING_FLAGS ?=
 
 .PHONY: all netlists benches layout read test unit check-generated signoff signoff-hot signoff-quesp crossings \
-	model-trace energy-breakdown plots clean
+	model-trace energy-breakdown standby plots clean
 
 all: netlists benches sequencer layout read
 
@@ -70,6 +70,10 @@ energy-breakdown: sequencer layout
 	$(SIGNOFF) sim signoff/quesp.toml energy_breakdown read_energy --corner tt -j $(ENERGY_JOBS) \
 		--out build/energy_breakdown && \
 	$(PYTHON) scripts/energy_breakdown_doc.py build/energy_breakdown --commit $$commit
+
+# idle supply currents at tt and ff_hot, outside CI, for the datasheet
+standby: sequencer layout
+	$(SIGNOFF) sim signoff/quesp.toml standby --corner tt,ff_hot -j 2 --out build/standby
 
 # the datasheet's plots, from the last sign-off run and the last energy breakdown
 plots:

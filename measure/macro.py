@@ -221,6 +221,23 @@ def active_power(waves, cycles, vdd, vhot):
     return total / (stop - start)
 
 
+def standby(waves, cycles, vdd, vhot):
+    """Average current of each supply pin over the last idle cycles, each region's share of the power, and the
+    energy of one idle cycle."""
+    supplies = {"vdd": vdd, "vddc": vdd, "vddh": vhot, "vddw": vdd}
+    start = patterns.rise_ns(len(cycles) - patterns.STANDBY_MEASURED) * NS
+    stop = patterns.rise_ns(len(cycles)) * NS
+    energies = {pin: energy(waves.time, waves[f"i(v{pin})"], volts, start, stop) for pin, volts in supplies.items()}
+    total = sum(energies.values())
+    if total <= 0:
+        raise MeasureError("the supplies deliver no power in the idle cycles")
+    result = {f"{pin}_ua": energies[pin] / volts / (stop - start) * 1e6 for pin, volts in supplies.items()}
+    result.update(hot_share_pct=100 * (energies["vddh"] + energies["vddw"]) / total,
+                  cold_share_pct=100 * energies["vddc"] / total,
+                  cycle_fj=total / patterns.STANDBY_MEASURED * 1e15)
+    return result
+
+
 def powerup(waves):
     """Current pushed back into the VDDW pin, and the highest hot wordline, while reset is held low."""
     reverse = float(waves["i(vvddw)"].max())
@@ -288,6 +305,8 @@ def figures(bench, waves, vdd, vhot):
     cycles = patterns.SEQUENCES[bench]
     if bench == "reset_mid_write":
         return reset_mid_write(waves, cycles, vdd, vhot)
+    if bench == "standby":
+        return standby(waves, cycles, vdd, vhot)
     result = {"errors": read_errors(waves, cycles, vdd)}
     if bench == "read_access":
         hot, cold = access_times(waves, cycles, vdd)

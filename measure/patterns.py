@@ -189,10 +189,15 @@ def reset_pulse_ns():
     return start, start + RESET_WIDTH_NS
 
 
+# Idle cycles with the clock running and CE low. The last STANDBY_MEASURED of them give the standby current.
+STANDBY_MEASURED = 4
+STANDBY = [idle() for _ in range(2 + STANDBY_MEASURED)]
+
 SEQUENCES = {
     "read_access": READ_ACCESS,
     "march": MARCH,
     "read_energy": READ_ENERGY,
     "active_power": ACTIVE_POWER,
     "reset_mid_write": RESET_MID_WRITE,
+    "standby": STANDBY,
 }

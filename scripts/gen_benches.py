@@ -310,6 +310,8 @@ def main():
              supplies=powerup_supplies(reverse=True), stop_ns=POWERUP_STOP_NS, clocked=False),
         deck("reset_mid_write", "QUESP reset in the middle of a hot write", patterns.RESET_MID_WRITE,
              RESET_SAVES, reset_pulse=patterns.reset_pulse_ns()),
+        deck("standby", "QUESP standby, clock running and CE low", patterns.STANDBY, COMMON_SAVES[: 1 + WIDTH],
+             trtol=3),
     ]
     stale = []
     for name, text in decks:

@@ -7,7 +7,7 @@ from measure import patterns
 from scripts import gen_benches
 
 ROOT = Path(__file__).resolve().parent.parent
-CLOCKED_DECKS = ["read_access", "march", "read_energy", "active_power", "reset_mid_write", "energy_breakdown"]
+CLOCKED_DECKS = ["read_access", "march", "read_energy", "active_power", "reset_mid_write", "energy_breakdown", "standby"]
 SPLIT_DECKS = {"energy_breakdown"}
 PRESET = re.compile(r"v\(([^)]+)\)=")
 

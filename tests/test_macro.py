@@ -154,6 +154,40 @@ def test_energy_per_read_and_power():
     assert hot_array / cold_array == pytest.approx(0.194, abs=0.002)
 
 
+def plain_waves(time, data):
+    waves = macro.Waves.__new__(macro.Waves)
+    waves.time = time
+    waves.waves = data
+    waves.__class__ = type("Plain", (macro.Waves,), {"__getitem__": lambda self, name: self.waves[name]})
+    return waves
+
+
+def test_standby_currents_shares_and_cycle_energy():
+    cycles = patterns.STANDBY
+    time = np.linspace(0, patterns.rise_ns(len(cycles)) * NS, 2001)
+    first = patterns.rise_ns(len(cycles) - patterns.STANDBY_MEASURED) * NS
+    # a large current before the measured cycles must not count
+    early = np.where(time < first - NS, -1e-3, 0.0)
+    waves = plain_waves(time, {"i(vvdd)": early - 2e-6, "i(vvddc)": np.full(time.size, -1e-6),
+                               "i(vvddh)": np.full(time.size, -3e-6), "i(vvddw)": np.zeros(time.size)})
+    result = macro.standby(waves, cycles, VDD, VHOT)
+    assert result["vdd_ua"] == pytest.approx(2.0, rel=1e-3)
+    assert result["vddc_ua"] == pytest.approx(1.0, rel=1e-3)
+    assert result["vddh_ua"] == pytest.approx(3.0, rel=1e-3)
+    total = 2e-6 * VDD + 1e-6 * VDD + 3e-6 * VHOT
+    assert result["hot_share_pct"] == pytest.approx(100 * 3e-6 * VHOT / total, rel=1e-3)
+    assert result["cold_share_pct"] == pytest.approx(100 * 1e-6 * VDD / total, rel=1e-3)
+    assert result["cycle_fj"] == pytest.approx(total * 20 * NS * 1e15, rel=1e-3)
+
+
+def test_standby_without_power_fails():
+    cycles = patterns.STANDBY
+    time = np.linspace(0, patterns.rise_ns(len(cycles)) * NS, 201)
+    waves = plain_waves(time, {f"i({pin})": np.zeros(time.size) for pin in ("vvdd", "vvddc", "vvddh", "vvddw")})
+    with pytest.raises(MeasureError):
+        macro.standby(waves, cycles, VDD, VHOT)
+
+
 def test_missing_vector_fails():
     waves = Synthetic(patterns.READ_ACCESS, 2.0, 2.0)
     del waves.data["x1.sae_h"]

@@ -114,6 +114,7 @@ sequencer's flow), and `signoff`. Two commands do the rest:
 | `make test` | Checks that the generated views are current, runs the pytest suite, and runs `signoff run` on `signoff/hot_subarray.toml` and `signoff/quesp.toml`, every bench and corner |
 | `make logic-bench`, `make logic-reset`, `make logic-flow` | Run the sequencer's model bench, its reset test and its stock OpenROAD flow on their own, as signoff does |
 | `make crossings` | Runs each block's shortest bench at the four corner crossings, outside CI, and writes the corner crossings note (50 minutes on three cores on 2026-12-24) |
+| `make standby` | Holds the macro idle with the clock running at tt and ff_hot, outside CI, and prints each supply pin's current (the datasheet's standby table) |
 | `make model-trace` | Runs the model bench at tt, then replays a seeded 1000-access trace through the model against a cold-only macro, outside CI (`doc/model.md`) |
 
 `.ci/run` installs the Debian and Python packages, prints `signoff/pending` and calls `make test`.

@@ -175,24 +175,40 @@ limits, where each row's limit is given. Mismatch rows hold their mean or sigma 
 ## Where a read's energy goes
 
 Each block group was given its own supply in a second top netlist (`make energy-breakdown`, outside CI, on commit
-f788807 at tt, hot subarray extracted, every other block schematic). Per read, in fJ:
+65a7b97 at tt, hot subarray extracted, every other block schematic). Per read, in fJ:
 
 | Block group | Hot read | Cold read |
 |---|---:|---:|
 | Sequencer (VDD) | 312 | 284 |
-| Timing (VDD) | 565 | 566 |
+| Timing (VDD) | 565 | 567 |
 | Decoder (VDD) | 237 | 199 |
-| Output multiplexers and Q loads (VDD) | 959 | 966 |
+| Output multiplexers and Q loads (VDD) | 961 | 961 |
 | Hot subarray, cells and wordline (VDDH, VDDW) | 101 | 0 |
 | Bitlines and precharge (region pin) | 209 | 652 |
-| Sense amplifiers (region pin) | 665 | 1288 |
+| Sense amplifiers (region pin) | 664 | 1286 |
 | Region control: sense timer, sense enable and precharge lines (region pin) | 315 | 504 |
 | Cold wordline drivers (VDDC) | 0 | 73 |
-| All pins | 3366 | 4534 |
+| All pins | 3368 | 4528 |
 
 The sense amplifiers are the largest part of an array read in both regions, ahead of the bitlines, so they are the
 group to cut next. Of the periphery, the output multiplexer with its 10 fF loads and the timing block cost most. The
 energy breakdown note has the writes and the method.
+
+## Standby
+
+With CE low and the clock running at 50 MHz, the macro draws the currents below (`make standby`, outside CI, on
+commit 65a7b97 with its standby deck added; averaged over four idle cycles, hot subarray extracted, every other block
+schematic). Most of it is the clock's own load in the sequencer and the timing block on VDD. The arrays leak little
+at tt; at ff_hot the cold array's 192 cells draw 2.3 uA, and the hot region's 64 cells 0.6 uA.
+
+| Corner | VDD (uA) | VDDC (uA) | VDDH (uA) | VDDW (uA) | Hot region share | Cold region share | Energy of one 20 ns idle cycle |
+|---|---:|---:|---:|---:|---:|---:|---:|
+| tt | 12.70 | 0.043 | 0.022 | 0.002 | 0.15% | 0.34% | 459 fJ |
+| ff_hot | 16.48 | 2.339 | 0.581 | 0.028 | 2.4% | 12.1% | 763 fJ |
+
+Every access energy in this datasheet is the energy of its whole 20 ns cycle, so it already holds that cycle's
+leakage. Against a hot read of 3368 fJ and a cold read of 4528 fJ from all pins at tt, an idle cycle costs 459 fJ,
+and from the array pins alone the idle hot region costs 0.7 fJ a cycle against a hot read's 1290 fJ.
 
 ## Model and logic
 
