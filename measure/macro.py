@@ -11,7 +11,8 @@ if __package__ in (None, ""):
     sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from measure import patterns, rawfile  # noqa: E402
-from measure.waveforms import MeasureError, energy, first_crossing, last_crossing, plateau, value_at  # noqa: E402
+from measure.waveforms import (MeasureError, crossings, energy, first_crossing, last_crossing, plateau,  # noqa: E402
+                                value_at)
 
 NS = 1e-9
 SETTLE_NS = 0.5
@@ -54,6 +55,21 @@ def read_errors(waves, cycles, vdd):
     return errors
 
 
+def settle_time(waves, index, word, vdd):
+    """Clock fall of read 'index' and the time its last changing Q bit crosses 50%, which is the fall itself
+    when Q already holds the word."""
+    fall = clock_fall(waves, index, vdd)
+    stop = patterns.rise_ns(index + 1) * NS
+    before = q_word(waves, fall, vdd)
+    latest = fall
+    for bit in range(patterns.WIDTH):
+        if not (before ^ word) >> bit & 1:
+            continue
+        crossed = last_crossing(waves.time, waves[f"q{bit}"], vdd / 2, fall, stop)
+        latest = max(latest, crossed if crossed is not None else float("inf"))
+    return fall, latest, before
+
+
 def access_times(waves, cycles, vdd):
     """Clock fall to the last Q bit crossing 50%, for each measured read, split by region."""
     hot, cold = [], []
@@ -61,21 +77,30 @@ def access_times(waves, cycles, vdd):
         cycle = cycles[index]
         if not cycle.measured:
             continue
-        fall = clock_fall(waves, index, vdd)
-        stop = patterns.rise_ns(index + 1) * NS
-        before = q_word(waves, fall, vdd)
+        fall, latest, before = settle_time(waves, index, word, vdd)
         if before == word:
             raise MeasureError(f"cycle {index}: Q does not change, so no access time can be taken")
-        latest = fall
-        for bit in range(patterns.WIDTH):
-            if not (before ^ word) >> bit & 1:
-                continue
-            crossed = last_crossing(waves.time, waves[f"q{bit}"], vdd / 2, fall, stop)
-            latest = max(latest, crossed if crossed is not None else float("inf"))
         (hot if cycle.hot else cold).append((latest - fall) / NS)
     if not hot or not cold:
         raise MeasureError("the sequence needs measured reads in both regions")
     return max(hot), max(cold)
+
+
+def q_crossings_between_reads(waves, cycles, vdd):
+    """Crossings of half the supply by any Q bit from each read's access time (its clock fall, when Q keeps its
+    word) to the next read's clock fall."""
+    reads = patterns.expected_reads(cycles)
+    order = sorted(reads)
+    if len(order) < 2:
+        raise MeasureError("the sequence needs two reads to hold Q between them")
+    count = 0
+    for this, following in zip(order, order[1:]):
+        _, settled, _ = settle_time(waves, this, reads[this], vdd)
+        end = clock_fall(waves, following, vdd)
+        for bit in range(patterns.WIDTH):
+            for edge in ("rise", "fall"):
+                count += crossings(waves.time, waves[f"q{bit}"], vdd / 2, edge, settled + 1e-13, end).size
+    return count
 
 
 def wordline_name(cycle):
@@ -317,7 +342,8 @@ def figures(bench, waves, vdd, vhot):
                       wlen_margin_ns=wordline_margin(waves, cycles, vdd),
                       vwl_overshoot_mv=rail_overshoot(waves, vdd),
                       bitline_undershoot_mv=bitline_undershoot(waves, cycles, vdd),
-                      split_hot_mv=split_hot, split_cold_mv=split_cold)
+                      split_hot_mv=split_hot, split_cold_mv=split_cold,
+                      q_crossings=q_crossings_between_reads(waves, cycles, vdd))
         lead_hot, lead_cold = precharge_lead(waves, cycles, vdd, vhot)
         result.update(precharge_lead_hot_ns=lead_hot, precharge_lead_cold_ns=lead_cold)
     elif bench == "read_energy":

@@ -67,7 +67,8 @@ def expected_reads(cycles):
     return result
 
 
-# Q holds 0xAAAA from its initial condition, so the first hot read flips every bit.
+# Q holds 0xAAAA from its initial condition, so the first hot read flips every bit. READ_ACCESS ends with two
+# reads of one word back to back, where Q must not move, and a read of its complement.
 INITIAL_Q = 0xAAAA
 
 READ_ACCESS = [
@@ -83,6 +84,8 @@ READ_ACCESS = [
     read(3),
     write(0, 0xAAAA),
     read(0),
+    read(0, measured=False),
+    read(3),
 ]
 
 

@@ -92,6 +92,50 @@ def test_access_times_keep_regions_apart_both_orders():
     assert hot_one == pytest.approx(cold_two, abs=0.02)
 
 
+def test_q_holds_between_reads():
+    waves = Synthetic(patterns.READ_ACCESS, 2.0, 2.0)
+    assert macro.q_crossings_between_reads(waves, patterns.READ_ACCESS, VDD) == 0
+
+
+def q_glitch(waves, bit, start_ns, width_ns):
+    """Q bit flipped for a while and back."""
+    inside = (waves.time >= start_ns * NS) & (waves.time < (start_ns + width_ns) * NS)
+    waves.data[f"q{bit}"] = np.where(inside, VDD - waves.data[f"q{bit}"], waves.data[f"q{bit}"])
+
+
+def test_q_glitch_in_a_write_counts_both_edges():
+    cycles = patterns.READ_ACCESS
+    waves = Synthetic(cycles, 2.0, 2.0)
+    write = next(index for index, cycle in enumerate(cycles) if cycle.op == "write" and index > 2)
+    q_glitch(waves, 5, patterns.fall_ns(write) + 1.0, 0.5)
+    assert macro.q_crossings_between_reads(waves, cycles, VDD) == 2
+
+
+def test_q_glitch_in_a_repeated_read_counts():
+    cycles = patterns.READ_ACCESS
+    repeated = next(index for index in range(1, len(cycles)) if cycles[index].op == "read" and
+                    cycles[index - 1].op == "read" and cycles[index].address == cycles[index - 1].address)
+    waves = Synthetic(cycles, 2.0, 2.0)
+    q_glitch(waves, 0, patterns.fall_ns(repeated) + 1.0, 0.3)
+    assert macro.q_crossings_between_reads(waves, cycles, VDD) == 2
+
+
+def test_q_settling_inside_the_access_does_not_count():
+    cycles = patterns.READ_ACCESS
+    waves = Synthetic(cycles, 2.0, 2.0)
+    first = min(patterns.expected_reads(cycles))
+    # a bit that changes crosses three times before it settles; only its last crossing ends the access
+    q_glitch(waves, 3, patterns.fall_ns(first) + 2.3, 0.2)
+    assert macro.q_crossings_between_reads(waves, cycles, VDD) == 0
+
+
+def test_q_hold_needs_two_reads():
+    cycles = [patterns.write(1, 0x1234), patterns.read(1)]
+    waves = Synthetic(cycles, 2.0, 2.0)
+    with pytest.raises(MeasureError):
+        macro.q_crossings_between_reads(waves, cycles, VDD)
+
+
 def test_errors_counts_a_wrong_bit():
     clean = Synthetic(patterns.READ_ACCESS, 2.0, 2.0)
     assert macro.read_errors(clean, patterns.READ_ACCESS, VDD) == 0
