@@ -105,3 +105,10 @@ def test_operating_point_of_a_run_from_zero(tmp_path):
     log = tmp_path / "run.log"
     log.write_text("Initial Transient Solution\n")
     assert crossings.operating_point(log) == "none, starts from 0 V (uic)"
+
+
+def test_operating_point_of_a_run_from_its_stored_state(tmp_path):
+    (tmp_path / "run.sp").write_text("* deck\n.ic v(x1.q)=0 v(x1.qb)={vdd}\n.control\ntran 0.5n 247n uic\n.endc\n")
+    log = tmp_path / "run.log"
+    log.write_text("Initial Transient Solution\n")
+    assert crossings.operating_point(log) == "none, starts from its stored state (uic)"
