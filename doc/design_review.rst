@@ -185,3 +185,12 @@ macro runs and the corner crossings, not in a reading of the plan.
        integration with trtol 1, which put Q within 8 ps of a 10 ps-step reference. The project row
        bitline_undershoot holds the bitlines to 100 mV below VSS.
      - ``read_access`` at every corner (bitline_undershoot).
+   * - 18
+     - The datasheet said that Q holds until the next read, but every check sampled Q at its access time, so a
+       glitch on Q between reads, in a write, an idle cycle or a second read of the same word, went unseen.
+     - minor
+     - ``read_access`` ends with two reads of one hot word back to back and a read of its complement. The project
+       row q_holds counts every crossing of half the supply by any Q bit from one read's access time (its clock
+       fall, when Q keeps its word) to the next read's clock fall. At tt and fs_hot there are none, and Q stays
+       within 3.4 mV of its rail through the repeated read.
+     - ``read_access`` at every corner (q_holds).
