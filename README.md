@@ -104,7 +104,7 @@ rise and several milliamps flow into VDDW. An access that a reset cuts short lea
 ## Set-up and tests
 
 The machine needs ngspice, Yosys (with read_slang built in), Icarus Verilog, the SKY130 PDK in `$PDK_ROOT/sky130A`,
-Python 3 with numpy and pytest, GNU make, a Python with the klayout module (`$PYTHON_EXE`, for the layout), Magic and
+Python 3 with numpy and pytest (and matplotlib for `make plots`), GNU make, a Python with the klayout module (`$PYTHON_EXE`, for the layout), Magic and
 netgen (which signoff runs on the layout), OpenROAD with the OpenROAD flow scripts in `$FLOW_HOME` (for the
 sequencer's flow), and `signoff`. Two commands do the rest:
 

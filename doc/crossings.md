@@ -4,7 +4,7 @@
 
 The signed-off corners hold the 1.8 V supply and the hot rail at fixed pairs. The specification's ranges also allow the pairs in between, so each block's shortest bench is run once, outside CI, at four crossings of process, temperature and the two supplies. The macro benches simulate the extracted hot subarray and the schematic of every other block, with estimated wire loads. The block benches simulate schematics.
 
-This file was written by `python3 scripts/crossings.py --jobs 3`, which ran from 2026-12-25 08:54 to 2026-12-25 09:23 (machine time). Each run's deck, logs and tables are kept under `build/crossings/CROSSING/BENCH/`.
+This file was written by `python3 scripts/crossings.py --jobs 3 --only read_access`, which ran from 2026-12-25 09:29 to 2026-12-25 09:57 (machine time) on commit 684dce0 and reran read_access. The other benches were read from the folders of the whole run on commit 65a7b97, from 2026-12-25 08:54 to 2026-12-25 09:23. Each run's deck, logs and tables are kept under `build/crossings/CROSSING/BENCH/`.
 
 | Crossing | Corner and settings | Process, temperature, 1.8 V supply, VDDH |
 |---|---|---|
@@ -49,17 +49,18 @@ A figure is held to the tightest binding limit among the rows that name it. The 
 | read_access | errors | at most 0 bits | function_corners | 0 | 0 | 0 | 0 |
 | read_access | hot_minus_cold_ns | at most 0.3 ns | hot_minus_cold | 0.178 | 0.2064 | -0.1077 | -0.1014 |
 | read_access | hot_ns | at most 2.5 ns | hot_access_project, hot_access | 1.252 | 1.234 | 1.78 | 1.202 |
-| read_access | hot_wl_read_error_mv | at most 30 mV | hot_wordline_read | 0.7046 | 0.1014 | 0.01091 | 0.05135 |
+| read_access | hot_wl_read_error_mv | at most 30 mV | hot_wordline_read | 0.7046 | 0.1014 | 0.01102 | 0.05135 |
 | read_access | hot_wl_write_drop_mv | at most 30 mV | hot_wordline_write | -0.06124 | -0.009862 | 0.0006683 | 0.006153 |
 | read_access | precharge_lead_cold_ns | at least 0.1 ns | precharge_lead_cold | 0.2996 | 0.2848 | 0.5218 | 0.3575 |
 | read_access | precharge_lead_hot_ns | at least 0.1 ns | precharge_lead_hot | 0.1981 | 0.185 | 0.5071 | 0.3558 |
+| read_access | q_crossings | at most 0 crossings | q_holds | 0 | 0 | 0 | 0 |
 | read_access | split_cold_mv | at least 100 mV | split_cold | 1131 | 555.4 | 520.2 | 646 |
-| read_access | split_hot_mv | at least 100 mV | split_hot_raised_rail, split_hot | 976.7 | 495.8 | 408.5 | 399.2 |
+| read_access | split_hot_mv | at least 100 mV | split_hot_raised_rail, split_hot | 965.7 | 495.8 | 408.5 | 399.2 |
 | read_access | vwl_overshoot_mv | at most 50 mV | rail_overshoot | 37.68 | 42.45 | 28.13 | 30.48 |
 | read_access | wlen_margin_ns | at least 2 ns | wordline_margin | 7.088 | 7.492 | 5.144 | 6.442 |
 | powerup | hot_wl_max_mv | at most 300 mV | powerup_wordline | 127.9 | 170.4 | 182.5 | 145.8 |
 | powerup | vddw_reverse_ua | at most 100 uA | powerup_current | 2.899 | 13.3 | 14.63 | 9.625 |
-| read_access, sa_offset | split_hot_mv - 5 x hot_offset_mv sigma | at least 0 mV | goals split_hot_over_5sigma_* | 883.9 | 407.7 | 315.6 | 304 |
+| read_access, sa_offset | split_hot_mv - 5 x hot_offset_mv sigma | at least 0 mV | goals split_hot_over_5sigma_* | 872.8 | 407.7 | 315.6 | 304 |
 | read_access, sa_offset | split_cold_mv - 5 x cold_offset_mv sigma | at least 0 mV | goals split_cold_over_5sigma_* | 1023 | 457.8 | 434.8 | 554.8 |
 
 ## Operating point
@@ -68,7 +69,7 @@ ngspice's log of each macro run says whether the operating point needed gmin or 
 
 | Bench | sf_70 | fs_0 | ss_raised | ff_0_low |
 |---|---|---|---|---|
-| read_access | none, starts from 0 V (uic) | none, starts from 0 V (uic) | none, starts from 0 V (uic) | none, starts from 0 V (uic) |
+| read_access | none, starts from its stored state (uic) | none, starts from its stored state (uic) | none, starts from its stored state (uic) | none, starts from its stored state (uic) |
 | powerup | none, starts from 0 V (uic) | none, starts from 0 V (uic) | none, starts from 0 V (uic) | none, starts from 0 V (uic) |
 
 ## Failed runs
