@@ -80,21 +80,22 @@ floorplan and the cells.
 
 ## Results
 
-Every figure below comes from the run of `.ci/run` on a clean clone of commit 09efa83 on 2026-12-25
-(`signoff run signoff/quesp.toml -j 6`), which ended SIGNOFF PASS on both configurations. The macro benches (`read_access`, `march`, `read_energy`, `active_power`, `powerup`, `reset_mid_write`)
-simulate the extracted hot subarray and the schematic of every other block; the block and cell benches
+Every figure below comes from the run of `.ci/run` on a clean clone of commit 1a5f851 on 2026-12-25
+(`signoff run signoff/quesp.toml -j 7`), which ended SIGNOFF PASS on both configurations. The macro benches (`read_access`, `march`, `read_energy`, `active_power`, `powerup`, `reset_mid_write`)
+simulate the extracted hot subarray and the schematic of every other block, and start from a stored state with no
+operating point; the block and cell benches
 (`sense_column`, `rail_switch`, `sa_offset`, `snm_*`, `wm_*`) simulate schematics. The table was typed out from the
 run's `spec/values.csv` by `scripts/results_table.py`; row names are those of `signoff/quesp.toml` and its locked
 limits, where each row's limit is given. Mismatch rows hold their mean or sigma over 200 samples.
 
 | Row | Unit | tt | ss_cold | ff_hot | sf_cold | fs_hot | ss_cold vhot=1.47 |
 |---|---|---|---|---|---|---|---|
-| hot_access | ns | 1.296 | 1.953 | 0.9511 | 1.304 | 1.255 |  |
-| cold_access | ns | 1.245 | 1.877 | 0.9221 | 1.059 | 1.085 |  |
-| hot_minus_cold | ns | 0.05134 | 0.07602 | 0.02905 | 0.2448 | 0.1695 |  |
+| hot_access | ns | 1.296 | 1.954 | 0.9511 | 1.304 | 1.255 |  |
+| cold_access | ns | 1.244 | 1.875 | 0.922 | 1.058 | 1.084 |  |
+| hot_minus_cold | ns | 0.0521 | 0.07897 | 0.02916 | 0.2451 | 0.1704 |  |
 | function_corners | bits | 0 | 0 | 0 | 0 | 0 |  |
 | function_full | bits | 0 |  |  |  |  |  |
-| hot_access_3ns | ns | 1.296 | 1.953 | 0.9511 | 1.304 | 1.255 |  |
+| hot_access_3ns | ns | 1.296 | 1.954 | 0.9511 | 1.304 | 1.255 |  |
 | snm_mean_tt | mV | 290.7 |  |  |  |  |  |
 | snm_sigma_tt | mV | 6.747 |  |  |  |  |  |
 | snm_mean_ss_cold | mV |  | 322.9 |  |  |  |  |
@@ -115,10 +116,10 @@ limits, where each row's limit is given. Mismatch rows hold their mean or sigma 
 | wm_sigma_sf_cold | mV |  |  |  | 19.67 |  |  |
 | wm_mean_fs_hot | mV |  |  |  |  | 652.7 |  |
 | wm_sigma_fs_hot | mV |  |  |  |  | 18.68 |  |
-| energy_ratio |  | 0.5126 |  |  |  |  |  |
-| energy_ratio_all |  | 0.7462 |  |  |  |  |  |
+| energy_ratio |  | 0.5127 |  |  |  |  |  |
+| energy_ratio_all |  | 0.7463 |  |  |  |  |  |
 | active_power | uW | 197.3 |  |  |  |  |  |
-| model_agreement | % | 0.153 | 0.6975 | 0.0595 | 0.5885 | 0.3613 |  |
+| model_agreement | % | 0.2511 | 0.9251 | 0.3662 | 0.1006 | 0.9248 |  |
 | logic_bench |  | 0 |  |  |  |  |  |
 | logic_reset |  | 0 |  |  |  |  |  |
 | flow_violations |  | 0 |  |  |  |  |  |
@@ -131,17 +132,18 @@ limits, where each row's limit is given. Mismatch rows hold their mean or sigma 
 | model_sense_margin_cold | ns | 0.0504 | 0.05236 | 0.05312 | 0.07322 | 0.04307 |  |
 | model_hot_access | ns | 1.233 | 1.868 | 0.9166 | 1.233 | 1.211 |  |
 | model_cold_access | ns | 1.256 | 1.903 | 0.9325 | 1.067 | 1.101 |  |
-| model_read_energy | % | 3.056 |  |  |  |  |  |
-| split_hot_raised_rail | mV |  |  |  |  |  | 408.6 |
+| model_read_energy | % | 3.045 |  |  |  |  |  |
+| split_hot_raised_rail | mV |  |  |  |  |  | 408.5 |
 | reset_disturbed_bits | bits |  |  | 0 |  |  |  |
 | reset_wordline_rail | mV |  |  | 0.001159 |  |  |  |
-| hot_wordline_write | mV | 0.003075 | 0.0004817 | 0.4238 | -1.033 | 0.1087 |  |
-| hot_wordline_read | mV | 0.1937 | 0.04958 | 0.1812 | 2.732 | 0.05207 |  |
+| hot_wordline_write | mV | 0.003137 | 0.000477 | 0.4238 | -1.033 | 0.1087 |  |
+| hot_wordline_read | mV | 0.1931 | 0.05083 | 0.1938 | 2.733 | 0.05188 |  |
 | wordline_margin | ns | 6.775 | 5.144 | 7.548 | 7.281 | 7.242 |  |
-| hot_access_project | ns | 1.296 | 1.953 | 0.9511 | 1.304 | 1.255 |  |
-| cold_access_project | ns | 1.245 | 1.877 | 0.9221 | 1.059 | 1.085 |  |
-| rail_overshoot | mV | 35.58 | 28.05 | 38.36 | 36.64 | 43.68 |  |
-| bitline_undershoot | mV | 59.41 | 58.52 | 47.75 | 57.83 | 53.3 |  |
+| hot_access_project | ns | 1.296 | 1.954 | 0.9511 | 1.304 | 1.255 |  |
+| cold_access_project | ns | 1.244 | 1.875 | 0.922 | 1.058 | 1.084 |  |
+| q_holds | crossings | 0 | 0 | 0 | 0 | 0 |  |
+| rail_overshoot | mV | 35.67 | 28.15 | 38.32 | 36.71 | 43.66 |  |
+| bitline_undershoot | mV | 59.21 | 58.96 | 47.77 | 57.45 | 53.15 |  |
 | rail_switch_overshoot | mV | 12.15 | 12.57 | 7.758 | 11.07 | 11.64 |  |
 | powerup_current | uA | 12.4 | 14.63 | 4.797 | 5.654 | 1.701 |  |
 | powerup_wordline | mV | 156.7 | 182.5 | 130.5 | 145.4 | 149.3 |  |
@@ -156,8 +158,8 @@ limits, where each row's limit is given. Mismatch rows hold their mean or sigma 
 | sense_kick_cold | mV | 358.1 | 305.7 | 409.1 | 427.1 | 390.4 |  |
 | read_cell_dip_hot | mV | 5.054 | 3.511 | 6.811 | 2.164 | 7.143 |  |
 | read_cell_dip_cold | mV | 16.37 | 11.78 | 20.82 | 20.01 | 15.14 |  |
-| split_hot | mV | 655.7 | 387.6 | 799 | 790.4 | 518 |  |
-| split_cold | mV | 688.8 | 523 | 875.3 | 1185 | 564.7 |  |
+| split_hot | mV | 656.8 | 394.8 | 799 | 786.6 | 516.4 |  |
+| split_cold | mV | 688.8 | 522.5 | 875.3 | 1182 | 564.7 |  |
 | offset_sigma_hot_tt | mV | 18.59 |  |  |  |  |  |
 | offset_sigma_hot_ss_cold | mV |  | 17.28 |  |  |  |  |
 | offset_sigma_hot_ff_hot | mV |  |  | 19.35 |  |  |  |
@@ -168,8 +170,8 @@ limits, where each row's limit is given. Mismatch rows hold their mean or sigma 
 | offset_sigma_cold_ff_hot | mV |  |  | 21.13 |  |  |  |
 | offset_sigma_cold_sf_cold | mV |  |  |  | 20.46 |  |  |
 | offset_sigma_cold_fs_hot | mV |  |  |  |  | 20.17 |  |
-| precharge_lead_hot | ns | 0.2877 | 0.4286 | 0.2197 | 0.1522 | 0.218 |  |
-| precharge_lead_cold | ns | 0.3437 | 0.5219 | 0.2568 | 0.2945 | 0.2988 |  |
+| precharge_lead_hot | ns | 0.2881 | 0.4287 | 0.2197 | 0.1522 | 0.218 |  |
+| precharge_lead_cold | ns | 0.3437 | 0.5218 | 0.2568 | 0.2945 | 0.2988 |  |
 | snm_every_sample_sf_cold | mV |  |  |  | 204.3 to 243.1 (200 samples) |  |  |
 
 ## Where a read's energy goes
@@ -244,17 +246,35 @@ drawn cells share diffusion); it was not traced further.
 Each block's shortest bench was run once, outside CI, at four crossings of process, temperature and the two
 supplies that the signed-off corners leave out (`make crossings`, with the subarray extracted): sf at 70 C, fs at
 0 C, ss with 1.62 V and VDDH 1.47 V, and ff at 0 C with 1.62 V and 1.47 V. Every run gave its figures and every figure
-met its tightest row; the corner crossings note has the table. Hot minus cold is at most 0.205 ns there (fs, 0 C),
-and the least hot split at SAE 400 mV (ff, 0 C, 1.62 V). Those runs were made on commit ff3c3cc, before the write-driver change, and have
-not been repeated since. The design has no kit resistors or capacitors, so the
-crossing of passives against transistors does not apply.
+met its tightest row, Q held between reads at all four, and no macro run needed an operating point; the corner
+crossings note has the table. Hot minus cold is at most 0.206 ns there (fs, 0 C), and the least hot split at SAE
+399 mV (ff, 0 C, 1.62 V). `read_access` ran on commit 684dce0 and the other benches on 65a7b97, which carry the
+circuits of the CI run above. The design has no kit resistors or capacitors, so the crossing of passives against
+transistors does not apply.
 
-## Waveforms
+## Plots
+
+The plots below were drawn by `scripts/plot_datasheet.py` (`make plots`) from the run folders of the CI run on
+1a5f851 and from the energy breakdown run on 65a7b97. The hot subarray is extracted in the macro runs.
 
 ![Hot write, hot read and cold read at tt](read_tt.png)
 
-The plot shows cycles 9, 10 and 8 of the `read_access` run at tt in the CI run on 07a4939, with the hot subarray
-extracted, drawn by `scripts/plot_read.py`. On the hot write the wordline rises to VDDW (1.8 V) and stays up until
-after WLEN falls; on the hot read it stays at VDDH (1.4 V). As the written row opens, both bitlines dip for about
-0.3 ns and the keeper lifts the high one back to its rail. On reads the bitline that stays high is kicked down when
-SAE fires and is restored by the keeper and the next precharge.
+Cycles 9, 10 and 8 of `read_access` at tt, counted from 1. On the hot write the wordline rises to VDDW (1.8 V) and
+stays up until after WLEN falls; on the hot read it stays at VDDH (1.4 V). As the written row opens, both bitlines
+dip for about 0.3 ns and the keeper lifts the high one back to its rail. On reads the bitline that stays high is
+kicked down when SAE fires and is restored by the keeper and the next precharge. Note the bump on each wordline as
+it falls, about 0.1 V above its rail on the hot read. It comes from the driver and is not yet cured.
+
+![Hot cell butterflies and write ramps with their spreads](hot_cell_sf_cold_fs_hot.png)
+
+The hot cell's 200 mismatch samples (schematic) at the corner where each margin is least: the read butterflies and
+their SNM at sf_cold, the write ramps and their write trip at fs_hot. The dashed lines are the specification's
+limits, which hold for the mean less five sigma.
+
+![Read access at every corner](access_corners.png)
+
+Clock fall to the last Q bit of the slowest read of each region in `read_access`, at every corner.
+
+![Energy per access by block group at tt](energy_breakdown_tt.png)
+
+Energy of each block group per access at tt, from the energy breakdown run described above.

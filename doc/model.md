@@ -117,29 +117,29 @@ region, as `read_energy` takes them. The model replays the same write and read, 
 
 ## Results
 
-The figures below come from `signoff sim signoff/quesp.toml model --corner CORNER`, one run a corner, on the code
-of commit 47182dc (2026-12-25). Model figures come from the model, whose parameters were characterised on the slice
-(schematics with the hot subarray's extracted wiring). The transistor figures come from the macro deck, with the
-hot subarray extracted and the rest schematic. Every row that the bench feeds was met at every corner.
+The figures below come from the `model` bench in the CI run on commit 1a5f851 (2026-12-25), one run a corner. Model
+figures come from the model, whose parameters were characterised on the slice (schematics with the hot subarray's
+extracted wiring). The transistor figures come from the macro deck, with the hot subarray extracted and the rest
+schematic, started from its stored state with no operating point. Every row that the bench feeds was met at every
+corner.
 
-| Corner | Model hot (ns) | Transistor hot (ns) | Error | Model cold (ns) | Sense margin, hot and cold (ns) | CPU (s) |
+| Corner | Model hot (ns) | Transistor hot (ns) | Error | Model cold (ns) | Sense margin, hot and cold (ns) | Run time in CI (s) |
 |---|---|---|---|---|---|---|
-| tt | 1.233 | 1.234 | 0.14% | 1.256 | 0.057, 0.050 | 340 |
-| ss_cold | 1.868 | 1.856 | 0.66% | 1.903 | 0.055, 0.052 | 346 |
-| ff_hot | 0.917 | 0.916 | 0.06% | 0.933 | 0.053, 0.053 | 216 |
-| sf_cold | 1.233 | 1.240 | 0.59% | 1.067 | 0.089, 0.073 | 229 |
-| fs_hot | 1.212 | 1.207 | 0.36% | 1.101 | 0.064, 0.043 | 244 |
+| tt | 1.233 | 1.229 | 0.25% | 1.256 | 0.057, 0.050 | 300 |
+| ss_cold | 1.868 | 1.851 | 0.93% | 1.903 | 0.055, 0.052 | 195 |
+| ff_hot | 0.917 | 0.913 | 0.37% | 0.933 | 0.053, 0.053 | 190 |
+| sf_cold | 1.233 | 1.234 | 0.10% | 1.067 | 0.089, 0.073 | 206 |
+| fs_hot | 1.211 | 1.200 | 0.92% | 1.101 | 0.064, 0.043 | 195 |
 
-The transistor read here is the one hot read of the bench's own sequence. `read_access` takes the worst of four hot
-reads and gives more (1.296 ns at tt in the CI run that the datasheet names), so the two are not the same figure.
-At tt the model's read energies from the array pins were 1307 fJ (hot) and 2533 fJ (cold), against 1268 fJ and 2490
-fJ from the steady reads of the transistor run, 3.1% and 1.8% apart (`read_energy` gave 1281 fJ and 2505 fJ in that
-CI run). From all pins the model gives 3457 fJ and 4642 fJ a read at tt.
+When the macro decks still solved an operating point, the transistor reads gave 1.234, 1.856, 0.916, 1.240 and
+1.207 ns (errors 0.14% to 0.66%, commit 47182dc). The transistor read here is the one hot read of the bench's own
+sequence, the second cycle of the run. `read_access` takes the worst of five hot reads and gives more (1.296 ns at
+tt in the same CI run), so the two are not the same figure. At tt the model's read energies from the array pins
+were 1307 fJ (hot) and 2533 fJ (cold), against 1268 fJ and 2490 fJ from the steady reads of the transistor run, 3.0%
+and 1.7% apart (`read_energy` gave 1290 fJ and 2515 fJ in that CI run).
 
-CPU is the user time of the whole `signoff sim` run on one core. The transistor run takes most of it: 223 s at tt
-(five cycles), 229 s at ss_cold (two cycles, but its operating point needs dynamic gmin stepping, as the pending
-list records for the macro decks), and 124 to 163 s at the other corners. The slice takes 41 to 68 s and the
-sequencer deck 20 to 36 s.
+The run times are wall times with seven jobs sharing the machine. The transistor run takes most of each: it is five
+cycles at tt and two at the other corners.
 
 ## Trace
 
