@@ -40,29 +40,31 @@ which CI prints, so the design is not signed off while that list has rows.
 
 ## Results
 
-Every figure below comes from the run of `.ci/run` on a clean clone of commit 09efa83 on 2026-12-25
-(`signoff run signoff/quesp.toml -j 6`), which ended SIGNOFF PASS on both configurations. The macro benches simulate the extracted hot subarray
-and the schematic of every other block; the block and cell benches simulate schematics; the model bench
+Every figure below comes from the run of `.ci/run` on a clean clone of commit 1a5f851 on 2026-12-25
+(`signoff run signoff/quesp.toml -j 7`), which ended SIGNOFF PASS on both configurations. The macro benches simulate the extracted hot subarray
+and the schematic of every other block, starting from a stored state with no operating point; the block and cell
+benches simulate schematics; the model bench
 characterises schematic slices with the extracted hot wiring and compares them with a transistor read of the macro
 with the hot subarray extracted. The worst value over the corners that each row names is given. `doc/datasheet.md`
 has every figure at every corner, and the corner crossings note the four crossings run outside CI.
 
 | Figure | Limit | Worst | Where |
 |---|---|---|---|
-| Hot read access, clock fall to Q at 10 fF | at most 4 ns (project row 2.5 ns, stretch 3 ns) | 1.95 ns | ss_cold |
-| Cold read access | at most 4 ns (project row 2.5 ns) | 1.88 ns | ss_cold |
+| Hot read access, clock fall to Q at 10 fF | at most 4 ns (project row 2.5 ns, stretch 3 ns) | 1.954 ns | ss_cold |
+| Cold read access | at most 4 ns (project row 2.5 ns) | 1.875 ns | ss_cold |
 | Hot access less cold access | at most 0.3 ns | 0.245 ns | sf_cold |
 | Wrong bits, read_access (both regions, both values) | 0 | 0 | every corner |
 | Wrong bits, march over all sixteen words | 0 | 0 | tt |
+| Q crossing half the supply between reads (project row) | 0 | 0 | every corner |
 | Hot cell read SNM at 1.33 V, mean less 5 sigma of 200 samples | at least 80 mV | 194.8 mV | sf_cold |
 | Hot cell write trip at 1.62 V wordline and 1.47 V rail, mean less 5 sigma of 200 samples | at least 200 mV | 559.3 mV | fs_hot |
 | Hot-to-cold read energy, array pins | at most 0.6 | 0.513 | tt |
 | Hot-to-cold read energy, all supplies | stretch, at most 0.8 | 0.746 | tt |
 | Active power at 50 MHz, sequencer included | at most 200 uW | 197.3 uW | tt |
-| Real-number model against transistors, hot access | at most 10% | 0.70% | ss_cold |
-| Model read energy against the transistor run, hot and cold (project row) | at most 10% | 3.1% | tt |
-| Least bitline split at SAE, hot and cold | at least 100 mV and five offset sigmas (project rows) | 388 mV and 523 mV | ss_cold |
-| Bitline below VSS in an access | at most 100 mV (project row) | 59.4 mV | tt |
+| Real-number model against transistors, hot access | at most 10% | 0.93% | ss_cold |
+| Model read energy against the transistor run, hot and cold (project row) | at most 10% | 3.0% | tt |
+| Least bitline split at SAE, hot and cold | at least 100 mV and five offset sigmas (project rows) | 395 mV and 523 mV | ss_cold |
+| Bitline below VSS in an access | at most 100 mV (project row) | 59.2 mV | tt |
 | VWL above VDDW | at most 50 mV (project row) | 43.7 mV | fs_hot |
 | WLEN low ahead of the next rising edge | at least 2 ns (project row) | 5.14 ns | ss_cold |
 | Reset in a hot write: bits changed in other words | 0 (project row) | 0 | ff_hot |
@@ -121,13 +123,22 @@ sequencer's flow), and `signoff`. Two commands do the rest:
 
 ## Run time
 
-The last whole `.ci/run` (on 09efa83) took 2022 s of wall time on the 8-core, 24 GB machine, over the 30-minute
-aim: 1830 s for the macro configuration's rows and 185 s for its three faults, the drawn block beside it. The
-longest chain is the five `read_access` corners and the march, which start together, then the 2000 cell samples,
-then the raised-rail `read_access` run beside the energy, power, reset and five model runs. One full-macro ngspice
-run peaks at 2.9 GiB, so `.ci/run` gives the macro as many jobs as the free memory allows at 3.2 GiB each, at most
-seven; that run got six. The run before it, on 754af44 with seven jobs, took about 1930 s. The logic bench and reset
-test take seconds and the OpenROAD flow about 75 s; the model bench takes 3.6 to 5.8 minutes of CPU a corner.
+The last whole `.ci/run` on the 8-core, 24 GB machine (on 1a5f851) took 1746 s of wall time and 11351 s of CPU:
+1582 s for the macro configuration's rows and 155 s for its three faults, the drawn block beside it. On two cores
+(`taskset -c 0,1`, two macro jobs) the same commit took TWO_CORE_RESULT. The macro decks start from a stored state
+with no operating point; before that, the tt runs spent up to a third of their time in gmin stepping (the macro
+operating point failure note). The macro runs are the bulk of the CPU: a `read_access` run takes 530 to 600 s with
+seven jobs sharing the machine, the march 870 s, and the five model runs 190 to 300 s each, most of it their
+transistor read. The OpenROAD flow takes about 76 s, the logic bench and reset test under a second. The 2000 cell
+samples and 1000 offset samples take about 47 minutes of CPU together. One full-macro ngspice run peaks at
+2.9 GiB, so `.ci/run` gives the macro as many jobs as the free memory allows at 3.2 GiB each, and no more than the
+cores.
+
+The same runs are not equally fast from one CI run to the next on these machines. An 8-core run on ee92d0a, whose
+decks differ only in the supplies' starting levels and two fewer `read_access` cycles, took 1249 s, and every bench
+in it took 26 to 35% less time than in the run on 1a5f851, the cell samples too, whose decks did not change. The
+25-minute aim for eight cores is therefore met in one run and missed in the other. A two-core run on 4acd5f1, with
+other simulations on three more cores beside it, took 5112 s.
 
 ## Layout of the repository
 

@@ -237,8 +237,11 @@ so it has no in-array wire load.
 | Hot access, extracted | 1.296 ns | 1.952 ns | 0.951 ns | 1.303 ns | 1.255 ns |
 | Hot access, schematic | 1.298 ns | 1.956 ns | 0.954 ns | 1.308 ns | 1.258 ns |
 
-The limit is 0.3 ns, and both meet it at every corner. The extracted hot access is 2 to 5 ps shorter than the
-schematic's. The schematic has no in-array wire load, so the difference must come from the devices' junctions (the
+The limit is 0.3 ns, and both meet it at every corner. A `--schematic` run of `read_access` at tt on the decks of
+1a5f851, which start from a stored state and name the hot cells' storage nodes alike in both views, gave hot minus
+cold 0.054 ns and hot access 1.298 ns, against 0.052 ns and 1.296 ns extracted in the CI run on that commit; its
+least hot split at SAE is 1295 mV against 657 mV extracted, because the schematic's bitlines carry no wire. The
+extracted hot access is 2 to 5 ps shorter than the schematic's. The schematic has no in-array wire load, so the difference must come from the devices' junctions (the
 drawn cells share diffusion); it was not traced further.
 
 ## Corner crossings
