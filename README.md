@@ -125,7 +125,7 @@ sequencer's flow), and `signoff`. Two commands do the rest:
 
 The last whole `.ci/run` on the 8-core, 24 GB machine (on 1a5f851) took 1746 s of wall time and 11351 s of CPU:
 1582 s for the macro configuration's rows and 155 s for its three faults, the drawn block beside it. On two cores
-(`taskset -c 0,1`, two macro jobs) the same commit took TWO_CORE_RESULT. The macro decks start from a stored state
+(`taskset -c 0,1`, two macro jobs) the last whole run is the one on 4acd5f1 given below. The macro decks start from a stored state
 with no operating point; before that, the tt runs spent up to a third of their time in gmin stepping (the macro
 operating point failure note). The macro runs are the bulk of the CPU: a `read_access` run takes 530 to 600 s with
 seven jobs sharing the machine, the march 870 s, and the five model runs 190 to 300 s each, most of it their
@@ -156,5 +156,6 @@ other simulations on three more cores beside it, took 5112 s.
 | `tb/` | Icarus testbenches: the sequencer's own, the logic bench, the reset test and the model's replay bench |
 | `doc/` | Datasheet, hot subarray layout, the model, the sequencer's benches and flow, design review table, and notes on design failures in `doc/failures/` |
 
-The 8T hot cell that the specification announces is not designed yet. It stands in `signoff/pending` with the rest
-of what is open.
+The 8T hot cell that the specification announces is not designed yet. It stands in `signoff/pending` with three
+project rows not built yet: every wordline within 30 mV of its rail (the hot read wordline still peaks about 0.1 V
+above VDDH as it falls), active power at most 180 uW, and a hot read at most 1000 fJ from the hot array pins.
