@@ -241,14 +241,10 @@ def test_missing_vector_fails():
 
 def test_powerup_figures_sign_and_scale():
     time = np.linspace(0, 300 * NS, 301)
-    waves = macro.Waves.__new__(macro.Waves)
-    waves.time = time
     wordline = np.where(time > 200 * NS, 1.2, 0.0)
     data = {"i(vvddw)": np.where(time > 100 * NS, 5e-6, -1e-6)}
     data.update({f"x1.xhot.wl{row}": wordline * (row == 2) for row in range(4)})
-    waves.waves = data
-    waves.__class__ = type("Plain", (macro.Waves,), {"__getitem__": lambda self, name: self.waves[name]})
-    result = macro.powerup(waves)
+    result = macro.powerup(plain_waves(time, data))
     assert result["vddw_reverse_ua"] == pytest.approx(5.0)
     assert result["hot_wl_max_mv"] == pytest.approx(1200.0)
 
