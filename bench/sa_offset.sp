@@ -2,8 +2,9 @@ sense amplifier input offset on the real column load, hot and cold, by bisection
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
 * The offsets are signed. Each is the V(BL) - V(BLB) at which the amplifier turns from
-* reading 0 to reading 1, found to 0.78 mV by eight bisection steps over +-100 mV. The
-* bracket is more than five of the largest sigma seen (21.7 mV) either side; a threshold outside
+* reading 0 to reading 1, found by six bisection steps over +-100 mV to a 3.1 mV bracket, whose
+* middle is printed. That is a fifth of the least sigma (15 mV), and it adds under 0.2% to a sigma.
+* The bracket is more than five of the largest sigma seen (21.7 mV) either side; a threshold outside
 * it leaves the figure missing, so the run fails rather than clips.
 
 * supplies
@@ -78,7 +79,7 @@ let step = 0
 
 * D high means the amplifier read BL as higher, so the threshold lies below this dv.
 * An output pair still apart by less than half the rail at the end counts as unresolved.
-while step < 8
+while step < 6
   let mid_hot = (low_hot + high_hot) / 2
   let mid_cold = (low_cold + high_cold) / 2
   let half_hot = mid_hot / 2
