@@ -96,10 +96,12 @@ macro runs and the corner crossings, not in a reading of the plan.
        access, function and march rows pass while mismatched columns would misread.
      - serious
      - ``read_access`` prints the least split at SAE in each region (columns 0 and 15). Project rows hold it at
-       100 mV or more at every corner and at ss_cold with vhot raised to 1.47 V. ``sa_offset`` runs 200 mismatch
-       samples of each amplifier at every corner, and a goal for each corner holds the least split over all
-       corners above five of that corner's offset sigmas.
-     - ``read_access`` at every corner, ``sa_offset`` at every corner, and the split goals.
+       100 mV or more at every corner and at ss_cold with vhot raised to 1.47 V, where ``hot_split`` runs the
+       first four cycles of ``read_access``, which hold that corner's least hot split. ``sa_offset`` runs 200
+       mismatch samples of each amplifier at every corner, and a goal for each corner holds the least split over
+       all corners above five of that corner's offset sigmas.
+     - ``read_access`` at every corner, ``hot_split`` at ss_cold with vhot 1.47 V, ``sa_offset`` at every
+       corner, and the split goals.
    * - 11
      - The macro decks gave ngspice no starting state for the cells and the output latches. At ff, 0 C, with
        1.62 V and 1.47 V the operating point failed, gmin stepping took about 13 minutes, and a transient

@@ -197,8 +197,8 @@ def precharge_lead(waves, cycles, vdd, vhot):
     return min(leads[True]), min(leads[False])
 
 
-def sense_split(waves, cycles, vdd, vhot):
-    """Least bitline split at the sense enable's 50% point, columns 0 and 15, by region."""
+def region_splits(waves, cycles, vdd, vhot):
+    """Least bitline split at the sense enable's 50% point, columns 0 and 15, for each region that the cycles read."""
     splits = {"hot": [], "cold": []}
     for index, cycle in enumerate(cycles):
         if cycle.op != "read":
@@ -213,9 +213,15 @@ def sense_split(waves, cycles, vdd, vhot):
             true = value_at(waves.time, waves[f"x1.{prefix}bl{column}"], when)
             comp = value_at(waves.time, waves[f"x1.{prefix}blb{column}"], when)
             splits[region].append(abs(true - comp) * 1e3)
-    if not splits["hot"] or not splits["cold"]:
+    return {region: min(values) for region, values in splits.items() if values}
+
+
+def sense_split(waves, cycles, vdd, vhot):
+    """Least hot and least cold bitline split at the sense enable."""
+    splits = region_splits(waves, cycles, vdd, vhot)
+    if len(splits) < 2:
         raise MeasureError("the sequence needs reads in both regions")
-    return min(splits["hot"]), min(splits["cold"])
+    return splits["hot"], splits["cold"]
 
 
 def region_energy(waves, cycles, vdd, vhot, hot):
@@ -346,6 +352,11 @@ def figures(bench, waves, vdd, vhot):
                       q_crossings=q_crossings_between_reads(waves, cycles, vdd))
         lead_hot, lead_cold = precharge_lead(waves, cycles, vdd, vhot)
         result.update(precharge_lead_hot_ns=lead_hot, precharge_lead_cold_ns=lead_cold)
+    elif bench == "hot_split":
+        splits = region_splits(waves, cycles, vdd, vhot)
+        if "hot" not in splits:
+            raise MeasureError("the sequence needs a hot read")
+        result["split_hot_mv"] = splits["hot"]
     elif bench == "read_energy":
         hot_array, hot_all = region_energy(waves, cycles, vdd, vhot, True)
         cold_array, cold_all = region_energy(waves, cycles, vdd, vhot, False)

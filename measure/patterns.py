@@ -88,6 +88,11 @@ READ_ACCESS = [
     read(3),
 ]
 
+# The first four cycles of READ_ACCESS: a hot read after a hot write, then a hot read of the complement after it.
+# At ss_cold with VDDH at 1.47 V the second read has the least hot split of the whole sequence, so this short run
+# gives that corner's figure. Its deck starts from READ_ACCESS's stored words.
+HOT_SPLIT = READ_ACCESS[:4]
+
 
 def march_data(address):
     """Address-unique data in which every bit column holds both values over the sixteen words."""
@@ -198,6 +203,7 @@ STANDBY = [idle() for _ in range(2 + STANDBY_MEASURED)]
 
 SEQUENCES = {
     "read_access": READ_ACCESS,
+    "hot_split": HOT_SPLIT,
     "march": MARCH,
     "read_energy": READ_ENERGY,
     "active_power": ACTIVE_POWER,

@@ -241,8 +241,8 @@ def slice_deck(header, netlist, cells, stop_ns):
              f".include {header}", f".include {netlist}", f".include {KIT_CELLS}", ""]
     lines += [input_load(cells, block, inputs) for block, inputs in LOAD_INPUTS.items()]
     # Gear at trtol 3, as the macro's energy decks: against trtol 1 it moved their energies by under 1%
-    # and the first hot read's Q by 10 ps.
-    lines += ["", "* matrix solver and integration", ".option klu method=gear trtol=3", "",
+    # and the first hot read's Q by 10 ps. Device bypass as in the macro decks.
+    lines += ["", "* matrix solver and integration", ".option klu method=gear trtol=3 bypass=1", "",
               "* supplies: shared blocks, the two whole columns, and the load columns"]
     lines += supply_lines(SLICE_SUPPLIES)
 
@@ -354,7 +354,7 @@ def sequencer_deck(header, netlist, cells, stop_ns):
     lines += [input_load(cells, block, LOAD_INPUTS[block]) for block in ("write_driver", "output_mux")]
     # Gear at the default truncation error: the sequencer's energies moved by at most 2.2% (write) against
     # trtol 3, in three quarters of the time.
-    lines += ["", "* matrix solver and integration", ".option klu method=gear", "", "* supplies"]
+    lines += ["", "* matrix solver and integration", ".option klu method=gear bypass=1", "", "* supplies"]
     lines += supply_lines(SEQUENCER_SUPPLIES)
     lines += ["", "* clock, reset and commands through kit buffers"] + clock() + reset()
     for pin, steps in gen_benches.input_levels(SLICE).items():

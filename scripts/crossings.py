@@ -347,9 +347,8 @@ def write_doc(results, specs, command, started, finished, schematic, chosen, com
         "A figure is held to the tightest binding limit among the rows that name it. The hot cell runs with matched "
         "devices, so its SNM and write trip are held to the limits of the mean rows. The offset sigmas come from "
         "200 samples and are held, with the least split of `read_access` at the same crossing, to the split goals. "
-        "A missed limit or a failed run is set in bold. signoff runs `read_access` twice at each crossing, because "
-        "the row split_hot_raised_rail adds a run with VDDH at 1.47 V, and the table gives the run at the "
-        "crossing's own settings. The hot cell benches hold their own fixed biases and the cold cell benches use "
+        "A missed limit or a failed run is set in bold. The hot cell benches hold their own fixed biases and the "
+        "cold cell benches use "
         "no VDDH, so they take only the settings that their decks read.",
         "",
         "| Bench | Figure | Limit | Row | " + " | ".join(c.name for c in CROSSINGS) + " |",

@@ -219,7 +219,7 @@ def ramp(value, start_ns):
 
 
 def deck(name, title, cycles, saves, supplies=None, stop_ns=None, clocked=True, reset_pulse=None, trtol=1,
-         split=False):
+         split=False, stored=None, bypass=True):
     stop_ns = stop_ns or patterns.rise_ns(len(cycles)) + TAIL_NS
     lines = [title, HEADER, ""]
     lines += [f".include $ROOT/{path}" for path in (SPLIT_INCLUDES if split else INCLUDES)]
@@ -228,7 +228,12 @@ def deck(name, title, cycles, saves, supplies=None, stop_ns=None, clocked=True, 
     # truncation error (trtol=1): against a 10 ps step limit, trapezoidal integration at the default
     # trtol of 7 rang by tens of mV on quiet nodes and put the first hot read's Q 57 ps late, Gear at
     # trtol 7 38 ps late, at trtol 3 18 ps late, and at trtol 1 8 ps late.
-    lines += ["", "* matrix solver and integration", f".option klu method=gear trtol={trtol}"]
+    # Device bypass skips a transistor's model evaluation while its terminal voltages stay inside the
+    # tolerances. Most of the macro's transistors sit still in any cycle, so it takes a sixth off a run
+    # (doc/simulation_cost.md has what it moved). The power-up and standby decks keep full evaluation,
+    # since their figures are small currents.
+    options = f".option klu method=gear trtol={trtol}" + (" bypass=1" if bypass else "")
+    lines += ["", "* matrix solver and integration", options]
     lines += ["", "* supplies"]
     lines += [f"{src} {net} 0 {value}" for src, net, value in (supplies or SUPPLIES)]
     lines += ["", "* clock and reset through kit buffers"]
@@ -269,7 +274,7 @@ def deck(name, title, cycles, saves, supplies=None, stop_ns=None, clocked=True, 
         lines.append(".ic " + " ".join(f"v({net.lower()})={value}" for _, net, value in (supplies or SUPPLIES)))
         lines += reset_state()
         lines += sequencer_state()
-        lines += cell_state(cycles)
+        lines += cell_state(stored or cycles)
     else:
         lines += ["", "* Every supply is at 0 V at time zero, so every node is too: the run starts there (uic) and",
                   "* needs no operating point, which a circuit with no supply can only find by gmin stepping."]
@@ -291,6 +296,10 @@ def powerup_supplies(reverse):
 def main():
     decks = [
         deck("read_access", "QUESP read access, both regions", patterns.READ_ACCESS, COMMON_SAVES),
+        # The raised-rail split row reads only the least hot split, which READ_ACCESS's first hot read after a read
+        # gives at that corner. The cells start as READ_ACCESS leaves them, so the cut run matches its first cycles.
+        deck("hot_split", "QUESP hot bitline split, the first cycles of read_access", patterns.HOT_SPLIT,
+             COMMON_SAVES, stored=patterns.READ_ACCESS),
         # The march only counts wrong bits, and 18 ps is far inside its margins at tt, so it runs at trtol 3:
         # it is the longest run in CI.
         deck("march", "QUESP march over all sixteen words", patterns.MARCH, COMMON_SAVES[: 1 + WIDTH] + ["x1.wlen"],
@@ -303,15 +312,16 @@ def main():
         deck("active_power", "QUESP active power at 50 MHz", patterns.ACTIVE_POWER, COMMON_SAVES[: 1 + WIDTH],
              trtol=3),
         deck("energy_breakdown", "QUESP energy by block group, each group on its own supply",
-             patterns.ENERGY_BREAKDOWN, COMMON_SAVES[: 1 + WIDTH], supplies=SPLIT_SUPPLIES, trtol=3, split=True),
+             patterns.ENERGY_BREAKDOWN, COMMON_SAVES[: 1 + WIDTH], supplies=SPLIT_SUPPLIES, trtol=3, split=True,
+             bypass=False),
         deck("powerup", "QUESP power-up in the legal order, reset held low", [], POWERUP_SAVES,
-             supplies=powerup_supplies(reverse=False), stop_ns=POWERUP_STOP_NS, clocked=False),
+             supplies=powerup_supplies(reverse=False), stop_ns=POWERUP_STOP_NS, clocked=False, bypass=False),
         deck("powerup_reverse", "QUESP power-up with VDDH first, outside the supply rule", [], POWERUP_SAVES,
-             supplies=powerup_supplies(reverse=True), stop_ns=POWERUP_STOP_NS, clocked=False),
+             supplies=powerup_supplies(reverse=True), stop_ns=POWERUP_STOP_NS, clocked=False, bypass=False),
         deck("reset_mid_write", "QUESP reset in the middle of a hot write", patterns.RESET_MID_WRITE,
              RESET_SAVES, reset_pulse=patterns.reset_pulse_ns()),
         deck("standby", "QUESP standby, clock running and CE low", patterns.STANDBY, COMMON_SAVES[: 1 + WIDTH],
-             trtol=3),
+             trtol=3, bypass=False),
     ]
     stale = []
     for name, text in decks:

@@ -7,7 +7,7 @@ from measure import patterns
 from scripts import gen_benches
 
 ROOT = Path(__file__).resolve().parent.parent
-CLOCKED_DECKS = ["read_access", "march", "read_energy", "active_power", "reset_mid_write", "energy_breakdown", "standby"]
+CLOCKED_DECKS = ["read_access", "hot_split", "march", "read_energy", "active_power", "reset_mid_write", "energy_breakdown", "standby"]
 SPLIT_DECKS = {"energy_breakdown"}
 PRESET = re.compile(r"v\(([^)]+)\)=")
 
@@ -118,3 +118,13 @@ def test_reset_pulse_inside_the_cut_write():
     assert patterns.fall_ns(patterns.RESET_CYCLE) < start < stop < patterns.rise_ns(patterns.RESET_CYCLE + 1)
     text = (ROOT / "bench" / "reset_mid_write.sp").read_text()
     assert f"{start:g}n {{vdd}} {start + patterns.EDGE_NS:g}n 0" in text
+
+
+def test_hot_split_is_the_start_of_read_access():
+    """The short deck must run exactly read_access's first cycles, from the same stored words."""
+    assert patterns.SEQUENCES["hot_split"] == patterns.READ_ACCESS[:len(patterns.HOT_SPLIT)]
+    ics = {}
+    for deck in ("read_access", "hot_split"):
+        text = (ROOT / "bench" / f"{deck}.sp").read_text()
+        ics[deck] = [line for line in text.splitlines() if line.startswith(".ic")]
+    assert ics["hot_split"] == ics["read_access"]

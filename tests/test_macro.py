@@ -171,6 +171,15 @@ def test_sense_split():
     assert cold == pytest.approx(120.0, abs=0.5)
 
 
+def test_hot_split_reads_the_hot_region_alone():
+    waves = Synthetic(patterns.HOT_SPLIT, 2.0, 2.0, split_mv=140.0)
+    result = macro.figures("hot_split", waves, VDD, VHOT)
+    assert result["split_hot_mv"] == pytest.approx(140.0, abs=0.5)
+    assert result["errors"] == 0
+    with pytest.raises(MeasureError):
+        macro.sense_split(waves, patterns.HOT_SPLIT, VDD, VHOT)
+
+
 def test_unchanged_q_cannot_be_timed():
     cycles = [patterns.idle(), patterns.write(1, patterns.INITIAL_Q), patterns.read(1), patterns.idle()]
     waves = Synthetic(cycles, 2.0, 2.0)
