@@ -229,9 +229,10 @@ def deck(name, title, cycles, saves, supplies=None, stop_ns=None, clocked=True, 
     # trtol of 7 rang by tens of mV on quiet nodes and put the first hot read's Q 57 ps late, Gear at
     # trtol 7 38 ps late, at trtol 3 18 ps late, and at trtol 1 8 ps late.
     # Device bypass skips a transistor's model evaluation while its terminal voltages stay inside the
-    # tolerances. Most of the macro's transistors sit still in any cycle, so it takes a sixth off a run
-    # (doc/simulation_cost.md has what it moved). The power-up and standby decks keep full evaluation,
-    # since their figures are small currents.
+    # tolerances. Most of the macro's transistors sit still in any cycle, so it takes a sixth to a third
+    # off a run (doc/simulation_cost.md has what it moved). The power-up and standby decks keep full
+    # evaluation, since their figures are small currents, and so does the energy breakdown, which was
+    # not checked with it.
     options = f".option klu method=gear trtol={trtol}" + (" bypass=1" if bypass else "")
     lines += ["", "* matrix solver and integration", options]
     lines += ["", "* supplies"]
