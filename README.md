@@ -140,6 +140,11 @@ in it took 26 to 35% less time than in the run on 1a5f851, the cell samples too,
 25-minute aim for eight cores is therefore met in one run and missed in the other. A two-core run on 4acd5f1, with
 other simulations on three more cores beside it, took 5112 s.
 
+Since that run the raised-rail split row has its own four-cycle bench in place of a whole `read_access` run, the
+offset search takes six bisection steps, and the macro and model decks run with device bypass. The simulation cost
+note (`doc/simulation_cost.md`) gives each bench's CPU time before and after, one bench at one corner at a time, and
+what each change moved.
+
 ## Layout of the repository
 
 | Folder | Contents |
