@@ -17,6 +17,7 @@ note comes from these runs on the schematic with the extracted hot subarray. The
 | read_access | tt | 492 | 412 | 16% |
 | read_access for split_hot_raised_rail, now hot_split | ss_cold, VDDH 1.47 V | 515 | 168 | 67% |
 | model | tt | 320 | 196 | 39% |
+| model | ss_cold | 168 | 109 | 35% |
 | march | tt | 794 | 566 | 29% |
 | reset_mid_write | ff_hot | 478 | 384 | 20% |
 | read_energy | tt | 298 | 222 | 25% |
@@ -88,7 +89,9 @@ undershoot. The macro decks that time an access or hold a bitline therefore stay
 undershoot of the normal runs reads 7 to 8 mV below the reference, which is small against the 100 mV limit of
 bitline_undershoot (the worst corner gives 59 mV).
 
-The figures of the other benches before and after:
+The largest move in the other benches is the model's hot access at ss_cold, 8.7 ps earlier, which comes from the
+slice characterisation and brings the model closer to the transistor read (0.42% against 0.93% before). The
+figures of the other benches before and after:
 
 | Bench | Corner | Figure | Before | After |
 |---|---|---|---|---|
@@ -105,6 +108,11 @@ The figures of the other benches before and after:
 | model | tt | read_energy_error_pct | 3.05 | 2.97 |
 | model | tt | transistor_read_hot_fj | 1268.2 | 1267.5 |
 | model | tt | transistor_read_cold_fj | 2489.8 | 2488.9 |
+| model | ss_cold | model_hot_ns | 1.8682 | 1.8595 |
+| model | ss_cold | transistor_hot_ns | 1.8511 | 1.8518 |
+| model | ss_cold | hot_access_error_pct | 0.93 | 0.42 |
+| model | ss_cold | sense_margin_hot_ns | 0.0547 | 0.0547 |
+| model | ss_cold | sense_margin_cold_ns | 0.0524 | 0.0526 |
 | reset_mid_write | ff_hot | disturbed_bits | 0 | 0 |
 | reset_mid_write | ff_hot | vwl_after_reset_mv | 0.0012 | 0.0013 |
 | reset_mid_write | ff_hot | stray_wordline_mv | 109.03 | 109.31 |
@@ -121,6 +129,6 @@ The figures of the other benches before and after:
 
 Scaled by these ratios, the 11,360 s of CPU of the two-core run on 1a5f851 would lose about 2,200 s (a fifth).
 The largest parts are the five remaining `read_access` runs and the raised-rail run (about 820 s), the model runs
-(about 420 s if every corner saves what tt does), `sa_offset` (about 370 s) and the march (about 250 s). That is a
+(about 400 s), `sa_offset` (about 370 s) and the march (about 250 s). That is a
 little over half of the third that a 25-minute run on eight cores needs. The cell samples (`snm_hot`, `wm_hot`, about 21 minutes of CPU) are mostly
 ngspice's set-up of the kit's models, once a sample, and did not change.
