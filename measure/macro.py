@@ -155,6 +155,45 @@ def rail_overshoot(waves, vdd):
     return (float(waves["x1.xhot.vwl"][mask].max()) - vdd) * 1e3
 
 
+WORDLINE_KINDS = ("hot_read", "hot_write", "cold")
+COLD_ROWS = 12
+
+
+def wordline_kind(cycle):
+    if not cycle.hot:
+        return "cold"
+    return "hot_write" if cycle.op == "write" else "hot_read"
+
+
+def wordline_peak(waves, cycles, vdd, vhot):
+    """Highest excursion of any wordline above its rail, in mV, overall and by the kind of access.
+
+    Each access is watched from its clock fall to the next access's clock fall (or the end of the run), which
+    covers its wordline pulse and the fall after it. The hot wordlines are held to VDDW in a hot write and to
+    VDDH otherwise, the cold ones to VDDC.
+    """
+    accesses = [index for index, cycle in enumerate(cycles) if cycle.op != "idle"]
+    if not accesses:
+        raise MeasureError("the sequence has no access")
+    falls = [clock_fall(waves, index, vdd) for index in accesses]
+    hot_lines = [f"x1.xhot.wl{row}" for row in patterns.HOT_WORDS]
+    cold_lines = [f"x1.cwl{row}" for row in range(COLD_ROWS)]
+    peaks = {}
+    for position, index in enumerate(accesses):
+        cycle = cycles[index]
+        start = falls[position]
+        stop = falls[position + 1] if position + 1 < len(accesses) else waves.time[-1]
+        window = (waves.time >= start) & (waves.time <= stop)
+        hot_rail = vdd if cycle.hot and cycle.op == "write" else vhot
+        highest = max(max(float(waves[line][window].max()) - hot_rail for line in hot_lines),
+                      max(float(waves[line][window].max()) - vdd for line in cold_lines))
+        kind = wordline_kind(cycle)
+        peaks[kind] = max(peaks.get(kind, highest), highest)
+    result = {f"{kind}_wl_peak_mv": peaks[kind] * 1e3 for kind in WORDLINE_KINDS if kind in peaks}
+    result["wordline_peak_mv"] = max(peaks.values()) * 1e3
+    return result
+
+
 def bitline_undershoot(waves, cycles, vdd):
     """Deepest level below VSS of the accessed region's saved bitlines (columns 0 and 15), in mV.
 
@@ -344,6 +383,7 @@ def figures(bench, waves, vdd, vhot):
                       bitline_undershoot_mv=bitline_undershoot(waves, cycles, vdd),
                       split_hot_mv=split_hot, split_cold_mv=split_cold,
                       q_crossings=q_crossings_between_reads(waves, cycles, vdd))
+        result.update(wordline_peak(waves, cycles, vdd, vhot))
         lead_hot, lead_cold = precharge_lead(waves, cycles, vdd, vhot)
         result.update(precharge_lead_hot_ns=lead_hot, precharge_lead_cold_ns=lead_cold)
     elif bench == "read_energy":

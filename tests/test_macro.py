@@ -395,3 +395,64 @@ def test_bitline_undershoot_ignores_the_time_before_the_first_access():
     waves.data["x1.cblb0"][waves.time < 5 * NS] = -0.5
     # no bitline goes below VSS in an access, so the deepest level is the least read level, above VSS
     assert macro.bitline_undershoot(waves, patterns.READ_ACCESS, VDD) < 0
+
+
+def access_index(cycles, op, hot):
+    return next(index for index, cycle in enumerate(cycles) if cycle.op == op and cycle.hot == hot)
+
+
+def wordline_bump(waves, line, at_ns, height, width_ns=0.1):
+    inside = (waves.time >= at_ns * NS) & (waves.time < (at_ns + width_ns) * NS)
+    waves.data[line] = np.where(inside, waves.data[line] + height, waves.data[line])
+
+
+def test_wordline_peak_clean_pulses_sit_on_their_rails():
+    waves = Synthetic(patterns.READ_ACCESS, 2.0, 2.0)
+    result = macro.wordline_peak(waves, patterns.READ_ACCESS, VDD, VHOT)
+    assert set(result) == {"wordline_peak_mv", "hot_read_wl_peak_mv", "hot_write_wl_peak_mv", "cold_wl_peak_mv"}
+    for value in result.values():
+        assert value == pytest.approx(0.0, abs=1e-6)
+
+
+def test_wordline_peak_catches_the_kick_at_the_end_of_a_hot_read():
+    cycles = patterns.READ_ACCESS
+    waves = Synthetic(cycles, 2.0, 2.0)
+    read = access_index(cycles, "read", hot=True)
+    wordline_bump(waves, macro.wordline_name(cycles[read]), patterns.fall_ns(read) + 1.95, 0.1)
+    result = macro.wordline_peak(waves, cycles, VDD, VHOT)
+    assert result["wordline_peak_mv"] == pytest.approx(100.0, abs=0.5)
+    assert result["hot_read_wl_peak_mv"] == pytest.approx(100.0, abs=0.5)
+    assert result["hot_write_wl_peak_mv"] == pytest.approx(0.0, abs=1e-6)
+
+
+def test_wordline_peak_holds_a_hot_read_to_vddh():
+    cycles = patterns.READ_ACCESS
+    waves = Synthetic(cycles, 2.0, 2.0, wl_level=VDD)
+    result = macro.wordline_peak(waves, cycles, VDD, VHOT)
+    assert result["hot_read_wl_peak_mv"] == pytest.approx(400.0, abs=0.5)
+    assert result["hot_write_wl_peak_mv"] == pytest.approx(0.0, abs=1e-6)
+
+
+def test_wordline_peak_watches_the_time_after_the_pulse():
+    cycles = patterns.READ_ACCESS
+    waves = Synthetic(cycles, 2.0, 2.0)
+    write = access_index(cycles, "write", hot=False)
+    line = macro.wordline_name(cycles[write])
+    wordline_bump(waves, line, patterns.rise_ns(write + 1) - 1.0, VDD + 0.05)
+    assert macro.wordline_peak(waves, cycles, VDD, VHOT)["cold_wl_peak_mv"] == pytest.approx(50.0, abs=0.5)
+
+
+def test_wordline_peak_covers_unselected_rows():
+    cycles = patterns.READ_ACCESS
+    waves = Synthetic(cycles, 2.0, 2.0)
+    read = access_index(cycles, "read", hot=True)
+    wordline_bump(waves, "x1.cwl11", patterns.fall_ns(read) + 1.0, VDD + 0.02)
+    result = macro.wordline_peak(waves, cycles, VDD, VHOT)
+    assert result["hot_read_wl_peak_mv"] == pytest.approx(20.0, abs=0.5)
+
+
+def test_wordline_peak_ignores_the_reset_phase():
+    waves = Synthetic(patterns.READ_ACCESS, 2.0, 2.0)
+    wordline_bump(waves, "x1.xhot.wl0", 1.0, VDD + 0.5)
+    assert macro.wordline_peak(waves, patterns.READ_ACCESS, VDD, VHOT)["wordline_peak_mv"] == \
+        pytest.approx(0.0, abs=1e-6)
