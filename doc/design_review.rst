@@ -3,7 +3,7 @@ Design review
 
 The plan was worked through by reviewers who had no part in it, with only the specification and the plan in hand.
 They traced concrete cases by hand and reported faults that they could show. The table keeps each finding, how
-the design answers it, and the run that covers it now. A second reading of the plan added case 10. Cases 11 to 17 came up in the
+the design answers it, and the run that covers it now. A second reading of the plan added case 10. Cases 11 to 19 came up in the
 macro runs and the corner crossings, not in a reading of the plan.
 
 .. list-table::
@@ -194,3 +194,15 @@ macro runs and the corner crossings, not in a reading of the plan.
        fall, when Q keeps its word) to the next read's clock fall. At tt and fs_hot there are none, and Q stays
        within 3.4 mV of its rail through the repeated read.
      - ``read_access`` at every corner (q_holds).
+   * - 19
+     - Every wordline rose above its rail as its driver turned off, while the read cell's low bitline sat at 0 V:
+       the hot read wordline 108 mV above VDDH, the hot write one 66 mV above VDDW and the cold ones 45 mV above
+       VDDC (fs_hot, 2ca69c8, subarray extracted). The plateau figures skip that edge, and no figure watched it.
+     - serious
+     - ROW_B's rising edge couples through the pull-up's gate while it turns off, and the pull-down's gate is
+       still below threshold. The cold rows raise ROW_B through a 0.42/0.4 um pull-up, so their end-of-pulse peak
+       is at most 17 mV on 0cb9640. The hot driver is not cured, because a slow enough ROW_B keeps the hot
+       wordline up for nanoseconds. A pull-down with its own early gate signal gave 12 mV in a one-row testbench
+       and is not built. A cold write at sf_cold still lifts its wordline 62 mV through the bitlines' restore (the
+       note on wordline overshoot).
+     - ``read_access`` at every corner (wordline_peak, with the peak of each kind of access printed).

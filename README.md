@@ -156,6 +156,8 @@ other simulations on three more cores beside it, took 5112 s.
 | `tb/` | Icarus testbenches: the sequencer's own, the logic bench, the reset test and the model's replay bench |
 | `doc/` | Datasheet, hot subarray layout, the model, the sequencer's benches and flow, design review table, and notes on design failures in `doc/failures/` |
 
-The 8T hot cell that the specification announces is not designed yet. It stands in `signoff/pending` with three
-project rows not built yet: every wordline within 30 mV of its rail (the hot read wordline still peaks about 0.1 V
-above VDDH as it falls), active power at most 180 uW, and a hot read at most 1000 fJ from the hot array pins.
+The 8T hot cell that the specification announces is not designed yet. It stands in `signoff/pending` with two
+project rows not built yet, active power at most 180 uW and a hot read at most 1000 fJ from the hot array pins. The
+project row wordline_peak, every wordline within 30 mV of its rail, is built but not met: the hot read wordline
+still peaks about 0.1 V above VDDH as its driver turns off, and a cold write at sf_cold lifts its wordline 62 mV
+above VDDC (the wordline overshoot note).
