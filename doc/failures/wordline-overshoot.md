@@ -38,21 +38,32 @@ stay up for several nanoseconds at ss_cold and still peaks 40 mV high at sf_cold
 ## Fix
 
 The cold rows now have their own row-decoder row, whose ROW_B pull-up is 0.42/0.4 um. In the one-row testbench the
-cold wordline falls 0.15 to 0.4 ns later, and the select edge is as before. In `read_access` on 0cb9640 the cold wordline peak at
-the end of a pulse is 17 mV at fs_hot and 16 mV at sf_cold (extracted hot subarray), and cold access and hot minus
-cold did not change.
+cold wordline falls 0.15 to 0.4 ns later, and the select edge is as before. At fs_hot the cold peak at the end of a
+pulse went from 45 mV on 2ca69c8 to 18 mV on 0cb9640, and access times, hot minus cold and every other row that
+`read_access` feeds held at the five corners. The peaks above the rail in `read_access` on 0cb9640 (hot subarray
+extracted) are:
+
+| Corner | Hot read | Hot write | Cold, end of a pulse | Cold, start of a write |
+|---|---|---|---|---|
+| tt | 91 mV | 57 mV | 16 mV | 41 mV |
+| ss_cold | 84 mV | 67 mV | 19 mV | 31 mV |
+| ff_hot | 81 mV | 54 mV | 17 mV | 50 mV |
+| sf_cold | 86 mV | 54 mV | 16 mV | 62 mV |
+| fs_hot | 111 mV | 66 mV | 18 mV | 26 mV |
+
+The hot figures at fs_hot differ from those of 2ca69c8 by at most 3 mV, although the hot path did not change.
 
 Two kicks remain, so wordline_peak stays on the pending list:
 
-- The hot read and hot write kicks (111 mV and 66 mV at fs_hot on 0cb9640) are not cured. In the same
-  one-row testbench a driver whose pull-down has its own gate signal, from a second small inverter on the row
-  decoder's NOR output, brings the hot read kick down to 12 mV at fs_hot. That inverter drives only the 1 um
-  pull-down, so it rises well ahead of ROW_B and the pull-down is on before the pull-up lets go. The wordline
-  rises 14 ps later and falls 0.09 ns sooner. A hot read costs about 8 fJ more on the hot rails and 13 fJ more on
-  VDD, and a hot write about 70 fJ more on the hot rails. It needs four more ports on the hot subarray and a split
-  driver gate in the drawing, and is not built.
-- At sf_cold a cold wordline rises 62 mV above VDDC about 1.05 ns after the clock falls in a cold write. Both
-  bitlines of each column dip as the row opens, and the keeper lifts the high ones back (case 16 of the design
-  review), coupling through sixteen access devices into a wordline that the 3 um pull-up, slow at sf_cold, holds
-  only weakly. A wider pull-up would raise the cold wordline sooner and move hot minus cold the wrong way.
-  Starting the write drivers ahead of the wordline removes the dip at its cause.
+- The hot read and hot write kicks are not cured. In the same one-row testbench a driver whose pull-down has its
+  own gate signal, from a second small inverter on the row decoder's NOR output, brings the hot read kick down to
+  12 mV at fs_hot. That inverter drives only the 1 um pull-down, so it rises well ahead of ROW_B and the pull-down
+  is on before the pull-up lets go. The wordline rises 14 ps later and falls 0.09 ns sooner. A hot read costs
+  about 8 fJ more on the hot rails and 13 fJ more on VDD, and a hot write about 70 fJ more on the hot rails. It
+  needs four more ports on the hot subarray and a split driver gate in the drawing, and is not built.
+- As a cold write starts, a cold wordline rises 26 to 62 mV above VDDC (sf_cold worst), 0.3 ns after it reaches
+  the rail. This kick was already there on 2ca69c8 (26 mV at fs_hot) and the row-decoder change leaves it alone.
+  Both bitlines of each column dip as the row opens, and the keeper lifts the high ones back (case 16 of the
+  design review), coupling through sixteen access devices into a wordline that the 3 um pull-up, slow at
+  sf_cold, holds only weakly. Starting the write drivers ahead of the wordline would remove the dip at its
+  cause. A wider pull-up would hold the wordline harder but load ROW_B more.
