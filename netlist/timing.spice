@@ -23,8 +23,11 @@ XA1 ACC_H ACC_C ACC_B VDD VSS gate_nor2
 XA2 ACC_B ACC VDD VSS gate_inv
 XW1 WR WR_B VDD VSS gate_inv
 
-* write timer, three write times at fs_hot past the wordline
-XT1 PHASE_D T1 VDD VSS gate_delay
+* write timer, three write times at fs_hot past the wordline. WR gates its input, so its long stages
+* stand still on reads.
+XT0 PHASE_D WR PHASE_WR_B VDD VSS gate_nand2
+XT0B PHASE_WR_B PHASE_WR VDD VSS gate_inv
+XT1 PHASE_WR T1 VDD VSS gate_delay
 XT2 T1 T2 VDD VSS gate_delay
 XT3 T2 T3 VDD VSS gate_delay
 XT4 T3 T4 VDD VSS gate_delay
@@ -43,8 +46,11 @@ XL1 START ACC DONE_B WLEN_B VDD VSS gate_nand3
 XL2 WLEN_B WLEN VDD VSS gate_inv4
 
 * write enables rise with the wordline enable and fall three delay stages after it, so that the
-* write drivers hold the low bitline until the wordline is down (it falls 0.5 to 1.0 ns after WLEN)
-XH1 WLEN WH1 VDD VSS gate_delay
+* write drivers hold the low bitline until the wordline is down (it falls 0.5 to 1.0 ns after WLEN).
+* The hold chain runs on writes only.
+XH0 WLEN WR WLEN_WR_B VDD VSS gate_nand2
+XH0B WLEN_WR_B WLEN_WR VDD VSS gate_inv
+XH1 WLEN_WR WH1 VDD VSS gate_delay
 XH2 WH1 WH2 VDD VSS gate_delay
 XH3 WH2 WLEN_D_B VDD VSS gate_delay
 XH4 WLEN_B WLEN_D_B WLEN_W VDD VSS gate_nand2
