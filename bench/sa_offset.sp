@@ -2,9 +2,9 @@ sense amplifier input offset on the real column load, hot and cold, by bisection
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
 * The offsets are signed. Each is the V(BL) - V(BLB) at which the amplifier turns from
-* reading 0 to reading 1, found to 0.78 mV by eight bisection steps over +-100 mV. The
-* bracket is more than five of the largest sigma seen (21.7 mV) either side; a threshold outside
-* it leaves the figure missing, so the run fails rather than clips.
+* reading 0 to reading 1, found to 0.78 mV by nine bisection steps over +-200 mV. The
+* bracket is more than five of the largest sigma expected of the half-width amplifiers (about
+* 31 mV) either side; a threshold outside it leaves the figure missing, so the run fails rather than clips.
 
 * supplies
 Vvdd vdd 0 {vdd}
@@ -68,17 +68,17 @@ Shold_blb_c blb_c set_blb_c hold 0 hold_sw
 .control
 save v(d_h) v(db_h) v(d_c) v(db_c) v(vddh) v(vddc)
 setplot const
-let low_hot = -0.1
-let high_hot = 0.1
-let low_cold = -0.1
-let high_cold = 0.1
+let low_hot = -0.2
+let high_hot = 0.2
+let low_cold = -0.2
+let high_cold = 0.2
 let unresolved_hot = 0
 let unresolved_cold = 0
 let step = 0
 
 * D high means the amplifier read BL as higher, so the threshold lies below this dv.
 * An output pair still apart by less than half the rail at the end counts as unresolved.
-while step < 8
+while step < 9
   let mid_hot = (low_hot + high_hot) / 2
   let mid_cold = (low_cold + high_cold) / 2
   let half_hot = mid_hot / 2
@@ -121,13 +121,13 @@ while step < 8
 end
 
 * An offset is printed only if both ends of its bracket moved and every step resolved,
-* so a threshold outside +-100 mV or a stuck amplifier leaves the figure missing.
+* so a threshold outside +-200 mV or a stuck amplifier leaves the figure missing.
 let hot_offset_mv = 500 * (low_hot + high_hot)
 let cold_offset_mv = 500 * (low_cold + high_cold)
-if (low_hot > -0.1) & (high_hot < 0.1) & (unresolved_hot = 0)
+if (low_hot > -0.2) & (high_hot < 0.2) & (unresolved_hot = 0)
   echo "hot_offset_mv = $&hot_offset_mv"
 end
-if (low_cold > -0.1) & (high_cold < 0.1) & (unresolved_cold = 0)
+if (low_cold > -0.2) & (high_cold < 0.2) & (unresolved_cold = 0)
   echo "cold_offset_mv = $&cold_offset_mv"
 end
 .endc
