@@ -17,9 +17,10 @@ XMcold_sel_db COLD_DB SEL_C VSS VSS sky130_fd_pr__nfet_01v8 w=0.96 l=0.15 ad=0.2
 XMkeep_true TRUE_N COMP_N VDD VDD sky130_fd_pr__pfet_01v8 w=0.64 l=0.30 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 $ long and weak, a third of the hot leg at fs_hot
 XMkeep_comp COMP_N TRUE_N VDD VDD sky130_fd_pr__pfet_01v8 w=0.64 l=0.30 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 $ long and weak, a third of the hot leg at fs_hot
 
-* output driver, and a matching load on the other side
+* output driver, and a matching gate load on the other side
 XMout_p Q TRUE_N VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 10 fF output load
 XMout_n Q TRUE_N VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 10 fF output load
-XMload_p COMP_Q COMP_N VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ same gate load as the driver, so both sides flip alike
-XMload_n COMP_Q COMP_N VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ same gate load as the driver, so both sides flip alike
+* The load is two gate capacitors, not an inverter, so it draws no crossover current and has no output to charge.
+XMload_p VDD COMP_N VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ gate of the driver's PMOS, so both sides flip alike
+XMload_n VSS COMP_N VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ gate of the driver's NMOS, so both sides flip alike
 .ends

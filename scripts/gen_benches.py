@@ -51,7 +51,6 @@ RESET_SAVES = ["clk", "rst_n"] + [f"q{i}" for i in range(WIDTH)] + [
 # Keeper node of each output multiplexer that is high when Q is high, and its partner
 MUX_TRUE_NODE = "x1.xmux{bit}.comp_n"
 MUX_COMP_NODE = "x1.xmux{bit}.true_n"
-MUX_COMP_OUT = "x1.xmux{bit}.comp_q"
 HOT_ROWS = len(patterns.HOT_WORDS)
 COLD_ROWS = 12
 
@@ -259,7 +258,7 @@ def deck(name, title, cycles, saves, supplies=None, stop_ns=None, clocked=True, 
             one = (patterns.INITIAL_Q >> bit) & 1
             high, low = ("{vdd}", "0") if one else ("0", "{vdd}")
             ic += [f"v({MUX_TRUE_NODE.format(bit=bit)})={high}", f"v({MUX_COMP_NODE.format(bit=bit)})={low}",
-                   f"v(q{bit})={high}", f"v({MUX_COMP_OUT.format(bit=bit)})={low}"]
+                   f"v(q{bit})={high}"]
         lines += [".ic " + " ".join(ic[i:i + 8]) for i in range(0, len(ic), 8)]
         lines += ["", "* The run starts from reset and from stored words (uic), with no operating point. The macro's",
                   "* operating point needed gmin stepping at some corners, and the stepping left cells half-way.",
