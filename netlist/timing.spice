@@ -45,15 +45,17 @@ XE1 SENSED_H SENSED_C WDONE DONE_B VDD VSS gate_nor3_sense
 XL1 START ACC DONE_B WLEN_B VDD VSS gate_nand3
 XL2 WLEN_B WLEN VDD VSS gate_inv4
 
-* write enables rise with the wordline enable and fall three delay stages after it, so that the
-* write drivers hold the low bitline until the wordline is down (it falls 0.5 to 1.0 ns after WLEN).
-* The hold chain runs on writes only.
+* Write enables rise with PHASE_D, a few gates ahead of the wordline, so the driven bitline is low
+* before the cell opens and the cell never pulls its far bitline down. They fall three delay stages
+* after the wordline enable, so that the write drivers hold the low bitline until the wordline is
+* down (it falls 0.5 to 1.0 ns after WLEN). The hold chain runs on writes only.
+XH PHASE_D WR DONE_B WRITE_B VDD VSS gate_nand3
 XH0 WLEN WR WLEN_WR_B VDD VSS gate_nand2
 XH0B WLEN_WR_B WLEN_WR VDD VSS gate_inv
 XH1 WLEN_WR WH1 VDD VSS gate_delay
 XH2 WH1 WH2 VDD VSS gate_delay
 XH3 WH2 WLEN_D_B VDD VSS gate_delay
-XH4 WLEN_B WLEN_D_B WLEN_W VDD VSS gate_nand2
+XH4 WRITE_B WLEN_D_B WLEN_W VDD VSS gate_nand2
 XWH WLEN_W WR ACC_H WEN_H_B VDD VSS gate_nand3
 XWH2 WEN_H_B WEN_H VDD VSS gate_inv4
 XWC WLEN_W WR ACC_C WEN_C_B VDD VSS gate_nand3
