@@ -107,8 +107,8 @@ macro runs and the corner crossings, not in a reading of the plan.
        metastable point.
      - major
      - The macro decks start without an operating point (``uic``). The deck writer sets both nodes of every cell
-       to the complement of the first word written to its row, both keeper nodes, Q and the inverse output of
-       each output multiplexer, the sequencer's reset levels and the lines that reset defines. The hot cell's
+       to the complement of the first word written to its row, both keeper nodes and Q of each output
+       multiplexer, the sequencer's reset levels and the lines that reset defines. The hot cell's
        storage nodes are ports, so the drawn subarray and its schematic name them alike. With KLU, dynamic gmin
        stepping had been needed at tt, and it left every hot cell at 0.525 V on both nodes, because nodesets do
        not hold through the stepping. A test checks every preset name against the netlists.
@@ -170,8 +170,8 @@ macro runs and the corner crossings, not in a reading of the plan.
        region's rail. It stays off through a read split. At that crossing every word then wrote and read right;
        at tt it cost 30 mV of hot split and 17 mV of cold split at SAE. The cause stays: the write drivers start
        with the wordline, so the written cell still discharges the far bitline before the driven one falls (at
-       sf_cold the far hot bitline reaches 0 V and the far cold one 0.3 V), and the keeper restores it. Starting
-       the write drivers ahead of the wordline would remove that read, and its energy; it is not built.
+       sf_cold the far hot bitline reaches 0 V and the far cold one 0.3 V), and the keeper restores it. Since case 20
+       the write drivers start ahead of the wordline, which removes that read and its energy.
      - ``read_access`` at the crossing (``make crossings``) and at every corner in CI.
    * - 17
      - After a write the driven bitline went below VSS and stayed there until the next precharge, which gives
@@ -194,3 +194,23 @@ macro runs and the corner crossings, not in a reading of the plan.
        fall, when Q keeps its word) to the next read's clock fall. At tt and fs_hot there are none, and Q stays
        within 3.4 mV of its rail through the repeated read.
      - ``read_access`` at every corner (q_holds).
+   * - 20
+     - Active power was 197.3 uW against the specification's 200 uW, and a hot read drew 1289.5 fJ from the hot
+       array pins (CI run on 1a5f851). The project rows hold them to 180 uW and 1000 fJ. The energy breakdown gave
+       a read's largest parts to the sense amplifiers (664 fJ hot, 1286 fJ cold), the output multiplexers and the
+       timing block, whose write timer and hold chain switched on reads as well. On writes the cell read its far
+       bitline down before the write driver won (case 16).
+     - major
+     - The sense amplifiers are about half as wide (hot inputs 0.6/0.25 um, cold inputs 1.0/0.40 um, tails 0.84
+       and 1.0 um, latch devices near minimum). Their offset sigma rose to at most @SIGHOT@ mV hot and @SIGCOLD@ mV
+       cold, so ``sa_offset`` now bisects over 200 mV either side. The SAE drivers shrank with their load (hot 10
+       to 7 um, cold 4 to 3 um) and SAE keeps its time. A gate on WR stops the write timer and the hold chain on
+       reads. The write enables now rise with PHASE_D, ahead of the wordline, so the written cell no longer reads
+       its far bitline. The multiplexer's matching load is two gate capacitors. Figures at tt, hot subarray
+       extracted, from ``read_energy`` on 947f1d2 and ``active_power`` on 14c25c5 (the same netlists), before and
+       after: hot read 1289.5 and 980.4 fJ from the hot array pins and 3368.2 and 2811.6 fJ from all pins, cold
+       read 2515.0 and 1913.3 fJ from the cold array pin and 4513.4 and 3652.0 fJ from all pins, ratio 0.513 and
+       0.512 (array pins) and 0.746 and 0.770 (all pins), active power 197.3 and 171.3 uW. @CORNERS@ The attempts
+       are in the note on active power with only the read path cut.
+     - ``read_energy`` and ``active_power`` at tt (active_power_180, hot_read_energy_1000), ``read_access``,
+       ``sa_offset`` and ``sense_column`` at every corner.

@@ -22,7 +22,7 @@ XMgate_na SAE_B GO GATE_N VSS sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.
 XMgate_nb GATE_N T2 VSS VSS sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ two in series into the line driver
 
 * sense enable line driver
-XMsae_p SAE SAE_B VPWR VPWR sky130_fd_pr__pfet_01v8 w=3.0 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ 16 latch tails and resets plus 42 um of line; narrower with the 1 um tails, so SAE keeps its time
+XMsae_p SAE SAE_B VPWR VPWR sky130_fd_pr__pfet_01v8 w=3.0 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ 16 latch tails and resets plus 42 um of line, keeps the SAE time that 2 um tails had with 4 um
 XMsae_n SAE SAE_B VSS VSS sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ resets the amplifiers promptly
 
 * sensed return from column 0

@@ -22,7 +22,7 @@ XMgate_na SAE_B GO GATE_N VSS sky130_fd_pr__nfet_01v8_lvt w=1.0 l=0.15 ad=0.29 a
 XMgate_nb GATE_N T2 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ two in series into the line driver
 
 * sense enable line driver
-XMsae_p SAE SAE_B VPWR VPWR sky130_fd_pr__pfet_01v8 w=7 l=0.15 ad=2.03 as=2.03 pd=14.58 ps=14.58 $ wide, SAE rises on 1.33 V with slow PMOS at sf_cold; sized to the amplifiers' 1 um tails
+XMsae_p SAE SAE_B VPWR VPWR sky130_fd_pr__pfet_01v8 w=7 l=0.15 ad=2.03 as=2.03 pd=14.58 ps=14.58 $ wide, so SAE rises on 1.33 V with slow PMOS at sf_cold, and sized down with the 0.84 um tails
 XMsae_n SAE SAE_B VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ resets the amplifiers promptly
 
 * sensed return from column 0
