@@ -202,15 +202,21 @@ macro runs and the corner crossings, not in a reading of the plan.
        bitline down before the write driver won (case 16).
      - major
      - The sense amplifiers are about half as wide (hot inputs 0.6/0.25 um, cold inputs 1.0/0.40 um, tails 0.84
-       and 1.0 um, latch devices near minimum). Their offset sigma rose to at most @SIGHOT@ mV hot and @SIGCOLD@ mV
-       cold, so ``sa_offset`` now bisects over 200 mV either side. The SAE drivers shrank with their load (hot 10
-       to 7 um, cold 4 to 3 um) and SAE keeps its time. A gate on WR stops the write timer and the hold chain on
-       reads. The write enables now rise with PHASE_D, ahead of the wordline, so the written cell no longer reads
-       its far bitline. The multiplexer's matching load is two gate capacitors. Figures at tt, hot subarray
-       extracted, from ``read_energy`` on 947f1d2 and ``active_power`` on 14c25c5 (the same netlists), before and
-       after: hot read 1289.5 and 980.4 fJ from the hot array pins and 3368.2 and 2811.6 fJ from all pins, cold
-       read 2515.0 and 1913.3 fJ from the cold array pin and 4513.4 and 3652.0 fJ from all pins, ratio 0.513 and
-       0.512 (array pins) and 0.746 and 0.770 (all pins), active power 197.3 and 171.3 uW. @CORNERS@ The attempts
-       are in the note on active power with only the read path cut.
+       and 1.0 um, latch devices near minimum). Their offset sigma rose to at most 39.5 mV hot and 44.0 mV cold,
+       so ``sa_offset`` now bisects over 200 mV either side. The SAE drivers shrank with their load (hot 10 to
+       7 um, cold 4 to 3 um) and SAE keeps its time. A gate on WR stops the write timer and the hold chain on
+       reads. The write enables now rise with PHASE_D, ahead of the wordline, so the written cell reads its far
+       bitline down far less. The multiplexer's matching load is two gate capacitors.
+       Before (CI run on 1a5f851) and after (``read_energy`` on 947f1d2 and ``active_power`` on 14c25c5, the same
+       netlists), at tt with the hot subarray extracted: hot read 1289.5 and 980.4 fJ from the hot array pins and
+       3368.2 and 2811.6 fJ from all pins, cold read 2515.0 and 1913.3 fJ from the cold array pin and 4513.4 and
+       3652.0 fJ from all pins, ratio 0.513 and 0.512 (array pins) and 0.746 and 0.770 (all pins), active power
+       197.3 and 171.3 uW.
+       In ``read_access`` on the same netlists every row is met at every corner. Access is at most 1.981 ns hot
+       and 1.907 ns cold (ss_cold), hot minus cold at most 0.236 ns (sf_cold), and the least split at SAE is
+       510 mV hot and 748 mV cold (ss_cold), against at most 198 and 220 mV for five offset sigmas. At sf_cold the
+       far bitline of a write now dips to 0.49 V hot and 1.46 V cold, where it reached 0 V and 0.3 V. The hot kick
+       in ``sense_column`` is at most 194 mV (ff_hot). The attempts are in the note on active power with only the
+       read path cut.
      - ``read_energy`` and ``active_power`` at tt (active_power_180, hot_read_energy_1000), ``read_access``,
        ``sa_offset`` and ``sense_column`` at every corner.
