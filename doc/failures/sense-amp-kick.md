@@ -55,3 +55,6 @@ sigma of 19.3 mV at ff_hot (200 samples, against 13.8 mV before). The kick distu
 and the offset bench reads on floating bitlines that take it, so the kick rows are printed against 100 mV as
 stretch rows and gate nothing. Isolation would remove it at about 1.3 fF more on each bitline and, at the speed
 that the path needs, would still leave 140 to 200 mV.
+
+Since design review case 20 both amplifiers are about half as wide, to save energy. The kick in `sense_column` on
+947f1d2 is at most 194 mV hot and 269 mV cold (ff_hot and sf_cold).
