@@ -216,7 +216,8 @@ macro runs and the corner crossings, not in a reading of the plan.
        and 1.907 ns cold (ss_cold), hot minus cold at most 0.236 ns (sf_cold), and the least split at SAE is
        510 mV hot and 748 mV cold (ss_cold), against at most 198 and 220 mV for five offset sigmas. At sf_cold the
        far bitline of a write now dips to 0.49 V hot and 1.46 V cold, where it reached 0 V and 0.3 V. The hot kick
-       in ``sense_column`` is at most 194 mV (ff_hot). The attempts are in the note on active power with only the
-       read path cut.
+       in ``sense_column`` is at most 194 mV (ff_hot). For the new write start, ``march`` at tt and
+       ``reset_mid_write`` at ff_hot were run again and found no wrong or disturbed bit. The attempts are in the
+       note on active power with only the read path cut.
      - ``read_energy`` and ``active_power`` at tt (active_power_180, hot_read_energy_1000), ``read_access``,
        ``sa_offset`` and ``sense_column`` at every corner.
