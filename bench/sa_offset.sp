@@ -2,10 +2,10 @@ sense amplifier input offset on the real column load, hot and cold, by bisection
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
 * The offsets are signed. Each is the V(BL) - V(BLB) at which the amplifier turns from
-* reading 0 to reading 1, found by six bisection steps over +-100 mV to a 3.1 mV bracket, whose
-* middle is printed. That is a fifth of the least sigma (15 mV), and it adds under 0.2% to a sigma.
-* The bracket is more than five of the largest sigma seen (21.7 mV) either side; a threshold outside
-* it leaves the figure missing, so the run fails rather than clips.
+* reading 0 to reading 1, found by seven bisection steps over +-250 mV to a 3.9 mV bracket, whose
+* middle is printed. That is a tenth of the least sigma of the half-width amplifiers (33 mV), and it
+* adds under 0.2% to a sigma. The bracket is more than five of the largest sigma seen (44 mV) either
+* side; a threshold outside it leaves the figure missing, so the run fails rather than clips.
 
 * supplies
 Vvdd vdd 0 {vdd}
@@ -69,17 +69,17 @@ Shold_blb_c blb_c set_blb_c hold 0 hold_sw
 .control
 save v(d_h) v(db_h) v(d_c) v(db_c) v(vddh) v(vddc)
 setplot const
-let low_hot = -0.1
-let high_hot = 0.1
-let low_cold = -0.1
-let high_cold = 0.1
+let low_hot = -0.25
+let high_hot = 0.25
+let low_cold = -0.25
+let high_cold = 0.25
 let unresolved_hot = 0
 let unresolved_cold = 0
 let step = 0
 
 * D high means the amplifier read BL as higher, so the threshold lies below this dv.
 * An output pair still apart by less than half the rail at the end counts as unresolved.
-while step < 6
+while step < 7
   let mid_hot = (low_hot + high_hot) / 2
   let mid_cold = (low_cold + high_cold) / 2
   let half_hot = mid_hot / 2
@@ -122,13 +122,13 @@ while step < 6
 end
 
 * An offset is printed only if both ends of its bracket moved and every step resolved,
-* so a threshold outside +-100 mV or a stuck amplifier leaves the figure missing.
+* so a threshold outside +-250 mV or a stuck amplifier leaves the figure missing.
 let hot_offset_mv = 500 * (low_hot + high_hot)
 let cold_offset_mv = 500 * (low_cold + high_cold)
-if (low_hot > -0.1) & (high_hot < 0.1) & (unresolved_hot = 0)
+if (low_hot > -0.25) & (high_hot < 0.25) & (unresolved_hot = 0)
   echo "hot_offset_mv = $&hot_offset_mv"
 end
-if (low_cold > -0.1) & (high_cold < 0.1) & (unresolved_cold = 0)
+if (low_cold > -0.25) & (high_cold < 0.25) & (unresolved_cold = 0)
   echo "cold_offset_mv = $&cold_offset_mv"
 end
 .endc

@@ -3,7 +3,7 @@ Design review
 
 The plan was worked through by reviewers who had no part in it, with only the specification and the plan in hand.
 They traced concrete cases by hand and reported faults that they could show. The table keeps each finding, how
-the design answers it, and the run that covers it now. A second reading of the plan added case 10. Cases 11 to 19 came up in the
+the design answers it, and the run that covers it now. A second reading of the plan added case 10. Cases 11 to 20 came up in the
 macro runs and the corner crossings, not in a reading of the plan.
 
 .. list-table::
@@ -109,8 +109,8 @@ macro runs and the corner crossings, not in a reading of the plan.
        metastable point.
      - major
      - The macro decks start without an operating point (``uic``). The deck writer sets both nodes of every cell
-       to the complement of the first word written to its row, both keeper nodes, Q and the inverse output of
-       each output multiplexer, the sequencer's reset levels and the lines that reset defines. The hot cell's
+       to the complement of the first word written to its row, both keeper nodes and Q of each output
+       multiplexer, the sequencer's reset levels and the lines that reset defines. The hot cell's
        storage nodes are ports, so the drawn subarray and its schematic name them alike. With KLU, dynamic gmin
        stepping had been needed at tt, and it left every hot cell at 0.525 V on both nodes, because nodesets do
        not hold through the stepping. A test checks every preset name against the netlists.
@@ -172,8 +172,8 @@ macro runs and the corner crossings, not in a reading of the plan.
        region's rail. It stays off through a read split. At that crossing every word then wrote and read right;
        at tt it cost 30 mV of hot split and 17 mV of cold split at SAE. The cause stays: the write drivers start
        with the wordline, so the written cell still discharges the far bitline before the driven one falls (at
-       sf_cold the far hot bitline reaches 0 V and the far cold one 0.3 V), and the keeper restores it. Starting
-       the write drivers ahead of the wordline would remove that read, and its energy; it is not built.
+       sf_cold the far hot bitline reaches 0 V and the far cold one 0.3 V), and the keeper restores it. Since case 20
+       the write drivers start ahead of the wordline, which removes that read and its energy.
      - ``read_access`` at the crossing (``make crossings``) and at every corner in CI.
    * - 17
      - After a write the driven bitline went below VSS and stayed there until the next precharge, which gives
@@ -208,3 +208,30 @@ macro runs and the corner crossings, not in a reading of the plan.
        and is not built. The hot read wordline still peaks 81 to 111 mV above VDDH, and a cold write at sf_cold
        lifts its wordline 62 mV through the bitlines' restore (the note on wordline overshoot).
      - ``read_access`` at every corner (wordline_peak, with the peak of each kind of access printed).
+   * - 20
+     - Active power was 197.3 uW against the specification's 200 uW, and a hot read drew 1289.5 fJ from the hot
+       array pins (CI run on 1a5f851). The project rows hold them to 180 uW and 1000 fJ. The energy breakdown gave
+       a read's largest parts to the sense amplifiers (664 fJ hot, 1286 fJ cold), the output multiplexers and the
+       timing block, whose write timer and hold chain switched on reads as well. On writes the cell read its far
+       bitline down before the write driver won (case 16).
+     - major
+     - The sense amplifiers are about half as wide (hot inputs 0.6/0.25 um, cold inputs 1.0/0.40 um, tails 0.84
+       and 1.0 um, latch devices near minimum). Their offset sigma rose to at most 39.5 mV hot and 44.0 mV cold,
+       so ``sa_offset`` now bisects over 250 mV either side. The SAE drivers shrank with their load (hot 10 to
+       7 um, cold 4 to 3 um) and SAE keeps its time. A gate on WR stops the write timer and the hold chain on
+       reads. The write enables now rise with PHASE_D, ahead of the wordline, so the written cell reads its far
+       bitline down far less. The multiplexer's matching load is two gate capacitors.
+       Before (CI run on 1a5f851) and after (``read_energy`` on 947f1d2 and ``active_power`` on 14c25c5, the same
+       netlists), at tt with the hot subarray extracted: hot read 1289.5 and 980.4 fJ from the hot array pins and
+       3368.2 and 2811.6 fJ from all pins, cold read 2515.0 and 1913.3 fJ from the cold array pin and 4513.4 and
+       3652.0 fJ from all pins, ratio 0.513 and 0.512 (array pins) and 0.746 and 0.770 (all pins), active power
+       197.3 and 171.3 uW.
+       In ``read_access`` on the same netlists every row is met at every corner. Access is at most 1.981 ns hot
+       and 1.907 ns cold (ss_cold), hot minus cold at most 0.236 ns (sf_cold), and the least split at SAE is
+       510 mV hot and 748 mV cold (ss_cold), against at most 198 and 220 mV for five offset sigmas. At sf_cold the
+       far bitline of a write now dips to 0.49 V hot and 1.46 V cold, where it reached 0 V and 0.3 V. The hot kick
+       in ``sense_column`` is at most 194 mV (ff_hot). For the new write start, ``march`` at tt and
+       ``reset_mid_write`` at ff_hot were run again and found no wrong or disturbed bit. The attempts are in the
+       note on active power with only the read path cut.
+     - ``read_energy`` and ``active_power`` at tt (active_power_180, hot_read_energy_1000), ``read_access``,
+       ``sa_offset`` and ``sense_column`` at every corner.

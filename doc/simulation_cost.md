@@ -56,6 +56,11 @@ bracket still covers five of the largest sigma either side. Over the same 200 sa
 the largest sigmas) each offset moved by at most 1.2 mV, and the sigmas went from 19.35 to 19.48 mV (hot) and
 from 21.13 to 21.22 mV (cold).
 
+The sense amplifiers were later cut to about half their width for power, which doubled their offset sigmas (33 to
+44 mV over the corners). The search now takes seven steps over +-250 mV, which keeps five of the largest sigma
+inside the bracket and leaves a 3.9 mV bracket, a tenth of the least sigma. That is one step more than the six
+measured above, so the offset runs cost about a sixth more than the table gives.
+
 The generated macro decks (all but the power-up, standby and energy breakdown decks) and the model bench's slice,
 sequencer and transistor decks now run with device bypass (`.option bypass=1`). ngspice then keeps a transistor's
 last evaluation while its terminal voltages stay inside the tolerances, which most of the macro's transistors do
