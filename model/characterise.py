@@ -319,17 +319,22 @@ def slice_deck(header, netlist, cells, stop_ns):
         present |= {f"DH{column}", f"DBH{column}", f"DC{column}", f"DBC{column}"}
     lines += [f"CTOP_{net} {net} 0 {value}" for net, value in top_wire_estimates().items() if net in present]
 
-    lines += ["", "* starting state: Q at 0xAAAA, and the accessed cells at the complement of their first write"]
+    # Every cell starts from a stored bit. A cell left to the operating point can settle at its balance point,
+    # where both halves conduct, and stay there until a disturbance tips it.
+    lines += ["", "* starting state: Q at 0xAAAA, the accessed cells at the complement of their first write, the",
+              "* other cells at 0"]
     ics = []
     for column in REAL_COLUMNS:
         high = (patterns.INITIAL_Q >> column) & 1
         ics += [f"v(xmux{column}.comp_n)={'{vdd}' if high else 0}", f"v(xmux{column}.true_n)={0 if high else '{vdd}'}"]
         # a hot cell's storage nodes are its ports, a cold cell's are inside it
-        for cell, row, word, rail in (("xh{row}_{column}_", HOT_ROW, HOT_WORD, "{vhot}"),
-                                      ("xc{row}_{column}.", COLD_ROW - HOT_ROWS, COLD_WORD, "{vdd}")):
-            one = not (word >> column) & 1
-            prefix = cell.format(row=row, column=column)
-            ics += [f"v({prefix}q)={rail if one else 0}", f"v({prefix}qb)={0 if one else rail}"]
+        for cell, rows, accessed, word, rail in (("xh{row}_{column}_", HOT_ROWS, HOT_ROW, HOT_WORD, "{vhot}"),
+                                                 ("xc{row}_{column}.", COLD_ROWS, COLD_ROW - HOT_ROWS, COLD_WORD,
+                                                  "{vdd}")):
+            for row in range(rows):
+                one = row == accessed and not (word >> column) & 1
+                prefix = cell.format(row=row, column=column)
+                ics += [f"v({prefix}q)={rail if one else 0}", f"v({prefix}qb)={0 if one else rail}"]
     lines += [".ic " + " ".join(ics[i:i + 6]) for i in range(0, len(ics), 6)]
     nodesets = ["v(vwl)={vhot}", "v(wlen)=0", "v(sae_h)=0", "v(sae_c)=0", "v(pre_b_h)=0", "v(pre_b_c)=0",
                 "v(pre_req_h)={vdd}", "v(pre_req_c)={vdd}"]

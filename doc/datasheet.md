@@ -32,8 +32,8 @@ A command is registered on the rising edge of CLK and carried out in the low pha
    wordline.
 2. CLK falls. The accessed region's precharge turns off, and then WLEN rises and the decoder raises one wordline.
    On a read the region's sense timer fires the sense amplifiers, and WLEN falls once column 0's amplifier has
-   resolved. On a write the write drivers pull one bitline of each column low, and the precharge block's keeper
-   holds the other at the rail, until the write timer ends WLEN. The write drivers let go about a nanosecond
+   resolved. On a write the write drivers start just ahead of the wordline and pull one bitline of each column
+   low, and the precharge block's keeper holds the other at the rail, until the write timer ends WLEN. The write drivers let go about a nanosecond
    later, once the wordline is down.
 3. On a read the output multiplexer latches the amplifier's result, shifts hot levels to 1.8 V and drives Q, which
    holds until the next read.
