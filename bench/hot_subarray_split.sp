@@ -15,14 +15,18 @@ Vpre pre_src 0 pwl(0 0 2n 0 2.1n {vdd} 4.8n {vdd} 4.9n 0 8n 0 8.1n {vdd})
 Vwrite write_src 0 pwl(0 0 2.2n 0 2.3n {vdd} 4.6n {vdd} 4.7n 0)
 Xbuf_rail rail_src 0 0 vdd vdd rail_w sky130_fd_sc_hd__buf_2
 Xinv_row0 row0_src 0 0 vdd vdd row_b0 sky130_fd_sc_hd__inv_2
+Xoff_row0 row0_src 0 0 vdd vdd row_off0 sky130_fd_sc_hd__inv_1
 Xinv_row1 0 0 0 vdd vdd row_b1 sky130_fd_sc_hd__inv_2
+Xoff_row1 0 0 0 vdd vdd row_off1 sky130_fd_sc_hd__inv_1
 Xinv_row2 0 0 0 vdd vdd row_b2 sky130_fd_sc_hd__inv_2
+Xoff_row2 0 0 0 vdd vdd row_off2 sky130_fd_sc_hd__inv_1
 Xinv_row3 0 0 0 vdd vdd row_b3 sky130_fd_sc_hd__inv_2
+Xoff_row3 0 0 0 vdd vdd row_off3 sky130_fd_sc_hd__inv_1
 Xbuf_pre pre_src 0 0 vddh vddh pre_b sky130_fd_sc_hd__buf_4
 Xbuf_write write_src 0 0 vdd vdd write_bl sky130_fd_sc_hd__buf_4
 Xbuf_hold 0 0 0 vdd vdd write_blb sky130_fd_sc_hd__buf_2
 
-Xdut row_b0 row_b1 row_b2 row_b3 rail_w
+Xdut row_b0 row_b1 row_b2 row_b3 row_off0 row_off1 row_off2 row_off3 rail_w
 + bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 bl8 bl9 bl10 bl11 bl12 bl13 bl14 bl15
 + blb0 blb1 blb2 blb3 blb4 blb5 blb6 blb7 blb8 blb9 blb10 blb11 blb12 blb13 blb14 blb15
 + vddh vddw 0 hot_subarray

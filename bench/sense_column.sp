@@ -40,15 +40,26 @@ Xnor pb_b 0 row VDD 0 gate_nor2
 Cdec row 0 0.5f $ wire estimate
 Xinv row 0 0 VDD VDD ROW_B sky130_fd_sc_hd__inv_2
 .ends
-Xdec_h0 row_h0_src row_b_h0 vdd decoder_path
-Xdec_h1 row_h1_src row_b_h1 vdd decoder_path
+
+* hot rows add a small inverter for the driver's pull-down
+.subckt decoder_path_hot REQ ROW_B ROW_OFF VDD
+Xbuf REQ 0 0 VDD VDD wlen sky130_fd_sc_hd__buf_2
+Xnand wlen VDD VDD pb_b VDD 0 gate_nand3
+Cpb_b pb_b 0 5.4f $ wire estimate, predecode line over 16 rows
+Xnor pb_b 0 row VDD 0 gate_nor2
+Cdec row 0 0.5f $ wire estimate
+Xinv row 0 0 VDD VDD ROW_B sky130_fd_sc_hd__inv_2
+Xoff row 0 0 VDD VDD ROW_OFF sky130_fd_sc_hd__inv_1
+.ends
+Xdec_h0 row_h0_src row_b_h0 row_off_h0 vdd decoder_path_hot
+Xdec_h1 row_h1_src row_b_h1 row_off_h1 vdd decoder_path_hot
 Xdec_c4 row_c4_src row_b_c4 vdd decoder_path
 Xdec_c5 row_c5_src row_b_c5 vdd decoder_path
 
 * wordline drivers: the hot ones read through the rail switch, held on its read rail as on every access but a hot write
 Xrail 0 vwl vddh vddw 0 hot_rail_switch
-Xwl_h0 row_b_h0 wl_h0 vwl vddw 0 wl_driver_dual
-Xwl_h1 row_b_h1 wl_h1 vwl vddw 0 wl_driver_dual
+Xwl_h0 row_b_h0 row_off_h0 wl_h0 vwl vddw 0 wl_driver_dual
+Xwl_h1 row_b_h1 row_off_h1 wl_h1 vwl vddw 0 wl_driver_dual
 Xwl_c4 row_b_c4 wl_c4 vddc 0 wl_driver
 Xwl_c5 row_b_c5 wl_c5 vddc 0 wl_driver
 Cwl_h0 wl_h0 0 4.2f $ wire estimate, 16 columns at 2.6 um

@@ -208,12 +208,13 @@ def draw_tap_row():
 # the row edges and are shared with the next row, and the drains meet in the middle.
 DRV_P = (-9.97, -1.97)                         # two 8.0 um fingers, 16.0 um
 DRV_N = (-1.45, -0.95)                         # two 0.5 um fingers, 1.0 um
-NTAP = (DRV_P[0] - 0.71, DRV_P[0] - 0.3)
+NTAP = (DRV_P[0] - 1.01, DRV_P[0] - 0.6)
 NTAP_X = sum(NTAP) / 2
 DRV_N_X = sum(DRV_N) / 2
 DRV_GATES = ((0.67, 0.82), (1.10, 1.25))
 DRV_MID = CELL_H / 2
-ROW_B_X = DRV_N[1] + 0.335
+ROW_OFF_X = DRV_N[1] + 0.335
+ROW_B_X = DRV_P[0] - 0.32                      # 0.19 to the tap and 0.11 to the PMOS implant
 P_CONTACTS = [DRV_P[0] + 0.2 + 0.4 * k for k in range(20)]
 DRV_NWELL = (NTAP[0] - 0.18, DRV_P[1] + 0.18)
 
@@ -235,13 +236,17 @@ def draw_driver():
     pen.box("nsdm", DRV_N[0] - 0.125, -0.25, DRV_N[1] + 0.125, CELL_H + 0.25)
     pen.box("nwell", DRV_NWELL[0], -0.4, DRV_NWELL[1], CELL_H + 0.4)
 
-    # two gate fingers joined by a bar beyond the NMOS, with the ROW_B contact on the bar
+    # Each device has its own gate, so the pull-down can turn on before the pull-up lets go.
+    # The PMOS fingers are joined left of the strip (ROW_B), the NMOS ones beyond it (ROW_OFF).
     for y0, y1 in DRV_GATES:
-        pen.box("poly", DRV_P[0] - 0.13, y0, DRV_N[1] + 0.47, y1)
+        pen.box("poly", ROW_B_X - 0.135, y0, DRV_P[1] + 0.13, y1)
+        pen.box("poly", DRV_N[0] - 0.13, y0, DRV_N[1] + 0.47, y1)
+    pen.box("poly", ROW_B_X - 0.135, DRV_GATES[0][0], ROW_B_X + 0.135, DRV_GATES[1][1])
     pen.box("poly", DRV_N[1] + 0.2, DRV_GATES[0][0], DRV_N[1] + 0.47, DRV_GATES[1][1])
-    pen.poly_contact(ROW_B_X, DRV_MID)
-    pen.mcon(ROW_B_X, DRV_MID)
-    pen.box("met1", ROW_B_X - 0.135, DRV_MID - 0.18, ROW_B_X + 0.135, DRV_MID + 0.18)
+    for x in (ROW_B_X, ROW_OFF_X):
+        pen.poly_contact(x, DRV_MID)
+        pen.mcon(x, DRV_MID)
+        pen.box("met1", x - 0.135, DRV_MID - 0.18, x + 0.135, DRV_MID + 0.18)
 
     # drains to the wordline strap
     for x in P_CONTACTS + [DRV_N_X]:
@@ -600,7 +605,9 @@ def draw_top():
         flip_y = row % 2 == 1
         y = row * CELL_H
         place(top, driver, 0, y, 0, CELL_H, flip_y=flip_y)
-        label(top, "met1", f"ROW_B{row}", ROW_B_X, y + (CELL_H - DRV_MID if flip_y else DRV_MID))
+        middle = y + (CELL_H - DRV_MID if flip_y else DRV_MID)
+        label(top, "met1", f"ROW_B{row}", ROW_B_X, middle)
+        label(top, "met1", f"ROW_OFF{row}", ROW_OFF_X, middle)
         for column in range(COLUMNS):
             place(top, bitcell, column * CELL_W, y, CELL_W, CELL_H, column % 2 == 1, flip_y)
 

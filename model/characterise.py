@@ -152,6 +152,7 @@ def hot_loads(cells):
         "bitline_b": [totals[f"blb{column}"] for column in range(WIDTH)],
         "rail": totals["vwl"],
         "row_select": [totals[f"row_b{row}"] for row in range(HOT_ROWS)],
+        "row_off": [totals[f"row_off{row}"] for row in range(HOT_ROWS)],
         "rail_select": totals["rail_w"],
     }
 
@@ -253,6 +254,7 @@ def slice_deck(header, netlist, cells, stop_ns):
         lines.append(f"XB{name} S{name} 0 0 VBUF VBUF {name} sky130_fd_sc_hd__buf_2")
 
     rows = " ".join(f"ROW_B{row}" for row in range(HOT_ROWS + COLD_ROWS))
+    rows += " " + " ".join(f"ROW_OFF{row}" for row in range(HOT_ROWS))
     lines += ["", "* timing and decoder",
               "XTIM CLK ACC_H ACC_C WR SENSED_H SENSED_C PRE_REQ_H PRE_REQ_C WLEN WEN_H WEN_C GO_H GO_C VDD 0 timing",
               "XPRE AR3 AR2 AR1 AR0 WLEN PA_B0 PA_B1 PA_B2 PA_B3 PB_B0 PB_B1 PB_B2 PB_B3 VDD 0 predecoder",
@@ -260,7 +262,7 @@ def slice_deck(header, netlist, cells, stop_ns):
 
     lines += ["", "* hot rail switch, wordline drivers and control, from their schematics",
               "XRAIL RAIL_W VWL VDDH VDDW 0 hot_rail_switch"]
-    lines += [f"XDRV{row} ROW_B{row} HWL{row} VWL VDDW 0 wl_driver_dual" for row in range(HOT_ROWS)]
+    lines += [f"XDRV{row} ROW_B{row} ROW_OFF{row} HWL{row} VWL VDDW 0 wl_driver_dual" for row in range(HOT_ROWS)]
     lines += ["XHCTL PRE_REQ_H GO_H DH0 DBH0 PRE_B_H SAE_H SENSED_H VDDH 0 region_control_hot",
               "", "* cold wordline drivers and control"]
     lines += [f"XCDRV{row} ROW_B{row + HOT_ROWS} CWL{row} VDDC 0 wl_driver" for row in range(COLD_ROWS)]
@@ -303,6 +305,7 @@ def slice_deck(header, netlist, cells, stop_ns):
     for row in range(HOT_ROWS):
         lines.append(f"CHWL{row} HWL{row} 0 {loads['wordline'][row]:.4g}")
         lines.append(f"CROW_B{row}_HOT ROW_B{row} 0 {loads['row_select'][row]:.4g}")
+        lines.append(f"CROW_OFF{row}_HOT ROW_OFF{row} 0 {loads['row_off'][row]:.4g}")
 
     lines += ["", "* cold array and top-level wire estimates, as in the macro's netlists"]
     cold_wordline = gen_netlists.COLUMNS * gen_netlists.CELL_WIDTH_UM * gen_netlists.FF_PER_UM
@@ -315,6 +318,7 @@ def slice_deck(header, netlist, cells, stop_ns):
                "GO_C", "PRE_REQ_H", "PRE_REQ_C", "SENSED_H", "SENSED_C", "RAIL_W"}
     present |= {f"PA_B{i}" for i in range(4)} | {f"PB_B{i}" for i in range(4)}
     present |= {f"ROW_B{row}" for row in range(HOT_ROWS + COLD_ROWS)}
+    present |= {f"ROW_OFF{row}" for row in range(HOT_ROWS)}
     for column in REAL_COLUMNS:
         present |= {f"DH{column}", f"DBH{column}", f"DC{column}", f"DBC{column}"}
     lines += [f"CTOP_{net} {net} 0 {value}" for net, value in top_wire_estimates().items() if net in present]

@@ -67,11 +67,11 @@ def cell_grid(rows, cell, supply, wires=True, storage=False):
 
 
 def hot_subarray():
-    ports = f"{bus('ROW_B', HOT_ROWS, False)} RAIL_W {bus('BL', COLUMNS, False)} {bus('BLB', COLUMNS, False)} VDDH VDDW VSS"
+    ports = f"{bus('ROW_B', HOT_ROWS, False)} {bus('ROW_OFF', HOT_ROWS, False)} RAIL_W {bus('BL', COLUMNS, False)} {bus('BLB', COLUMNS, False)} VDDH VDDW VSS"
     lines = [HEADER + "* hot_subarray: 4 x 16 hot cells, their dual-rail wordline drivers and the rail switch",
              f".subckt hot_subarray {ports}", "", "* rail switch",
              "XRAIL RAIL_W VWL VDDH VDDW VSS hot_rail_switch", "", "* wordline drivers"]
-    lines += [f"XDRV{r} ROW_B{r} WL{r} VWL VDDW VSS wl_driver_dual" for r in range(HOT_ROWS)]
+    lines += [f"XDRV{r} ROW_B{r} ROW_OFF{r} WL{r} VWL VDDW VSS wl_driver_dual" for r in range(HOT_ROWS)]
     # Drawn, so its wires come from the extraction and it carries no estimates.
     lines += cell_grid(HOT_ROWS, "bitcell_hot", "VDDH", wires=False, storage=True)
     lines += [".ends", ""]
@@ -107,11 +107,12 @@ def top(split=False):
     decoder = supply["decoder"]
     lines += ["* decoder",
               f"XPRE {bus('AR', 4)} WLEN {bus('PA_B', 4, False)} {bus('PB_B', 4, False)} {decoder} VSS predecoder",
-              f"XROW {bus('PA_B', 4, False)} {bus('PB_B', 4, False)} {bus('ROW_B', rows, False)} {decoder} VSS "
+              f"XROW {bus('PA_B', 4, False)} {bus('PB_B', 4, False)} {bus('ROW_B', rows, False)} "
+              f"{bus('ROW_OFF', HOT_ROWS, False)} {decoder} VSS "
               "row_decoder",
               ""]
 
-    hot_rows = " ".join(f"ROW_B{r}" for r in range(HOT_ROWS))
+    hot_rows = f"{bus('ROW_B', HOT_ROWS, False)} {bus('ROW_OFF', HOT_ROWS, False)}"
     lines += ["* hot region",
               f"XHOT {hot_rows} RAIL_W {bus('HBL', COLUMNS, False)} {bus('HBLB', COLUMNS, False)} "
               f"{supply['hot_subarray']} {supply['hot_write_rail']} VSS hot_subarray",
@@ -149,6 +150,7 @@ def top(split=False):
         lines.append(wire(f"PB_B{i}", f"PB_B{i}", WIRES_UM["decoder_line"]))
         lines.append(wire(f"AR{i}", f"AR{i}", WIRES_UM["address"]))
     lines += [wire(f"ROW_B{r}", f"ROW_B{r}", WIRES_UM["row_select"]) for r in range(rows)]
+    lines += [wire(f"ROW_OFF{r}", f"ROW_OFF{r}", WIRES_UM["row_select"]) for r in range(HOT_ROWS)]
     for c in range(COLUMNS):
         lines.append(wire(f"DR{c}", f"DR{c}", WIRES_UM["data_line"]))
         for net in (f"DH{c}", f"DBH{c}", f"DC{c}", f"DBC{c}"):

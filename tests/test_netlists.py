@@ -71,3 +71,16 @@ def test_split_top_differs_from_the_top_only_in_its_supplies():
         assert re.search(rf"\b{group.split_pin}\b", body), group.key
         body = re.sub(rf"\b{group.split_pin}\b", group.pin, body)
     assert body.splitlines() == top[3:]
+
+
+def test_hot_pull_down_has_its_own_gate_from_the_decoder():
+    driver = (ROOT / "netlist" / "wl_driver_dual.spice").read_text().splitlines()
+    gates = {line.split()[0]: line.split()[2] for line in driver if line.startswith("X")}
+    assert gates == {"XP": "ROW_B", "XN": "ROW_OFF"}
+
+    for name in ("quesp.spice", "quesp_split.spice"):
+        lines = (ROOT / "netlist" / name).read_text().splitlines()
+        decoder = next(line.split() for line in lines if line.startswith("XROW "))
+        hot = next(line.split() for line in lines if line.startswith("XHOT "))
+        for row in range(4):
+            assert f"ROW_OFF{row}" in decoder and f"ROW_OFF{row}" in hot, (name, row)
