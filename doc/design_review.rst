@@ -203,8 +203,10 @@ macro runs and the corner crossings, not in a reading of the plan.
      - serious
      - ROW_B's rising edge couples through the pull-up's gate while it turns off, and the pull-down's gate is
        still below threshold. The cold rows raise ROW_B through a 0.42/0.4 um pull-up, so their end-of-pulse peak
-       is at most 19 mV on 0cb9640 at the five corners. The hot driver is not cured, because a slow enough ROW_B keeps the hot
-       wordline up for nanoseconds. A pull-down with its own early gate signal gave 12 mV in a one-row testbench
-       and is not built. The hot read wordline still peaks 81 to 111 mV above VDDH, and a cold write at sf_cold
-       lifts its wordline 62 mV through the bitlines' restore (the note on wordline overshoot).
+       is at most 19 mV on 0cb9640 at the five corners. A slow ROW_B would keep the hot wordline up for
+       nanoseconds, so the hot driver's pull-down has its own gate signal (ROW_OFF) from a small inverter on the
+       row decoder's NOR output, which rises well ahead of ROW_B. The drawing splits the driver's gate. On d67045a
+       (subarray extracted) the hot read wordline peaks at most 11 mV above VDDH and the hot write one at most
+       10 mV above VDDW at the five corners, so the hot rows meet the row. A cold write at sf_cold still lifts
+       its wordline 62 mV through the bitlines' restore (the note on wordline overshoot).
      - ``read_access`` at every corner (wordline_peak, with the peak of each kind of access printed).

@@ -77,7 +77,7 @@ has every figure at every corner, and the corner crossings note the four crossin
 | Hold slack, slow and fast Liberty, 5% derate | at least 0 | 0.084 and 0.250 ns | |
 
 The drawn hot subarray has its own configuration, `signoff/hot_subarray.toml`, which ends SIGNOFF PASS with DRC,
-LVS, its bitline split row and the layout fault (`doc/hot_subarray_layout.md`, 1396 um2). All four planted faults
+LVS, its bitline split row and the layout fault (`doc/hot_subarray_layout.md`, 1400 um2). All four planted faults
 are caught. `doc/model.md` and `doc/sequencer.md` describe the model and the logic, and the energy breakdown note
 gives each block group's share of a read and a write.
 
@@ -163,6 +163,6 @@ what each change moved.
 
 The 8T hot cell that the specification announces is not designed yet. It stands in `signoff/pending` with two
 project rows not built yet, active power at most 180 uW and a hot read at most 1000 fJ from the hot array pins. The
-project row wordline_peak, every wordline within 30 mV of its rail, is built but not met: the hot read wordline
-still peaks about 0.1 V above VDDH as its driver turns off, and a cold write at sf_cold lifts its wordline 62 mV
-above VDDC (the wordline overshoot note).
+project row wordline_peak, every wordline within 30 mV of its rail, is built but not met. The hot wordlines stay
+within 11 mV of their rail, but a cold write at sf_cold lifts its wordline 62 mV above VDDC as it starts (the
+wordline overshoot note).

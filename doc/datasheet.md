@@ -74,7 +74,8 @@ reads back every word written before. No other hot wordline rose above 109 mV (f
 ![Hot subarray layout](hot_subarray_layout.png)
 
 The drawn block holds the 4 x 16 hot cells, the four dual-rail wordline drivers, the rail switch with its gate
-drivers and the VWL capacitor, in 108.6 x 12.9 um (1396 um2, `hot_subarray.area_um2` in the CI run named below).
+drivers and the VWL capacitor, in 108.9 x 12.9 um (1400 um2, `hot_subarray.area_um2` in `signoff run
+signoff/hot_subarray.toml` on d67045a).
 It passes DRC in KLayout and Magic and LVS in netgen in `signoff/hot_subarray.toml`. Its layout note gives the
 floorplan and the cells.
 

@@ -18,15 +18,16 @@ switch's gate row is placed further left, beside the drivers, and the VWL capaci
 | Bitcell | 5.35 x 1.92 um | rows mirrored in y, columns in x |
 | Array | 85.6 x 7.68 um | 16 columns by 4 rows |
 | Tap rows | 1.5 um above and below the array | substrate taps on VSS, n-well taps on VDDH, VSS and VDDH rails |
-| Drivers | 10.9 um wide with the well tap strip, left of the array | one per row, pitch-matched |
+| Drivers | 11.2 um wide with the well tap strip, left of the array | one per row, pitch-matched |
 | Rail switch | 3.2 um tall, below the drivers | seven 4 um fingers under the right half of the driver PMOS strip |
 | Gate row | 11.4 x 6.3 um, left of the drivers and the switch | VSS rail along the bottom edge |
 | VWL capacitor | 3.7 x 4.0 um of diffusion, above the gate row | gate 4 um wide and 3 um long |
-| Bounding box | 108.6 x 12.9 um, 1396 um2 (`hot_subarray.area_um2`) | includes the space under the array that the column periphery takes |
+| Bounding box | 108.9 x 12.9 um, 1400 um2 (`hot_subarray.area_um2`) | includes the space under the array that the column periphery takes |
 
 Every port of `hot_subarray` is labelled in the top cell: BL0 to BL15 and BLB0 to BLB15 on met2 at the bottom
-edge, ROW_B0 to ROW_B3 on met1 at each driver's input contact, RAIL_W on met2 in the gate row, VSS and VDDH on
-the lower tap row's met1 rails, and VDDW on the drivers' met2 well line.
+edge, ROW_B0 to ROW_B3 on met1 at each driver's PMOS gate contact, ROW_OFF0 to ROW_OFF3 on met1 at its NMOS gate
+contact, RAIL_W on met2 in the gate row, VSS and VDDH on the lower tap row's met1 rails, and VDDW on the drivers'
+met2 well line.
 
 ## Bitcell
 
@@ -49,8 +50,12 @@ the pull-ups, so the cell extracts as nfet_01v8_lvt and pfet_01v8.
 
 The driver PMOS (16 um) and NMOS (1.0 um) are each folded into two fingers on vertical strips that run through all
 four rows, so the PMOS strip is 8 um wide. The sources sit on the row edges and are shared with the next row, and
-the drains meet in the middle of the row, where the wordline strap leaves for the array. ROW_B enters on a poly
-bar beyond the NMOS.
+the drains meet in the middle of the row, where the wordline strap leaves for the array. The two devices have
+their own gates (see the note on wordline overshoot). The two PMOS gate fingers stop 0.13 um past their strip and
+are joined by a poly bar on its left, between the strip and the well tap, with the ROW_B contact on it. The NMOS
+fingers start 0.26 um further right and are joined by a bar beyond the NMOS, which carries the ROW_OFF contact.
+The well tap strip moved 0.3 um to the left to make room for the ROW_B contact, which keeps 0.19 um from the
+tap and 0.11 um from the PMOS implant, and the gate row and the VWL capacitor moved with it.
 
 The PMOS sources are left in li, with a via in the middle of each half of the strip to one of two VWL lines in
 met2. A met1 line on each source row, as the 8 um driver had, would sit beside the drain's met1 and load the
@@ -91,25 +96,27 @@ on a read of row 0 after it has been written on the raised rail (`bench/hot_suba
 carries copies of the devices it sees in the column periphery. The limit of 0.55 ns is the access budget's 0.30 ns
 for the wordline driver and half of the 0.50 ns sense timer.
 
-The figures below are from the extracted layout, in one `signoff run signoff/hot_subarray.toml -j 2` that ended
-SIGNOFF PASS with zero DRC errors in both decks, a unique LVS match and the planted fault caught. The earlier
-column is the drawing with the 8 um driver and the 12 um read switch, from the run of the same command before
-this redraw.
+The figures below are from the extracted layout, in one `signoff run signoff/hot_subarray.toml -j 1` on d67045a
+that ended SIGNOFF PASS with zero DRC errors in both decks, a unique LVS match and the planted fault caught. The
+bench drives ROW_OFF0 from its own kit inverter on the same input as ROW_B0. The second column is the drawing
+with one gate for both driver devices, and the third the one with the 8 um driver and the 12 um read switch,
+each from the run of the same command before the next change.
 
-| Corner | Split time, extracted layout | Earlier drawing, extracted layout |
-|---|---|---|
-| tt | 0.103 ns | 0.133 ns |
-| ss_cold | 0.181 ns | 0.246 ns |
-| ff_hot | 0.069 ns | 0.085 ns |
-| sf_cold | 0.152 ns | 0.218 ns |
-| fs_hot | 0.117 ns | 0.149 ns |
+| Corner | Split gate, extracted | One gate, extracted | 8 um driver, extracted |
+|---|---|---|---|
+| tt | 0.102 ns | 0.103 ns | 0.133 ns |
+| ss_cold | 0.178 ns | 0.181 ns | 0.246 ns |
+| ff_hot | 0.069 ns | 0.069 ns | 0.085 ns |
+| sf_cold | 0.152 ns | 0.152 ns | 0.218 ns |
+| fs_hot | 0.115 ns | 0.117 ns | 0.149 ns |
 
 The extraction is capacitance only (the default), so the poly and met1 resistance of the wordline is not in these
 figures. The wordline is strapped in met1 at every cell, which keeps that resistance small.
 
 The wiring capacitance of each net is the sum of its capacitors in `build/extracted/hot_subarray.spice`, to
-ground and to every other net, as `signoff extract` wrote it for this drawing and for the earlier one. The
-device junctions are not included, because they are in the devices' own areas.
+ground and to every other net, as `signoff extract` wrote it for this drawing and for the earlier one. The split
+gate leaves them as they were, and each ROW_OFF carries 0.35 fF and each ROW_B 0.70 fF. The device junctions are
+not included, because they are in the devices' own areas.
 
 | Net | This drawing | Earlier drawing |
 |---|---|---|

@@ -37,7 +37,7 @@ stay up for several nanoseconds at ss_cold and still peaks 40 mV high at sf_cold
 
 ## Fix
 
-The cold rows now have their own row-decoder row, whose ROW_B pull-up is 0.42/0.4 um. In the one-row testbench the
+The cold rows have their own row-decoder row, whose ROW_B pull-up is 0.42/0.4 um. In the one-row testbench the
 cold wordline falls 0.15 to 0.4 ns later, and the select edge is as before. At fs_hot the cold peak at the end of a
 pulse went from 45 mV on 2ca69c8 to 18 mV on 0cb9640, and access times, hot minus cold and every other row that
 `read_access` feeds held at the five corners. The peaks above the rail in `read_access` on 0cb9640 (hot subarray
@@ -53,17 +53,39 @@ extracted) are:
 
 The hot figures at fs_hot differ from those of 2ca69c8 by at most 3 mV, although the hot path did not change.
 
-Two kicks remain, so wordline_peak stays on the pending list:
+The hot driver's pull-down now has its own gate signal, ROW_OFF, from a second small inverter (1.26/0.42 um) on
+the row decoder's NOR output in each hot row. That inverter drives only the 1 um pull-down, so on the deselect it
+rises 100 to 200 ps ahead of ROW_B, and the pull-down already holds the wordline when the pull-up's gate charge
+comes off. On the select it falls up to 28 ps after ROW_B (ss_cold), so the two devices fight briefly, but the
+wordline still rises as before. The drawn driver splits its gate to match (hot subarray layout, Drivers and
+rail switch).
+In a one-row testbench (the decoder row, the driver, sixteen hot cells, the extracted wire and VWL loads and the
+rail switch, all schematic) on d67045a the hot read kick is 10 to 14 mV at the five corners, against 84 to 108 mV
+with the shared gate, and the wordline reaches 50% 3 to 7 ps sooner and falls 0.11 to 0.23 ns sooner.
 
-- The hot read and hot write kicks are not cured. In the same one-row testbench a driver whose pull-down has its
-  own gate signal, from a second small inverter on the row decoder's NOR output, brings the hot read kick down to
-  12 mV at fs_hot. That inverter drives only the 1 um pull-down, so it rises well ahead of ROW_B and the pull-down
-  is on before the pull-up lets go. The wordline rises 14 ps later and falls 0.09 ns sooner. A hot read costs
-  about 8 fJ more on the hot rails and 13 fJ more on VDD, and a hot write about 70 fJ more on the hot rails. It
-  needs four more ports on the hot subarray and a split driver gate in the drawing, and is not built.
-- As a cold write starts, a cold wordline rises 26 to 62 mV above VDDC (sf_cold worst), 0.3 ns after it reaches
-  the rail. This kick was already there on 2ca69c8 (26 mV at fs_hot) and the row-decoder change leaves it alone.
-  Both bitlines of each column dip as the row opens, and the keeper lifts the high ones back (case 16 of the
-  design review), coupling through sixteen access devices into a wordline that the 3 um pull-up, slow at
-  sf_cold, holds only weakly. Starting the write drivers ahead of the wordline would remove the dip at its
-  cause. A wider pull-up would hold the wordline harder but load ROW_B more.
+The peaks above the rail in `read_access` on d67045a (hot subarray extracted) are:
+
+| Corner | Hot read | Hot write | Cold, start of a write | Hot access |
+|---|---|---|---|---|
+| tt | 9.0 mV | 8.2 mV | 41.3 mV | 1.296 ns |
+| ss_cold | 10.7 mV | 9.6 mV | 30.9 mV | 1.954 ns |
+| ff_hot | 6.1 mV | 4.5 mV | 49.7 mV | 0.951 ns |
+| sf_cold | 9.4 mV | 9.7 mV | 62.4 mV | 1.304 ns |
+| fs_hot | 10.0 mV | 5.2 mV | 26.4 mV | 1.255 ns |
+
+The ROW_OFF edges and the cells' storage nodes come from the same deck with more nodes saved, which gives the
+same figures. What is left of the kick at the end of a hot read is at most 11 mV above VDDH for about 30 ps, as
+ROW_OFF's fast edge couples through the pull-down's gate overlap before it conducts, and VWL lifts 5 mV with it.
+The wordline then falls at once, and the hot write wordline stays within 10 mV of VDDW. As
+a write ends, the early pull-down drags the wordline down by up to 52 mV (ss_cold) for about 0.2 ns before ROW_B
+turns the pull-up off, after the cell has long flipped. On a read the high storage node of the read cell dips by
+at most 27 mV as the wordline falls and then recovers, and the low bitline sits at -20 mV at that moment. Hot
+access and hot minus cold moved by at most 2 ps and 5 ps against the figures in the datasheet (hot access less
+cold access). The hot rows now meet wordline_peak at every corner.
+
+One kick remains, so wordline_peak stays on the pending list. As a cold write starts, a cold wordline rises 26 to
+62 mV above VDDC (sf_cold worst), 0.3 ns after it reaches the rail. This kick was already there on 2ca69c8 (26 mV
+at fs_hot) and neither row-decoder change touches it. Both bitlines of each column dip as the row opens, and the
+keeper lifts the high ones back (case 16 of the design review), coupling through sixteen access devices into a
+wordline that the 3 um pull-up, slow at sf_cold, holds only weakly. Starting the write drivers ahead of the
+wordline would remove the dip at its cause. A wider pull-up would hold the wordline harder but load ROW_B more.
