@@ -56,12 +56,16 @@ The hot figures at fs_hot differ from those of 2ca69c8 by at most 3 mV, although
 The hot driver's pull-down now has its own gate signal, ROW_OFF, from a second small inverter (1.26/0.42 um) on
 the row decoder's NOR output in each hot row. That inverter drives only the 1 um pull-down, so on the deselect it
 rises 100 to 200 ps ahead of ROW_B, and the pull-down already holds the wordline when the pull-up's gate charge
-comes off. On the select it falls up to 28 ps after ROW_B (ss_cold), so the two devices fight briefly, but the
-wordline still rises as before. The drawn driver splits its gate to match (hot subarray layout, Drivers and
-rail switch).
+comes off. On the select it falls up to 28 ps after ROW_B (ss_cold), so the two devices fight briefly. The
+drawn driver splits its gate to match (hot subarray layout, Drivers and rail switch).
+
 In a one-row testbench (the decoder row, the driver, sixteen hot cells, the extracted wire and VWL loads and the
 rail switch, all schematic) on d67045a the hot read kick is 10 to 14 mV at the five corners, against 84 to 108 mV
-with the shared gate, and the wordline reaches 50% 3 to 7 ps sooner and falls 0.11 to 0.23 ns sooner.
+with the shared gate, and the wordline falls 0.11 to 0.23 ns sooner. Both rows of that testbench carry the new
+inverter, so it leaves out the load that the inverter adds to the NOR output. In the model bench's slice at tt
+(schematic) ROW_B falls 18 ps later after WLEN than on 8ca00aa, the wordline stage is 1 ps longer, and the
+model's hot and cold sense margins drop from 57 and 51 ps to 39 and 33 ps (the model takes the slower decoder
+of the two regions for both).
 
 The peaks above the rail in `read_access` on d67045a (hot subarray extracted) are:
 
