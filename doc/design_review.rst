@@ -207,8 +207,11 @@ macro runs and the corner crossings, not in a reading of the plan.
        nanoseconds, so the hot driver's pull-down has its own gate signal (ROW_OFF) from a small inverter on the
        row decoder's NOR output, which rises well ahead of ROW_B. The drawing splits the driver's gate. On d67045a
        (subarray extracted) the hot read wordline peaks at most 11 mV above VDDH and the hot write one at most
-       10 mV above VDDW at the five corners, so the hot rows meet the row. A cold write at sf_cold still lifts
-       its wordline 62 mV through the bitlines' restore (the note on wordline overshoot).
+       10 mV above VDDW at the five corners, so the hot rows meet the row. A cold write at sf_cold lifted its
+       wordline 62 mV through the bitlines' restore until the write enables moved ahead of the wordline (case
+       20). In the CI run on 8292676 every wordline stays within 29 mV of its rail (sf_cold, a cold write). The
+       late release of the pull-down on the select edge costs hot split: 307 mV against 577 mV at ss_cold with
+       VDDH at 1.47 V (the note on wordline overshoot).
      - ``read_access`` at every corner (wordline_peak, with the peak of each kind of access printed).
    * - 20
      - Active power was 197.3 uW against the specification's 200 uW, and a hot read drew 1289.5 fJ from the hot
@@ -234,6 +237,8 @@ macro runs and the corner crossings, not in a reading of the plan.
        far bitline of a write now dips to 0.49 V hot and 1.46 V cold, where it reached 0 V and 0.3 V. The hot kick
        in ``sense_column`` is at most 194 mV (ff_hot). For the new write start, ``march`` at tt and
        ``reset_mid_write`` at ff_hot were run again and found no wrong or disturbed bit. The attempts are in the
-       note on active power with only the read path cut.
+       note on active power with only the read path cut. In the CI run on 8292676, which adds the hot driver's
+       own pull-down gate (case 19), a hot read draws 991.0 fJ from the hot array pins and 2829.6 fJ from all
+       pins, a cold read 1912.1 and 3654.7 fJ, the ratios are 0.518 and 0.774, and active power is 172.5 uW.
      - ``read_energy`` and ``active_power`` at tt (active_power_180, hot_read_energy_1000), ``read_access``,
        ``sa_offset`` and ``sense_column`` at every corner.

@@ -4,7 +4,7 @@
 
 The signed-off corners hold the 1.8 V supply and the hot rail at fixed pairs. The specification's ranges also allow the pairs in between, so each block's shortest bench is run once, outside CI, at four crossings of process, temperature and the two supplies. The macro benches simulate the extracted hot subarray and the schematic of every other block, with estimated wire loads. The block benches simulate schematics.
 
-This file was written by `python3 scripts/crossings.py --jobs 3 --only read_access`, which ran from 2026-12-25 09:29 to 2026-12-25 09:57 (machine time) on commit 684dce0 and reran read_access. The other benches were read from the folders of the whole run on commit 65a7b97, from 2026-12-25 08:54 to 2026-12-25 09:23. Each run's deck, logs and tables are kept under `build/crossings/CROSSING/BENCH/`.
+This file was written by `python3 scripts/crossings.py --jobs 3`, which ran from 2026-12-25 15:50 to 2026-12-25 16:08 (machine time) on commit 8292676. Each run's deck, logs and tables are kept under `build/crossings/CROSSING/BENCH/`.
 
 | Crossing | Corner and settings | Process, temperature, 1.8 V supply, VDDH |
 |---|---|---|
@@ -28,7 +28,7 @@ The design contains no kit resistors or capacitors, so the crossing of passives 
 
 ## Results
 
-A figure is held to the tightest binding limit among the rows that name it. The hot cell runs with matched devices, so its SNM and write trip are held to the limits of the mean rows. The offset sigmas come from 200 samples and are held, with the least split of `read_access` at the same crossing, to the split goals. A missed limit or a failed run is set in bold. signoff runs `read_access` twice at each crossing, because the row split_hot_raised_rail adds a run with VDDH at 1.47 V, and the table gives the run at the crossing's own settings. The hot cell benches hold their own fixed biases and the cold cell benches use no VDDH, so they take only the settings that their decks read.
+A figure is held to the tightest binding limit among the rows that name it. The hot cell runs with matched devices, so its SNM and write trip are held to the limits of the mean rows. The offset sigmas come from 200 samples and are held, with the least split of `read_access` at the same crossing, to the split goals. A missed limit or a failed run is set in bold. The hot cell benches hold their own fixed biases and the cold cell benches use no VDDH, so they take only the settings that their decks read.
 
 | Bench | Figure | Limit | Row | sf_70 | fs_0 | ss_raised | ff_0_low |
 |---|---|---|---|---|---|---|---|
@@ -36,32 +36,33 @@ A figure is held to the tightest binding limit among the rows that name it. The 
 | wm_hot | wm_mv | at least 200 mV | wm_mean_tt, wm_mean_ss_cold and more | 826.1 | 651.7 | 703.5 | 822.6 |
 | snm_cold | snm_mv | at least 80 mV | cold_snm | 326.4 | 483.8 | 397.2 | 339.5 |
 | wm_cold | wm_mv | at least 200 mV | cold_write_trip | 978.5 | 709.6 | 548.3 | 677.9 |
-| sa_offset | cold_offset_mv sigma | no limit | split goals below | 21.58 | 19.53 | 17.08 | 18.25 |
-| sa_offset | hot_offset_mv sigma | no limit | split goals below | 18.58 | 17.62 | 18.59 | 19.03 |
-| sense_column | cold_cell_dip_mv | at most 40 mV | read_cell_dip_cold | 21.5 | 14.99 | 11.78 | 15.58 |
+| sa_offset | cold_offset_mv sigma | no limit | split goals below | 45.31 | 41.46 | 35.7 | 36.98 |
+| sa_offset | hot_offset_mv sigma | no limit | split goals below | 37.57 | 34.73 | 38.12 | 37.65 |
+| sense_column | cold_cell_dip_mv | at most 40 mV | read_cell_dip_cold | 21.43 | 15.54 | 12.07 | 15.61 |
 | sense_column | errors | at most 0 bits | function_corners | 0 | 0 | 0 | 0 |
-| sense_column | hot_cell_dip_mv | at most 40 mV | read_cell_dip_hot | 3.733 | 5.696 | 4.41 | 3.433 |
-| sense_column | mux_hot_minus_cold_ns | at most 0.1 ns | mux_leg_hot_minus_cold | 0.01037 | 0.02741 | -0.0301 | -0.02247 |
-| sense_column | cold_kick_mv | no limit | split goals below | 424.6 | 393.8 | 305.7 | 312.7 |
-| sense_column | hot_kick_mv | no limit | split goals below | 261.4 | 247.8 | 297.7 | 321 |
-| read_access | bitline_undershoot_mv | at most 100 mV | bitline_undershoot | 42.78 | 61.13 | 58.37 | 64.13 |
-| read_access | cold_ns | at most 2.5 ns | cold_access_project, cold_access | 1.074 | 1.028 | 1.888 | 1.303 |
+| sense_column | hot_cell_dip_mv | at most 40 mV | read_cell_dip_hot | 1.66 | 4.398 | 3.365 | 1.937 |
+| sense_column | mux_hot_minus_cold_ns | at most 0.1 ns | mux_leg_hot_minus_cold | 0.008947 | 0.01934 | -0.03408 | -0.02536 |
+| sense_column | cold_kick_mv | no limit | split goals below | 270.6 | 246.3 | 186.1 | 198 |
+| sense_column | hot_kick_mv | no limit | split goals below | 166.9 | 162.2 | 165.7 | 185.8 |
+| read_access | bitline_undershoot_mv | at most 100 mV | bitline_undershoot | 47.41 | 67.1 | 63.4 | 71.43 |
+| read_access | cold_ns | at most 2.5 ns | cold_access_project, cold_access | 1.091 | 1.048 | 1.918 | 1.326 |
 | read_access | errors | at most 0 bits | function_corners | 0 | 0 | 0 | 0 |
-| read_access | hot_minus_cold_ns | at most 0.3 ns | hot_minus_cold | 0.178 | 0.2064 | -0.1077 | -0.1014 |
-| read_access | hot_ns | at most 2.5 ns | hot_access_project, hot_access | 1.252 | 1.234 | 1.78 | 1.202 |
-| read_access | hot_wl_read_error_mv | at most 30 mV | hot_wordline_read | 0.7046 | 0.1014 | 0.01102 | 0.05135 |
-| read_access | hot_wl_write_drop_mv | at most 30 mV | hot_wordline_write | -0.06124 | -0.009862 | 0.0006683 | 0.006153 |
-| read_access | precharge_lead_cold_ns | at least 0.1 ns | precharge_lead_cold | 0.2996 | 0.2848 | 0.5218 | 0.3575 |
-| read_access | precharge_lead_hot_ns | at least 0.1 ns | precharge_lead_hot | 0.1981 | 0.185 | 0.5071 | 0.3558 |
+| read_access | hot_minus_cold_ns | at most 0.3 ns | hot_minus_cold | 0.1718 | 0.213 | -0.1121 | -0.1159 |
+| read_access | hot_ns | at most 2.5 ns | hot_access_project, hot_access | 1.262 | 1.261 | 1.805 | 1.21 |
+| read_access | hot_wl_read_error_mv | at most 30 mV | hot_wordline_read | 1.863 | 0.3026 | 0.05135 | 0.2118 |
+| read_access | hot_wl_write_drop_mv | at most 30 mV | hot_wordline_write | 0.01112 | 0.00154 | 0.0005368 | 0.005872 |
+| read_access | precharge_lead_cold_ns | at least 0.1 ns | precharge_lead_cold | 0.2865 | 0.2738 | 0.5049 | 0.3449 |
+| read_access | precharge_lead_hot_ns | at least 0.1 ns | precharge_lead_hot | 0.2081 | 0.1933 | 0.5292 | 0.3726 |
 | read_access | q_crossings | at most 0 crossings | q_holds | 0 | 0 | 0 | 0 |
-| read_access | split_cold_mv | at least 100 mV | split_cold | 1131 | 555.4 | 520.2 | 646 |
-| read_access | split_hot_mv | at least 100 mV | split_hot_raised_rail, split_hot | 965.7 | 495.8 | 408.5 | 399.2 |
-| read_access | vwl_overshoot_mv | at most 50 mV | rail_overshoot | 37.68 | 42.45 | 28.13 | 30.48 |
-| read_access | wlen_margin_ns | at least 2 ns | wordline_margin | 7.088 | 7.492 | 5.144 | 6.442 |
-| powerup | hot_wl_max_mv | at most 300 mV | powerup_wordline | 127.9 | 170.4 | 182.5 | 145.8 |
-| powerup | vddw_reverse_ua | at most 100 uA | powerup_current | 2.899 | 13.3 | 14.63 | 9.625 |
-| read_access, sa_offset | split_hot_mv - 5 x hot_offset_mv sigma | at least 0 mV | goals split_hot_over_5sigma_* | 872.8 | 407.7 | 315.6 | 304 |
-| read_access, sa_offset | split_cold_mv - 5 x cold_offset_mv sigma | at least 0 mV | goals split_cold_over_5sigma_* | 1023 | 457.8 | 434.8 | 554.8 |
+| read_access | split_cold_mv | at least 100 mV | split_cold | 1466 | 818.2 | 768.9 | 1011 |
+| read_access | split_hot_mv | at least 100 mV | split_hot | 962.3 | 462.6 | 304.8 | 266.7 |
+| read_access | vwl_overshoot_mv | at most 50 mV | rail_overshoot | 8.882 | 14.64 | 12.48 | 11.24 |
+| read_access | wlen_margin_ns | at least 2 ns | wordline_margin | 7.017 | 7.42 | 5.009 | 6.367 |
+| read_access | wordline_peak_mv | at most 30 mV | wordline_peak | 29.32 | 23.58 | 21.23 | 22.17 |
+| powerup | hot_wl_max_mv | at most 300 mV | powerup_wordline | 163.8 | 171.2 | 204.2 | 161.3 |
+| powerup | vddw_reverse_ua | at most 100 uA | powerup_current | 2.045 | 9.266 | 13.04 | 6.503 |
+| read_access, sa_offset | split_hot_mv - 5 x hot_offset_mv sigma | at least 0 mV | goals split_hot_over_5sigma_* | 774.4 | 289 | 114.1 | 78.46 |
+| read_access, sa_offset | split_cold_mv - 5 x cold_offset_mv sigma | at least 0 mV | goals split_cold_over_5sigma_* | 1239 | 610.9 | 590.4 | 826.5 |
 
 ## Operating point
 

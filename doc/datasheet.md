@@ -61,12 +61,12 @@ the address register.
 RST_N clears the access flags at once and the address register at the next rising edge, so a reset in the middle
 of an access ends that access's wordline pulse where it is and never moves the address under an open row. The word
 being accessed is left undefined; every other word keeps its data. `reset_mid_write` pulls RST_N low 1.7 ns after
-the clock falls in a hot write to word 2 that changes every bit (1.23 ns into the wordline pulse at ff_hot), then
-reads back every word written before. No other hot wordline rose above 109 mV (ff_hot).
+the clock falls in a hot write to word 2 that changes every bit (1.22 ns into the wordline pulse at ff_hot), then
+reads back every word written before. No other hot wordline rose above 81 mV (ff_hot).
 
 | Run | Corner | Bits changed in other words | VWL off VDDH after reset | Bits of the cut word written |
 |---|---|---|---|---|
-| CI run named below, subarray extracted | ff_hot | 0 | 0.0012 mV | 8 of 16 |
+| CI run named below, subarray extracted | ff_hot | 0 | 0.0023 mV | 8 of 16 |
 | `signoff sim signoff/quesp.toml reset_mid_write --corner ss_cold`, subarray extracted | ss_cold | 0 | 1.56 mV | 8 of 16 |
 
 ## Hot subarray layout
@@ -81,8 +81,8 @@ floorplan and the cells.
 
 ## Results
 
-Every figure below comes from the run of `.ci/run` on a clean clone of commit 1a5f851 on 2026-12-25
-(`signoff run signoff/quesp.toml -j 7`), which ended SIGNOFF PASS on both configurations. The macro benches (`read_access`, `march`, `read_energy`, `active_power`, `powerup`, `reset_mid_write`)
+Every figure below comes from the run of `.ci/run` on a clean clone of commit 8292676 on 2026-12-25
+(`signoff run signoff/quesp.toml -j 7`), which ended SIGNOFF PASS on both configurations. The macro benches (`read_access`, `hot_split`, `march`, `read_energy`, `active_power`, `powerup`, `reset_mid_write`)
 simulate the extracted hot subarray and the schematic of every other block, and start from a stored state with no
 operating point; the block and cell benches
 (`sense_column`, `rail_switch`, `sa_offset`, `snm_*`, `wm_*`) simulate schematics. The table was typed out from the
@@ -91,12 +91,12 @@ limits, where each row's limit is given. Mismatch rows hold their mean or sigma 
 
 | Row | Unit | tt | ss_cold | ff_hot | sf_cold | fs_hot | ss_cold vhot=1.47 |
 |---|---|---|---|---|---|---|---|
-| hot_access | ns | 1.296 | 1.954 | 0.9511 | 1.304 | 1.255 |  |
-| cold_access | ns | 1.244 | 1.875 | 0.922 | 1.058 | 1.084 |  |
-| hot_minus_cold | ns | 0.0521 | 0.07897 | 0.02916 | 0.2451 | 0.1704 |  |
+| hot_access | ns | 1.311 | 1.981 | 0.9591 | 1.308 | 1.285 |  |
+| cold_access | ns | 1.266 | 1.906 | 0.9422 | 1.074 | 1.107 |  |
+| hot_minus_cold | ns | 0.0457 | 0.0747 | 0.01694 | 0.2339 | 0.1783 |  |
 | function_corners | bits | 0 | 0 | 0 | 0 | 0 |  |
 | function_full | bits | 0 |  |  |  |  |  |
-| hot_access_3ns | ns | 1.296 | 1.954 | 0.9511 | 1.304 | 1.255 |  |
+| hot_access_3ns | ns | 1.311 | 1.981 | 0.9591 | 1.308 | 1.285 |  |
 | snm_mean_tt | mV | 290.7 |  |  |  |  |  |
 | snm_sigma_tt | mV | 6.747 |  |  |  |  |  |
 | snm_mean_ss_cold | mV |  | 322.9 |  |  |  |  |
@@ -117,10 +117,10 @@ limits, where each row's limit is given. Mismatch rows hold their mean or sigma 
 | wm_sigma_sf_cold | mV |  |  |  | 19.67 |  |  |
 | wm_mean_fs_hot | mV |  |  |  |  | 652.7 |  |
 | wm_sigma_fs_hot | mV |  |  |  |  | 18.68 |  |
-| energy_ratio |  | 0.5127 |  |  |  |  |  |
-| energy_ratio_all |  | 0.7463 |  |  |  |  |  |
-| active_power | uW | 197.3 |  |  |  |  |  |
-| model_agreement | % | 0.2511 | 0.9251 | 0.3662 | 0.1006 | 0.9248 |  |
+| energy_ratio |  | 0.5183 |  |  |  |  |  |
+| energy_ratio_all |  | 0.7742 |  |  |  |  |  |
+| active_power | uW | 172.5 |  |  |  |  |  |
+| model_agreement | % | 0.5424 | 0.8294 | 0.121 | 0.5974 | 0.746 |  |
 | logic_bench |  | 0 |  |  |  |  |  |
 | logic_reset |  | 0 |  |  |  |  |  |
 | flow_violations |  | 0 |  |  |  |  |  |
@@ -128,90 +128,94 @@ limits, where each row's limit is given. Mismatch rows hold their mean or sigma 
 | setup_slack_fast | ns | 9.362 |  |  |  |  |  |
 | hold_slack_slow | ns | 0.0843 |  |  |  |  |  |
 | hold_slack_fast | ns | 0.2499 |  |  |  |  |  |
-| model_sense_margin_hot | ns | 0.057 | 0.05467 | 0.05258 | 0.0886 | 0.06387 |  |
-| model_sense_margin_hot_slow | ns |  | 0.05467 |  |  |  |  |
-| model_sense_margin_cold | ns | 0.0504 | 0.05236 | 0.05312 | 0.07322 | 0.04307 |  |
-| model_hot_access | ns | 1.233 | 1.868 | 0.9166 | 1.233 | 1.211 |  |
-| model_cold_access | ns | 1.256 | 1.903 | 0.9325 | 1.067 | 1.101 |  |
-| model_read_energy | % | 3.045 |  |  |  |  |  |
-| split_hot_raised_rail | mV |  |  |  |  |  | 408.5 |
+| model_sense_margin_hot | ns | 0.04652 | 0.03514 | 0.04168 | 0.07753 | 0.05064 |  |
+| model_sense_margin_hot_slow | ns |  | 0.03514 |  |  |  |  |
+| model_sense_margin_cold | ns | 0.05509 | 0.05671 | 0.05768 | 0.07534 | 0.04732 |  |
+| model_hot_access | ns | 1.252 | 1.895 | 0.9239 | 1.245 | 1.244 |  |
+| model_cold_access | ns | 1.282 | 1.938 | 0.9542 | 1.089 | 1.127 |  |
+| model_read_energy | % | 3.676 |  |  |  |  |  |
+| split_hot_raised_rail | mV |  |  |  |  |  | 306.7 |
 | reset_disturbed_bits | bits |  |  | 0 |  |  |  |
-| reset_wordline_rail | mV |  |  | 0.001159 |  |  |  |
-| hot_wordline_write | mV | 0.003137 | 0.000477 | 0.4238 | -1.033 | 0.1087 |  |
-| hot_wordline_read | mV | 0.1931 | 0.05083 | 0.1938 | 2.733 | 0.05188 |  |
-| wordline_margin | ns | 6.775 | 5.144 | 7.548 | 7.281 | 7.242 |  |
-| hot_access_project | ns | 1.296 | 1.954 | 0.9511 | 1.304 | 1.255 |  |
-| cold_access_project | ns | 1.244 | 1.875 | 0.922 | 1.058 | 1.084 |  |
+| reset_wordline_rail | mV |  |  | 0.002298 |  |  |  |
+| active_power_180 | uW | 172.5 |  |  |  |  |  |
+| hot_read_energy_1000 | fJ | 991 |  |  |  |  |  |
+| hot_wordline_write | mV | 0.003171 | 0.0004734 | 0.4247 | -0.0639 | 0.1085 |  |
+| hot_wordline_read | mV | 0.2981 | 0.1579 | 0.3367 | 5.155 | 0.115 |  |
+| wordline_margin | ns | 6.688 | 5.014 | 7.486 | 7.214 | 7.166 |  |
+| hot_access_project | ns | 1.311 | 1.981 | 0.9591 | 1.308 | 1.285 |  |
+| cold_access_project | ns | 1.266 | 1.906 | 0.9422 | 1.074 | 1.107 |  |
 | q_holds | crossings | 0 | 0 | 0 | 0 | 0 |  |
-| rail_overshoot | mV | 35.67 | 28.15 | 38.32 | 36.71 | 43.66 |  |
-| bitline_undershoot | mV | 59.21 | 58.96 | 47.77 | 57.45 | 53.15 |  |
-| rail_switch_overshoot | mV | 12.15 | 12.57 | 7.758 | 11.07 | 11.64 |  |
-| powerup_current | uA | 12.4 | 14.63 | 4.797 | 5.654 | 1.701 |  |
-| powerup_wordline | mV | 156.7 | 182.5 | 130.5 | 145.4 | 149.3 |  |
+| rail_overshoot | mV | 12.01 | 12.57 | 7.572 | 10.79 | 11.34 |  |
+| wordline_peak | mV | 24.45 | 21.21 | 28.2 | 28.77 | 22.09 |  |
+| bitline_undershoot | mV | 64.72 | 64.49 | 52.86 | 63.14 | 58.17 |  |
+| rail_switch_overshoot | mV | 12.14 | 12.57 | 7.747 | 11.06 | 11.62 |  |
+| powerup_current | uA | 10.23 | 13.04 | 1.925 | 5.997 | 1.431 |  |
+| powerup_wordline | mV | 174.2 | 204.2 | 136.9 | 193.1 | 148.6 |  |
 | reset_outputs |  | 0 |  |  |  |  |  |
 | reset_known_inputs |  | 16 |  |  |  |  |  |
 | cold_snm | mV | 391.7 | 397.2 | 357.1 | 360.2 | 455.8 |  |
 | cold_write_trip | mV | 732 | 548.3 | 907.6 | 976.8 | 708.5 |  |
 | powerup_reverse_current | uA | 1.934e+04 | 1.449e+04 | 2.516e+04 | 1.449e+04 | 1.786e+04 |  |
-| powerup_reverse_wordline | mV | 1293 | 1267 | 1401 | 1176 | 1301 |  |
-| mux_leg_hot_minus_cold | ns | -0.006126 | -0.008687 | -0.005718 | 0.0214 | 0.01814 |  |
-| sense_kick_hot | mV | 283.6 | 254.5 | 295.4 | 271.3 | 247.5 |  |
-| sense_kick_cold | mV | 358.1 | 305.7 | 409.1 | 427.1 | 390.4 |  |
-| read_cell_dip_hot | mV | 5.054 | 3.511 | 6.811 | 2.164 | 7.143 |  |
-| read_cell_dip_cold | mV | 16.37 | 11.78 | 20.82 | 20.01 | 15.14 |  |
-| split_hot | mV | 656.8 | 394.8 | 799 | 786.6 | 516.4 |  |
-| split_cold | mV | 688.8 | 522.5 | 875.3 | 1182 | 564.7 |  |
-| offset_sigma_hot_tt | mV | 18.59 |  |  |  |  |  |
-| offset_sigma_hot_ss_cold | mV |  | 17.28 |  |  |  |  |
-| offset_sigma_hot_ff_hot | mV |  |  | 19.35 |  |  |  |
-| offset_sigma_hot_sf_cold | mV |  |  |  | 17.43 |  |  |
-| offset_sigma_hot_fs_hot | mV |  |  |  |  | 17.92 |  |
-| offset_sigma_cold_tt | mV | 19.34 |  |  |  |  |  |
-| offset_sigma_cold_ss_cold | mV |  | 17.09 |  |  |  |  |
-| offset_sigma_cold_ff_hot | mV |  |  | 21.13 |  |  |  |
-| offset_sigma_cold_sf_cold | mV |  |  |  | 20.46 |  |  |
-| offset_sigma_cold_fs_hot | mV |  |  |  |  | 20.17 |  |
-| precharge_lead_hot | ns | 0.2881 | 0.4287 | 0.2197 | 0.1522 | 0.218 |  |
-| precharge_lead_cold | ns | 0.3437 | 0.5218 | 0.2568 | 0.2945 | 0.2988 |  |
+| powerup_reverse_wordline | mV | 1395 | 1359 | 1407 | 1349 | 1297 |  |
+| mux_leg_hot_minus_cold | ns | -0.008063 | -0.01223 | -0.007251 | 0.01727 | 0.01505 |  |
+| sense_kick_hot | mV | 180.1 | 150.5 | 203.1 | 163.8 | 164.3 |  |
+| sense_kick_cold | mV | 225.1 | 186.1 | 261.5 | 268.9 | 247.2 |  |
+| read_cell_dip_hot | mV | 3.223 | 2.268 | 4.791 | 0.4736 | 6.043 |  |
+| read_cell_dip_cold | mV | 16.62 | 12.07 | 21.02 | 19.6 | 15.81 |  |
+| split_hot | mV | 590.1 | 332.5 | 745.6 | 750.8 | 491.8 |  |
+| split_cold | mV | 1008 | 768.9 | 1295 | 1535 | 829.7 |  |
+| offset_sigma_hot_tt | mV | 37.65 |  |  |  |  |  |
+| offset_sigma_hot_ss_cold | mV |  | 34.48 |  |  |  |  |
+| offset_sigma_hot_ff_hot | mV |  |  | 39.69 |  |  |  |
+| offset_sigma_hot_sf_cold | mV |  |  |  | 33.13 |  |  |
+| offset_sigma_hot_fs_hot | mV |  |  |  |  | 36.73 |  |
+| offset_sigma_cold_tt | mV | 40.5 |  |  |  |  |  |
+| offset_sigma_cold_ss_cold | mV |  | 35.68 |  |  |  |  |
+| offset_sigma_cold_ff_hot | mV |  |  | 44.09 |  |  |  |
+| offset_sigma_cold_sf_cold | mV |  |  |  | 42.75 |  |  |
+| offset_sigma_cold_fs_hot | mV |  |  |  |  | 42.93 |  |
+| precharge_lead_hot | ns | 0.2997 | 0.4501 | 0.2279 | 0.1644 | 0.2248 |  |
+| precharge_lead_cold | ns | 0.3299 | 0.5049 | 0.2451 | 0.2828 | 0.2855 |  |
 | snm_every_sample_sf_cold | mV |  |  |  | 204.3 to 243.1 (200 samples) |  |  |
 
 ## Where a read's energy goes
 
 Each block group was given its own supply in a second top netlist (`make energy-breakdown`, outside CI, on commit
-65a7b97 at tt, hot subarray extracted, every other block schematic). Per read, in fJ:
+8292676 at tt, hot subarray extracted, every other block schematic). Per read, in fJ:
 
 | Block group | Hot read | Cold read |
 |---|---:|---:|
-| Sequencer (VDD) | 312 | 284 |
-| Timing (VDD) | 565 | 567 |
-| Decoder (VDD) | 237 | 199 |
-| Output multiplexers and Q loads (VDD) | 961 | 961 |
-| Hot subarray, cells and wordline (VDDH, VDDW) | 101 | 0 |
-| Bitlines and precharge (region pin) | 209 | 652 |
-| Sense amplifiers (region pin) | 664 | 1286 |
-| Region control: sense timer, sense enable and precharge lines (region pin) | 315 | 504 |
-| Cold wordline drivers (VDDC) | 0 | 73 |
-| All pins | 3368 | 4528 |
+| Sequencer (VDD) | 312 | 285 |
+| Timing (VDD) | 346 | 341 |
+| Decoder (VDD) | 251 | 196 |
+| Output multiplexers and Q loads (VDD) | 926 | 929 |
+| Hot subarray, cells and wordline (VDDH, VDDW) | 112 | 0 |
+| Bitlines and precharge (region pin) | 192 | 606 |
+| Sense amplifiers (region pin) | 435 | 810 |
+| Region control: sense timer, sense enable and precharge lines (region pin) | 252 | 424 |
+| Cold wordline drivers (VDDC) | 0 | 72 |
+| All pins | 2829 | 3665 |
 
-The sense amplifiers are the largest part of an array read in both regions, ahead of the bitlines, so they are the
-group to cut next. Of the periphery, the output multiplexer with its 10 fF loads and the timing block cost most. The
-energy breakdown note has the writes and the method.
+The sense amplifiers are still the largest part of an array read in both regions, ahead of the bitlines, even at
+about half their first width. Of the periphery, the output multiplexer with its 10 fF loads costs most, and Q's
+own load is about a third of it. The energy breakdown note has the writes and the method.
 
 ## Standby
 
 With CE low and the clock running at 50 MHz, the macro draws the currents below (`make standby`, outside CI, on
-commit 65a7b97 with its standby deck added; averaged over four idle cycles, hot subarray extracted, every other block
-schematic). Most of it is the clock's own load in the sequencer and the timing block on VDD. The arrays leak little
-at tt; at ff_hot the cold array's 192 cells draw 2.3 uA, and the hot region's 64 cells 0.6 uA.
+commit 8292676; averaged over four idle cycles, hot subarray extracted, every other block schematic). Most of it is
+the clock's own load in the sequencer and the timing block on VDD. The arrays leak little at tt; at ff_hot the cold
+array's 192 cells draw 2.1 uA, and the hot region's 64 cells 0.55 uA.
 
 | Corner | VDD (uA) | VDDC (uA) | VDDH (uA) | VDDW (uA) | Hot region share | Cold region share | Energy of one 20 ns idle cycle |
 |---|---:|---:|---:|---:|---:|---:|---:|
-| tt | 12.70 | 0.043 | 0.022 | 0.002 | 0.15% | 0.34% | 459 fJ |
-| ff_hot | 16.48 | 2.339 | 0.581 | 0.028 | 2.4% | 12.1% | 763 fJ |
+| tt | 8.743 | 0.032 | 0.013 | 0.002 | 0.13% | 0.37% | 316 fJ |
+| ff_hot | 11.785 | 2.115 | 0.547 | 0.028 | 3.0% | 14.8% | 568 fJ |
 
 Every access energy in this datasheet is the energy of its whole 20 ns cycle, so it already holds that cycle's
-leakage. Against a hot read of 3368 fJ and a cold read of 4528 fJ from all pins at tt, an idle cycle costs 459 fJ,
-and from the array pins alone the idle hot region costs 0.7 fJ a cycle against a hot read's 1290 fJ.
+leakage. Against a hot read of 2830 fJ and a cold read of 3655 fJ from all pins at tt (`read_energy` in the CI run
+named above), an idle cycle costs 316 fJ, and from the array pins alone the idle hot region costs 0.4 fJ a cycle
+against a hot read's 991 fJ.
 
 ## Model and logic
 
@@ -248,26 +252,28 @@ drawn cells share diffusion); it was not traced further.
 ## Corner crossings
 
 Each block's shortest bench was run once, outside CI, at four crossings of process, temperature and the two
-supplies that the signed-off corners leave out (`make crossings`, with the subarray extracted): sf at 70 C, fs at
-0 C, ss with 1.62 V and VDDH 1.47 V, and ff at 0 C with 1.62 V and 1.47 V. Every run gave its figures and every figure
-met its tightest row, Q held between reads at all four, and no macro run needed an operating point; the corner
-crossings note has the table. Hot minus cold is at most 0.206 ns there (fs, 0 C), and the least hot split at SAE
-399 mV (ff, 0 C, 1.62 V). `read_access` ran on commit 684dce0 and the other benches on 65a7b97, which carry the
-circuits of the CI run above. The design has no kit resistors or capacitors, so the crossing of passives against
+supplies that the signed-off corners leave out (`make crossings`, with the subarray extracted, on commit 8292676):
+sf at 70 C, fs at 0 C, ss with 1.62 V and VDDH 1.47 V, and ff at 0 C with 1.62 V and 1.47 V. Every run gave its
+figures and every figure met its tightest row, Q held between reads at all four, and no macro run needed an
+operating point; the corner crossings note has the table. Hot minus cold is at most 0.213 ns there (fs, 0 C), the
+least hot split at SAE 267 mV (ff, 0 C, 1.62 V), 78 mV above five offset sigmas, and the highest wordline 29.3 mV
+above its rail (sf, 70 C). The design has no kit resistors or capacitors, so the crossing of passives against
 transistors does not apply.
 
 ## Plots
 
 The plots below were drawn by `scripts/plot_datasheet.py` (`make plots`) from the run folders of the CI run on
-1a5f851 and from the energy breakdown run on 65a7b97. The hot subarray is extracted in the macro runs.
+8292676 and from the energy breakdown run on the same commit. The hot subarray is extracted in the macro runs.
 
 ![Hot write, hot read and cold read at tt](read_tt.png)
 
-Cycles 9, 10 and 8 of `read_access` at tt, counted from 1. On the hot write the wordline rises to VDDW (1.8 V) and
-stays up until after WLEN falls; on the hot read it stays at VDDH (1.4 V). As the written row opens, both bitlines
-dip for about 0.3 ns and the keeper lifts the high one back to its rail. On reads the bitline that stays high is
-kicked down when SAE fires and is restored by the keeper and the next precharge. Note the bump on each wordline as
-it falls, about 0.1 V above its rail on the hot read. It comes from the driver and is not yet cured.
+Cycles 9, 10 and 8 of `read_access` at tt, counted from 1. On the hot write the driven bitline is low before the
+wordline rises to VDDW (1.8 V), so the other bitline stays at its rail, and the wordline stays up until after WLEN
+falls. On the hot read it stays at VDDH (1.4 V). On reads the bitline that stays high is kicked down when SAE fires
+and is restored by the keeper and the next precharge. Each wordline falls without a bump above its rail, and the
+hot one dips 0.06 to 0.10 V below 0 V just before it rises, as the driver's gates fall. Note also that the hot
+bitlines rise 0.07 to 0.11 V above VDDH in the first 0.9 ns after the clock falls, before the wordline rises. That
+step was read in the waveforms of this run and has not been traced to its cause.
 
 ![Hot cell butterflies and write ramps with their spreads](hot_cell_sf_cold_fs_hot.png)
 

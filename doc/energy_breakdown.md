@@ -9,44 +9,44 @@ Energy in fJ per access at tt (tt devices, 1.8 V, VDDH 1.4 V, 27 C), averaged ov
 
 | Block group | Pin | Hot read | Cold read | Hot write | Cold write |
 |---|---|---:|---:|---:|---:|
-| Sequencer | VDD | 312 | 284 | 947 | 943 |
-| Timing | VDD | 347 | 341 | 810 | 811 |
-| Decoder | VDD | 238 | 199 | 251 | 199 |
-| Write drivers, both regions | VDD | 2 | 1 | 601 | 594 |
-| Output multiplexers and Q loads | VDD | 932 | 927 | 0 | 0 |
-| Hot subarray on VDDH: cells and read wordline | VDDH | 102 | 0 | 91 | 0 |
-| Hot subarray on VDDW: write wordline, rail switch | VDDW | -1 | 0 | 159 | 0 |
+| Sequencer | VDD | 312 | 285 | 948 | 943 |
+| Timing | VDD | 346 | 341 | 810 | 811 |
+| Decoder | VDD | 251 | 196 | 264 | 197 |
+| Write drivers, both regions | VDD | 2 | 1 | 602 | 592 |
+| Output multiplexers and Q loads | VDD | 926 | 929 | 0 | 0 |
+| Hot subarray on VDDH: cells and read wordline | VDDH | 113 | 0 | 92 | 0 |
+| Hot subarray on VDDW: write wordline, rail switch | VDDW | -1 | 0 | 217 | 0 |
 | Hot bitlines and precharge | VDDH | 192 | 0 | 360 | 0 |
 | Hot sense amplifiers | VDDH | 435 | 1 | 0 | 0 |
 | Hot region control | VDDH | 252 | 0 | 76 | 0 |
-| Cold wordline drivers | VDDC | 0 | 73 | 0 | 73 |
-| Cold cells | VDDC | 0 | 0 | 0 | 135 |
-| Cold bitlines and precharge | VDDC | 0 | 608 | 0 | 811 |
-| Cold sense amplifiers | VDDC | 0 | 809 | 2 | 1 |
+| Cold wordline drivers | VDDC | 0 | 72 | 0 | 72 |
+| Cold cells | VDDC | 0 | 0 | 0 | 134 |
+| Cold bitlines and precharge | VDDC | 0 | 606 | 0 | 812 |
+| Cold sense amplifiers | VDDC | 0 | 810 | 2 | 1 |
 | Cold region control | VDDC | 0 | 424 | 0 | 133 |
-| VDD | | **1830** | **1752** | **2609** | **2547** |
-| VDDH | | **981** | **1** | **528** | **0** |
-| VDDW | | **-1** | **0** | **159** | **0** |
-| VDDC | | **1** | **1913** | **1** | **1154** |
-| Hot array pins (VDDH and VDDW) | | **980** | **1** | **687** | **0** |
-| Cold array pin (VDDC) | | **1** | **1913** | **1** | **1154** |
-| All pins | | **2812** | **3666** | **3297** | **3701** |
+| VDD | | **1837** | **1752** | **2624** | **2544** |
+| VDDH | | **992** | **0** | **528** | **0** |
+| VDDW | | **-1** | **0** | **217** | **0** |
+| VDDC | | **1** | **1913** | **1** | **1153** |
+| Hot array pins (VDDH and VDDW) | | **991** | **1** | **745** | **0** |
+| Cold array pin (VDDC) | | **1** | **1913** | **1** | **1153** |
+| All pins | | **2829** | **3665** | **3370** | **3697** |
 
-The hot-to-cold read energy ratio is 0.512 from the array pins and 0.767 from all pins. The run read back every word without a wrong bit.
+The hot-to-cold read energy ratio is 0.518 from the array pins and 0.772 from all pins. The run read back every word without a wrong bit.
 
 The same reads in the `read_energy` bench of the same run, on the unsplit top:
 
 | Energy per read | Breakdown | read_energy | Difference |
 |---|---:|---:|---:|
-| Hot read, hot array pins | 980.4 fJ | 980.4 fJ | -0.00% |
-| Cold read, cold array pin | 1913.4 fJ | 1913.3 fJ | +0.00% |
-| Hot read, all pins | 2811.5 fJ | 2811.6 fJ | -0.00% |
-| Cold read, all pins | 3666.3 fJ | 3652.0 fJ | +0.39% |
+| Hot read, hot array pins | 990.9 fJ | 991.0 fJ | -0.02% |
+| Cold read, cold array pin | 1912.6 fJ | 1912.1 fJ | +0.03% |
+| Hot read, all pins | 2828.9 fJ | 2829.6 fJ | -0.02% |
+| Cold read, all pins | 3665.3 fJ | 3654.7 fJ | +0.29% |
 
-The cold read from all pins differs by 14.3 fJ. The last read of `read_energy` ends its run, so no next address is set up inside it, while here one more read follows it. The address inputs reach only the sequencer, which pays for that setup in the last measured cycle.
+The cold read from all pins differs by 10.6 fJ. The last read of `read_energy` ends its run, so no next address is set up inside it, while here one more read follows it. The address inputs reach only the sequencer, which pays for that setup in the last measured cycle.
 
 ## How it was run
 
-`make energy-breakdown` at commit aa0e588, which runs `signoff sim signoff/quesp.toml energy_breakdown read_energy --corner tt -j 1` into `build/energy_breakdown` and then this page's generator. The deck integrates with Gear at trtol 3, as `read_energy` does.
+`make energy-breakdown` at commit 8292676, which runs `signoff sim signoff/quesp.toml energy_breakdown read_energy --corner tt -j 1` into `build/energy_breakdown` and then this page's generator. The deck integrates with Gear at trtol 3, as `read_energy` does.
 
 The bench is kept out of CI. It is one more full-macro run, of 25 cycles against the 12 of `read_energy`, and no row of the specification reads it.

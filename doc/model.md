@@ -117,7 +117,7 @@ region, as `read_energy` takes them. The model replays the same write and read, 
 
 ## Results
 
-The figures below come from the `model` bench in the CI run on commit 1a5f851 (2026-12-25), one run a corner. Model
+The figures below come from the `model` bench in the CI run on commit 8292676 (2026-12-25), one run a corner. Model
 figures come from the model, whose parameters were characterised on the slice (schematics with the hot subarray's
 extracted wiring). The transistor figures come from the macro deck, with the hot subarray extracted and the rest
 schematic, started from its stored state with no operating point. Every row that the bench feeds was met at every
@@ -125,18 +125,18 @@ corner.
 
 | Corner | Model hot (ns) | Transistor hot (ns) | Error | Model cold (ns) | Sense margin, hot and cold (ns) | Run time in CI (s) |
 |---|---|---|---|---|---|---|
-| tt | 1.233 | 1.229 | 0.25% | 1.256 | 0.057, 0.050 | 300 |
-| ss_cold | 1.868 | 1.851 | 0.93% | 1.903 | 0.055, 0.052 | 195 |
-| ff_hot | 0.917 | 0.913 | 0.37% | 0.933 | 0.053, 0.053 | 190 |
-| sf_cold | 1.233 | 1.234 | 0.10% | 1.067 | 0.089, 0.073 | 206 |
-| fs_hot | 1.211 | 1.200 | 0.92% | 1.101 | 0.064, 0.043 | 195 |
+| tt | 1.252 | 1.245 | 0.54% | 1.282 | 0.047, 0.055 | 169 |
+| ss_cold | 1.895 | 1.879 | 0.83% | 1.938 | 0.035, 0.057 | 118 |
+| ff_hot | 0.924 | 0.923 | 0.12% | 0.954 | 0.042, 0.058 | 123 |
+| sf_cold | 1.245 | 1.238 | 0.60% | 1.089 | 0.078, 0.075 | 128 |
+| fs_hot | 1.244 | 1.234 | 0.75% | 1.127 | 0.051, 0.047 | 115 |
 
 When the macro decks still solved an operating point, the transistor reads gave 1.234, 1.856, 0.916, 1.240 and
 1.207 ns (errors 0.14% to 0.66%, commit 47182dc). The transistor read here is the one hot read of the bench's own
-sequence, the second cycle of the run. `read_access` takes the worst of five hot reads and gives more (1.296 ns at
+sequence, the second cycle of the run. `read_access` takes the worst of five hot reads and gives more (1.311 ns at
 tt in the same CI run), so the two are not the same figure. At tt the model's read energies from the array pins
-were 1307 fJ (hot) and 2533 fJ (cold), against 1268 fJ and 2490 fJ from the steady reads of the transistor run, 3.0%
-and 1.7% apart (`read_energy` gave 1290 fJ and 2515 fJ in that CI run).
+were 1010 fJ (hot) and 1932 fJ (cold), against 974 fJ and 1881 fJ from the steady reads of the transistor run, 3.7%
+and 2.7% apart (`read_energy` gave 991 fJ and 1912 fJ in that CI run).
 
 The run times are wall times with seven jobs sharing the machine. The transistor run takes most of each: it is five
 cycles at tt and two at the other corners.
@@ -153,11 +153,11 @@ cold-only energy less the hybrid one, over the cold-only energy.
 
 | Energy of the trace, tt | Hybrid | Cold only | Saved |
 |---|---|---|---|
-| Array pins | 1436.9 pJ | 2239.8 pJ | 35.8% |
-| All pins | 3798.7 pJ | 4618.1 pJ | 17.7% |
+| Array pins | 1107.9 pJ | 1684.6 pJ | 34.2% |
+| All pins | 3323.6 pJ | 3902.2 pJ | 14.8% |
 
-These figures come from the model, characterised by the `make model-trace` run on commit 74fcb6b (2026-12-25),
-which took 370 s of CPU. The all-pins saving is smaller because the sequencer, the decoder, the timing block, the
+These figures come from the model, characterised by the `make model-trace` run on commit 8292676 (2026-12-25).
+The all-pins saving is smaller because the sequencer, the decoder, the timing block, the
 output multiplexers and the Q loads cost the same in both regions. That paper's 22 to 51% (Table 1) includes
 leakage over whole programs and a 0.7 V hot region, so the two are not directly comparable.
 

@@ -137,3 +137,8 @@ The largest parts are the five remaining `read_access` runs and the raised-rail 
 (about 400 s), `sa_offset` (about 370 s) and the march (about 250 s). That is a
 little over half of the third that a 25-minute run on eight cores needs. The cell samples (`snm_hot`, `wm_hot`, about 21 minutes of CPU) are mostly
 ngspice's set-up of the kit's models, once a sample, and did not change.
+
+The whole `.ci/run` on 8292676, which carries these changes and the smaller sense amplifiers, took 1185 s of wall
+time and 7704 s of CPU on eight cores, against 1746 s and 11,351 s on 1a5f851. That is a larger cut than the
+scaled estimate. The machines vary by a quarter or more from run to run, so part of the difference may be the
+machine and not the decks. The two-core figures are in the README's run time table.

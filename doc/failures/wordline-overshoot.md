@@ -87,9 +87,22 @@ at most 27 mV as the wordline falls and then recovers, and the low bitline sits 
 access and hot minus cold moved by at most 2 ps and 5 ps against the figures in the datasheet (hot access less
 cold access). The hot rows now meet wordline_peak at every corner.
 
-One kick remains, so wordline_peak stays on the pending list. As a cold write starts, a cold wordline rises 26 to
-62 mV above VDDC (sf_cold worst), 0.3 ns after it reaches the rail. This kick was already there on 2ca69c8 (26 mV
-at fs_hot) and neither row-decoder change touches it. Both bitlines of each column dip as the row opens, and the
-keeper lifts the high ones back (case 16 of the design review), coupling through sixteen access devices into a
-wordline that the 3 um pull-up, slow at sf_cold, holds only weakly. Starting the write drivers ahead of the
-wordline would remove the dip at its cause. A wider pull-up would hold the wordline harder but load ROW_B more.
+The cold kick as a write starts had a second cause. Both bitlines of each column dipped as the row opened, and the
+keeper lifted the high ones back (case 16 of the design review), coupling through sixteen access devices into a
+wordline that the 3 um pull-up, slow at sf_cold, holds only weakly. It rose 26 to 62 mV above VDDC (sf_cold
+worst) on d67045a. The write enables now rise ahead of the wordline (the note on active power with only the read
+path cut), so the driven bitline is already low when the row opens and the far one no longer dips. With that change
+the cold peak is 21 to 29 mV (sf_cold worst), the hot read peak 7 to 10 mV and the hot write one 5 to 8 mV, so
+wordline_peak is met at every corner (`.ci/run` on 8292676, hot subarray extracted).
+
+## What it cost
+
+The pull-down's late release on the select edge is not free. In `hot_split` at ss_cold with VDDH at 1.47 V, the
+hot wordline now crosses half its rail 1.290 ns after the clock falls against 1.264 ns without ROW_OFF, and it
+stands at 1.21 V instead of 1.30 V when SAE fires 1.345 ns after the fall. The least hot split at SAE fell from
+577 mV (`signoff run` on 2fda4b9, its `hot_split` deck typed out again) to 307 mV (`.ci/run` on 8292676), both
+with the hot subarray extracted.
+The sense timer fires only about 80 ps after the wordline's half point there, so every picosecond of wordline
+delay shows in the split. The split rows still hold: the least hot split at SAE is 333 mV at ss_cold against five offset sigmas of
+172 mV there, in the same CI run. A faster ROW_OFF fall (a wider pull-down in its
+inverter) should win most of it back, and is not built.
