@@ -9,7 +9,7 @@ XNB ROW PB_B VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 p
 XPI ROW_B ROW VDD VDD sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds the driver off
 XNI ROW_B ROW VSS VSS sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ fast fall starts the wordline, into a 16 um hot driver gate
 XPO ROW_OFF ROW VDD VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ fast rise into the 1 um pull-down gate only; wider loads ROW and slows ROW_B
-XNO ROW_OFF ROW VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, the pull-down is off by the time the pull-up turns on
+XNO ROW_OFF ROW VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, keeps the NOR output light; ROW_OFF falls up to 28 ps after ROW_B, so the two devices fight briefly as the row opens
 .ends
 
 * Cold rows turn their driver off through a slow ROW_B edge. A fast edge couples through the driver's

@@ -3,8 +3,8 @@
 
 * clocked tail and input pair
 XMtail TAIL SAE VSS VSS sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as wide as the pair, so the tail leaves the pair most of the headroom
-XMin_bl X_BL BL TAIL VSS sky130_fd_pr__nfet_01v8 w=1.0 l=0.40 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 0.4 um2 of gate, offset sigma up to 44 mV against a 748 mV least split
-XMin_blb X_BLB BLB TAIL VSS sky130_fd_pr__nfet_01v8 w=1.0 l=0.40 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 0.4 um2 of gate, offset sigma up to 44 mV against a 748 mV least split
+XMin_bl X_BL BL TAIL VSS sky130_fd_pr__nfet_01v8 w=1.0 l=0.40 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 0.4 um2 of gate, offset sigma up to 44 mV against a 769 mV least split
+XMin_blb X_BLB BLB TAIL VSS sky130_fd_pr__nfet_01v8 w=1.0 l=0.40 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 0.4 um2 of gate, offset sigma up to 44 mV against a 769 mV least split
 
 * cross-coupled latch
 XMn_bl OUT_BL OUT_BLB X_BL VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.30 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ long, its mismatch is the second offset term

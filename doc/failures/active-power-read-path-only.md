@@ -44,6 +44,6 @@ wordline enable did, and the hold chain still ends them three delay stages after
 947f1d2 (the same netlists as 14c25c5) PRE_B is up 0.51 ns (cold) and 0.58 ns (hot) after the clock fall, and the
 driven bitline crosses half its rail at 0.84 and 0.82 ns, 8 ps and 35 to 40 ps ahead of the wordline. The far
 bitline still dips, to 1.43 V cold and 0.67 V hot at tt and to 1.46 V and 0.49 V at sf_cold, where it used to
-reach 0.3 V and 0 V, because the lead is short. Starting the write enables from
-PHASE would give about two more gates of lead and still leave the precharge off first. The hot read energy figure
+reach 0.3 V and 0 V, because the driver starts only a few gates ahead of the wordline. Starting the write
+enables from PHASE would give it about two more gates and still leave the precharge off first. The hot read energy figure
 in the table is from `read_energy` at tt on 947f1d2.
