@@ -22,7 +22,7 @@ which CI prints, so the design is not signed off while that list has rows.
       |        |          |               |               |
  predecoder    |       timing (VDD) --WLEN--> predecoder   |
  row_decoder   |     PRE_REQ_H/C GO_H/C WEN_H/C            |
-   |  ROW_B[3:0]        |                 |                |
+   |  ROW_B/ROW_OFF[3:0]|                 |                |
    |   +-----------------------------+    |                |
    |   | hot_subarray (VDDH, VDDW)   |<-- RAIL_W           |
    |   |  hot_rail_switch -> VWL     |                     |
@@ -40,7 +40,7 @@ which CI prints, so the design is not signed off while that list has rows.
 
 ## Results
 
-Every figure below comes from the run of `.ci/run` on a clean clone of commit 1a5f851 on 2026-12-25
+Every figure below comes from the run of `.ci/run` on a clean clone of commit 8292676 on 2026-12-25 on eight cores
 (`signoff run signoff/quesp.toml -j 7`), which ended SIGNOFF PASS on both configurations. The macro benches simulate the extracted hot subarray
 and the schematic of every other block, starting from a stored state with no operating point; the block and cell
 benches simulate schematics; the model bench
@@ -50,25 +50,28 @@ has every figure at every corner, and the corner crossings note the four crossin
 
 | Figure | Limit | Worst | Where |
 |---|---|---|---|
-| Hot read access, clock fall to Q at 10 fF | at most 4 ns (project row 2.5 ns, stretch 3 ns) | 1.954 ns | ss_cold |
-| Cold read access | at most 4 ns (project row 2.5 ns) | 1.875 ns | ss_cold |
-| Hot access less cold access | at most 0.3 ns | 0.245 ns | sf_cold |
+| Hot read access, clock fall to Q at 10 fF | at most 4 ns (project row 2.5 ns, stretch 3 ns) | 1.981 ns | ss_cold |
+| Cold read access | at most 4 ns (project row 2.5 ns) | 1.906 ns | ss_cold |
+| Hot access less cold access | at most 0.3 ns | 0.234 ns | sf_cold |
 | Wrong bits, read_access (both regions, both values) | 0 | 0 | every corner |
 | Wrong bits, march over all sixteen words | 0 | 0 | tt |
 | Q crossing half the supply between reads (project row) | 0 | 0 | every corner |
 | Hot cell read SNM at 1.33 V, mean less 5 sigma of 200 samples | at least 80 mV | 194.8 mV | sf_cold |
 | Hot cell write trip at 1.62 V wordline and 1.47 V rail, mean less 5 sigma of 200 samples | at least 200 mV | 559.3 mV | fs_hot |
-| Hot-to-cold read energy, array pins | at most 0.6 | 0.513 | tt |
-| Hot-to-cold read energy, all supplies | stretch, at most 0.8 | 0.746 | tt |
-| Active power at 50 MHz, sequencer included | at most 200 uW | 197.3 uW | tt |
-| Real-number model against transistors, hot access | at most 10% | 0.93% | ss_cold |
-| Model read energy against the transistor run, hot and cold (project row) | at most 10% | 3.0% | tt |
-| Least bitline split at SAE, hot and cold | at least 100 mV and five offset sigmas (project rows) | 395 mV and 523 mV | ss_cold |
-| Bitline below VSS in an access | at most 100 mV (project row) | 59.2 mV | tt |
-| VWL above VDDW | at most 50 mV (project row) | 43.7 mV | fs_hot |
-| WLEN low ahead of the next rising edge | at least 2 ns (project row) | 5.14 ns | ss_cold |
+| Hot-to-cold read energy, array pins | at most 0.6 | 0.518 | tt |
+| Hot-to-cold read energy, all supplies | stretch, at most 0.8 | 0.774 | tt |
+| Hot read energy from the hot array pins (project row) | at most 1000 fJ | 991.0 fJ | tt |
+| Active power at 50 MHz, sequencer included | at most 200 uW (project row 180 uW) | 172.5 uW | tt |
+| Real-number model against transistors, hot access | at most 10% | 0.83% | ss_cold |
+| Model read energy against the transistor run, hot and cold (project row) | at most 10% | 3.7% | tt |
+| Least bitline split at SAE, hot and cold | at least 100 mV and five offset sigmas (project rows) | 332.5 mV and 768.9 mV | ss_cold |
+| Least hot split at SAE with VDDH at 1.47 V (project row) | at least 100 mV | 306.7 mV | ss_cold |
+| Every wordline above its rail (project row) | at most 30 mV | 28.8 mV | sf_cold |
+| Bitline below VSS in an access | at most 100 mV (project row) | 64.7 mV | tt |
+| VWL above VDDW | at most 50 mV (project row) | 12.6 mV | ss_cold |
+| WLEN low ahead of the next rising edge | at least 2 ns (project row) | 5.01 ns | ss_cold |
 | Reset in a hot write: bits changed in other words | 0 (project row) | 0 | ff_hot |
-| Current into VDDW in a legal power-up | at most 100 uA (project row) | 14.6 uA | ss_cold |
+| Current into VDDW in a legal power-up | at most 100 uA (project row) | 13.0 uA | ss_cold |
 | Current into VDDW with VDDH first (outside the supply rule) | stretch, printed | 25.2 mA | ff_hot |
 | Logic bench failures (model with the sequencer's RTL) | 0 | 0 | |
 | Unknown outputs after reset, RTL and netlist in Icarus | 0 | 0 | |
@@ -115,7 +118,7 @@ sequencer's flow), and `signoff`. Two commands do the rest:
 | `make` | Types out the arrays, the top netlist and the macro decks, synthesises the sequencer to kit cells and writes its SPICE view, draws the hot subarray, then runs one read at tt |
 | `make test` | Checks that the generated views are current, runs the pytest suite, and runs `signoff run` on `signoff/hot_subarray.toml` and `signoff/quesp.toml`, every bench and corner |
 | `make logic-bench`, `make logic-reset`, `make logic-flow` | Run the sequencer's model bench, its reset test and its stock OpenROAD flow on their own, as signoff does |
-| `make crossings` | Runs each block's shortest bench at the four corner crossings, outside CI, and writes the corner crossings note (50 minutes on three cores on 2026-12-24) |
+| `make crossings` | Runs each block's shortest bench at the four corner crossings, outside CI, and writes the corner crossings note (18 minutes with three jobs on 2026-12-25) |
 | `make standby` | Holds the macro idle with the clock running at tt and ff_hot, outside CI, and prints each supply pin's current (the datasheet's standby table) |
 | `make model-trace` | Runs the model bench at tt, then replays a seeded 1000-access trace through the model against a cold-only macro, outside CI (`doc/model.md`) |
 
@@ -123,27 +126,28 @@ sequencer's flow), and `signoff`. Two commands do the rest:
 
 ## Run time
 
-The last whole `.ci/run` on the 8-core, 24 GB machine (on 1a5f851) took 1746 s of wall time and 11351 s of CPU:
-1582 s for the macro configuration's rows and 155 s for its three faults, the drawn block beside it. On two cores
-(`taskset -c 0,1`, two macro jobs) the same commit took 5779 s (96.3 minutes) of wall time and 11360 s of CPU, and ended SIGNOFF PASS on both configurations. The macro decks start from a stored state
-with no operating point; before that, the tt runs spent up to a third of their time in gmin stepping (the macro
-operating point failure note). The macro runs are the bulk of the CPU: a `read_access` run takes 530 to 600 s with
-seven jobs sharing the machine, the march 870 s, and the five model runs 190 to 300 s each, most of it their
-transistor read. The OpenROAD flow takes about 76 s, the logic bench and reset test under a second. The 2000 cell
-samples and 1000 offset samples take about 47 minutes of CPU together. One full-macro ngspice run peaks at
-2.9 GiB, so `.ci/run` gives the macro as many jobs as the free memory allows at 3.2 GiB each, and no more than the
-cores.
+| Machine | Commit | Wall time | CPU time | Macro jobs | Verdict |
+|---|---|---|---|---|---|
+| 8 cores, 24 GB | 8292676 | 1185 s (19.8 minutes) | 7704 s | 7 | SIGNOFF PASS on both configurations |
+| 2 cores (`taskset -c 0,1`) | 8292676 | 3820 s (63.7 minutes) | 7467 s | 2 | SIGNOFF PASS on both configurations |
 
-The same runs are not equally fast from one CI run to the next on these machines. An 8-core run on ee92d0a, whose
-decks differ only in the supplies' starting levels and two fewer `read_access` cycles, took 1249 s, and every bench
-in it took 26 to 35% less time than in the run on 1a5f851, the cell samples too, whose decks did not change. The
-25-minute aim for eight cores is therefore met in one run and missed in the other. A two-core run on 4acd5f1, with
-other simulations on three more cores beside it, took 5112 s.
+Both are whole `.ci/run` calls on clean clones with an empty HOME, as printed by the script itself. The
+two-core run had the corner crossings, the energy breakdown, the standby and the model trace runs on the other six
+cores of the machine beside it, which share its memory bandwidth but none of its cores.
 
-Since that run the raised-rail split row has its own four-cycle bench in place of a whole `read_access` run, the
-offset search takes seven bisection steps over a wider bracket for the smaller amplifiers, and the macro and model decks run with device bypass. The simulation cost
-note (`doc/simulation_cost.md`) gives each bench's CPU time before and after, one bench at one corner at a time, and
-what each change moved.
+The macro runs are the bulk of the CPU. In the 8-core run a `read_access` run took 340 to 376 s with seven jobs
+sharing the machine, the march 533 s, `reset_mid_write` 319 s and the five model runs 653 s together. The 2000 cell
+samples took 1104 s and the 1000 offset samples 1179 s. The OpenROAD flow takes about 60 s, the logic bench and
+reset test under a second. One full-macro ngspice run peaks at 2.9 GiB, so `.ci/run` gives the macro as many jobs
+as the free memory allows at 3.2 GiB each, and no more than the cores.
+
+The macro decks start from a stored state with no operating point (the macro operating point failure note). Since
+the run on 1a5f851 (1746 s on eight cores, 5779 s on two, 11,360 s of CPU) the raised-rail split row has its own
+four-cycle bench in place of a whole `read_access` run, the offset search takes seven bisection steps, and the
+macro and model decks run with device bypass. The simulation cost note (`doc/simulation_cost.md`) gives each
+bench's CPU time before and after, one bench at one corner at a time, and what each change moved. The same runs
+are not equally fast from one CI run to the next on these machines: an 8-core run on ee92d0a took 1249 s where the
+next, on 1a5f851, took 1746 s, with every bench 26 to 35% slower, the unchanged cell samples too.
 
 ## Layout of the repository
 
@@ -161,8 +165,7 @@ what each change moved.
 | `tb/` | Icarus testbenches: the sequencer's own, the logic bench, the reset test and the model's replay bench |
 | `doc/` | Datasheet, hot subarray layout, the model, the sequencer's benches and flow, design review table, and notes on design failures in `doc/failures/` |
 
-The 8T hot cell that the specification announces is not designed yet. It stands in `signoff/pending` with two
-project rows not built yet, active power at most 180 uW and a hot read at most 1000 fJ from the hot array pins. The
-project row wordline_peak, every wordline within 30 mV of its rail, is built but not met. The hot wordlines stay
-within 11 mV of their rail, but a cold write at sf_cold lifts its wordline 62 mV above VDDC as it starts (the
-wordline overshoot note).
+The 8T hot cell that the specification announces is not designed yet, and it is the one item of `signoff/pending`.
+Every other row of the specification and of the project is met. Five stretch rows stay printed and missed: the
+reverse power-up's current and wordline, the sense amplifiers' kick on the high bitline in each region, and
+reset_known_inputs, a listed case of the sequencer's reset test.
