@@ -89,8 +89,9 @@ READ_ACCESS = [
 ]
 
 # The first four cycles of READ_ACCESS: a hot read after a hot write, then a hot read of the complement after it.
-# At ss_cold with VDDH at 1.47 V the second read has the least hot split of the whole sequence, so this short run
-# gives that corner's figure. Its deck starts from READ_ACCESS's stored words.
+# At ss_cold with VDDH at 1.47 V the second read had the least hot split of the whole sequence on the circuits it
+# was chosen on. On later circuits a read near the end of READ_ACCESS came out about 2 mV lower there (the
+# simulation cost note). Its deck starts from READ_ACCESS's stored words.
 HOT_SPLIT = READ_ACCESS[:4]
 
 

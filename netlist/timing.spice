@@ -45,8 +45,8 @@ XE1 SENSED_H SENSED_C WDONE DONE_B VDD VSS gate_nor3_sense
 XL1 START ACC DONE_B WLEN_B VDD VSS gate_nand3
 XL2 WLEN_B WLEN VDD VSS gate_inv4
 
-* Write enables rise with PHASE_D, a few gates ahead of the wordline, so the driven bitline is low
-* before the cell opens and the cell never pulls its far bitline down. They fall three delay stages
+* Write enables rise with PHASE_D, a few gates ahead of the wordline, so the driven bitline is mostly
+* low before the cell opens and the cell pulls its far bitline down far less. They fall three delay stages
 * after the wordline enable, so that the write drivers hold the low bitline until the wordline is
 * down (it falls 0.5 to 1.0 ns after WLEN). The hold chain runs on writes only.
 XH PHASE_D WR DONE_B WRITE_B VDD VSS gate_nand3

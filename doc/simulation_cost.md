@@ -47,7 +47,11 @@ run (trtol 1, no bypass).
 
 The short run gives exactly the figures of the full run's first four cycles (split 408.54 mV, both hot accesses and
 the wordline, rail and bitline figures to the last digit). At tt the same two reads after a read are 0.3 mV apart,
-with cycle 13 the lower one, so the order between them can change from corner to corner. A test checks that the
+with cycle 13 the lower one, so the order between them can change from corner to corner. It did change with
+the later circuits. On 8292676 `hot_split` gives 306.7 mV at that corner in CI, while the whole `read_access`
+sequence at the same settings, run by `make crossings`, gives 304.8 mV. The row's figure is therefore 1.9 mV
+above the least split of the whole sequence, against its 100 mV limit. Taking that read into the short bench, or
+choosing its cycles again, is not done yet. A test checks that the
 short deck is the start of `read_access` with the same stored words.
 
 `sa_offset` now finds each offset by six bisection steps over the same +-100 mV bracket, not eight. The printed
