@@ -18,6 +18,37 @@ NS = 1e-9
 SETTLE_NS = 0.5
 
 
+class Build:
+    """Names of the hot region's nets, which differ between the 6T and the 8T build."""
+
+    def __init__(self, eight_t=False):
+        self.eight_t = eight_t
+
+    def hot_wordline(self, row, write):
+        if not self.eight_t:
+            return f"x1.xhot.wl{row}"
+        return f"x1.xhot.{'wwl' if write else 'rwl'}{row}"
+
+    def hot_wordlines(self):
+        """Every hot wordline with the rail it is held to: (name, True if VDDW on hot writes only, write line)."""
+        if not self.eight_t:
+            return [(f"x1.xhot.wl{row}", False) for row in patterns.HOT_WORDS]
+        return ([(f"x1.xhot.rwl{row}", False) for row in patterns.HOT_WORDS] +
+                [(f"x1.xhot.wwl{row}", True) for row in patterns.HOT_WORDS])
+
+    def hot_bitlines(self, column):
+        if not self.eight_t:
+            return [f"x1.hbl{column}", f"x1.hblb{column}"]
+        return [f"x1.hrbl{column}", f"x1.hwbl{column}", f"x1.hwblb{column}"]
+
+    def hot_precharge(self, write):
+        return "x1.wpre_b_h" if self.eight_t and write else "x1.pre_b_h"
+
+
+SIX_T = Build()
+EIGHT_T = Build(eight_t=True)
+
+
 class Waves:
     def __init__(self, waves):
         self.waves = waves
@@ -103,20 +134,20 @@ def q_crossings_between_reads(waves, cycles, vdd):
     return count
 
 
-def wordline_name(cycle):
+def wordline_name(cycle, build=SIX_T):
     if cycle.hot:
-        return f"x1.xhot.wl{cycle.address}"
+        return build.hot_wordline(cycle.address, cycle.op == "write")
     return f"x1.cwl{cycle.address - len(patterns.HOT_WORDS)}"
 
 
-def wordline_levels(waves, cycles, vdd, vhot):
-    """Plateau of the selected hot wordline on hot writes and hot reads."""
+def wordline_levels(waves, cycles, vdd, vhot, build=SIX_T):
+    """Plateau of the selected hot wordline on hot writes and hot reads (the 8T build: WWL and RWL)."""
     write_drop, read_deviation = None, None
     for index, cycle in enumerate(cycles):
         if cycle.op == "idle" or not cycle.hot:
             continue
         fall = patterns.fall_ns(index) * NS
-        level = plateau(waves.time, waves[wordline_name(cycle)], fall, fall + patterns.PERIOD_NS / 2 * NS)
+        level = plateau(waves.time, waves[wordline_name(cycle, build)], fall, fall + patterns.PERIOD_NS / 2 * NS)
         if cycle.op == "write":
             drop = (vdd - level) * 1e3
             write_drop = drop if write_drop is None else max(write_drop, drop)
@@ -165,18 +196,18 @@ def wordline_kind(cycle):
     return "hot_write" if cycle.op == "write" else "hot_read"
 
 
-def wordline_peak(waves, cycles, vdd, vhot):
+def wordline_peak(waves, cycles, vdd, vhot, build=SIX_T):
     """Highest excursion of any wordline above its rail, in mV, overall and by the kind of access.
 
     Each access is watched from its clock fall to the next access's clock fall (or the end of the run), which
-    covers its wordline pulse and the fall after it. The hot wordlines are held to VDDW in a hot write and to
-    VDDH otherwise, the cold ones to VDDC.
+    covers its wordline pulse and the fall after it. The 6T hot wordlines are held to VDDW in a hot write and to
+    VDDH otherwise. The 8T read wordlines are held to VDDH and its write wordlines to VDDW in every access. The
+    cold ones are held to VDDC.
     """
     accesses = [index for index, cycle in enumerate(cycles) if cycle.op != "idle"]
     if not accesses:
         raise MeasureError("the sequence has no access")
     falls = [clock_fall(waves, index, vdd) for index in accesses]
-    hot_lines = [f"x1.xhot.wl{row}" for row in patterns.HOT_WORDS]
     cold_lines = [f"x1.cwl{row}" for row in range(COLD_ROWS)]
     peaks = {}
     for position, index in enumerate(accesses):
@@ -184,8 +215,10 @@ def wordline_peak(waves, cycles, vdd, vhot):
         start = falls[position]
         stop = falls[position + 1] if position + 1 < len(accesses) else waves.time[-1]
         window = (waves.time >= start) & (waves.time <= stop)
-        hot_rail = vdd if cycle.hot and cycle.op == "write" else vhot
-        highest = max(max(float(waves[line][window].max()) - hot_rail for line in hot_lines),
+        hot_write = cycle.hot and cycle.op == "write"
+        rails = [(line, vdd if write_line or (hot_write and not build.eight_t) else vhot)
+                 for line, write_line in build.hot_wordlines()]
+        highest = max(max(float(waves[line][window].max()) - rail for line, rail in rails),
                       max(float(waves[line][window].max()) - vdd for line in cold_lines))
         kind = wordline_kind(cycle)
         peaks[kind] = max(peaks.get(kind, highest), highest)
@@ -194,22 +227,25 @@ def wordline_peak(waves, cycles, vdd, vhot):
     return result
 
 
-def bitline_undershoot(waves, cycles, vdd):
+def bitline_undershoot(waves, cycles, vdd, build=SIX_T):
     """Deepest level below VSS of the accessed region's saved bitlines (columns 0 and 15), in mV.
 
-    Each access is watched from its clock fall to the next rising edge, when the precharge returns. A bitline
-    below VSS turns on the access devices of the unselected cells on it and forward-biases its junctions.
+    Each access is watched from its clock fall to the next cycle's clock fall (or the end of the run). The
+    precharge's gate edge at the rising edge pulls a low bitline below VSS before the precharge restores it, so
+    the window runs on past that edge. A bitline below VSS turns on the access devices of the unselected cells
+    on it and forward-biases its junctions.
     """
     deepest = None
     for index, cycle in enumerate(cycles):
         if cycle.op == "idle":
             continue
-        prefix = "h" if cycle.hot else "c"
         fall = clock_fall(waves, index, vdd)
         next_rise = next_clock_rise(waves, index, fall, vdd)
-        window = (waves.time >= fall) & (waves.time <= next_rise)
+        stop = min(next_rise + patterns.PERIOD_NS / 2 * NS, float(waves.time[-1]))
+        window = (waves.time >= fall) & (waves.time <= stop)
         for column in (0, 15):
-            for line in (f"x1.{prefix}bl{column}", f"x1.{prefix}blb{column}"):
+            lines = (build.hot_bitlines(column) if cycle.hot else [f"x1.cbl{column}", f"x1.cblb{column}"])
+            for line in lines:
                 value = -float(waves[line][window].min()) * 1e3
                 deepest = value if deepest is None else max(deepest, value)
     if deepest is None:
@@ -217,7 +253,7 @@ def bitline_undershoot(waves, cycles, vdd):
     return deepest
 
 
-def precharge_lead(waves, cycles, vdd, vhot):
+def precharge_lead(waves, cycles, vdd, vhot, build=SIX_T):
     """Least time from the precharge turning off (PRE_B at 50%) to the selected wordline at 50%, by region."""
     leads = {True: [], False: []}
     for index, cycle in enumerate(cycles):
@@ -226,10 +262,11 @@ def precharge_lead(waves, cycles, vdd, vhot):
         rail = vhot if cycle.hot else vdd
         fall = clock_fall(waves, index, vdd)
         stop = patterns.rise_ns(index + 1) * NS
-        line = waves["x1.pre_b_h" if cycle.hot else "x1.pre_b_c"]
+        write = cycle.op == "write"
+        line = waves[build.hot_precharge(write) if cycle.hot else "x1.pre_b_c"]
         released = first_crossing(waves.time, line, rail / 2, "rise", fall, stop)
-        level = vdd if cycle.hot and cycle.op == "write" else rail
-        raised = first_crossing(waves.time, waves[wordline_name(cycle)], level / 2, "rise", fall, stop)
+        level = vdd if cycle.hot and write else rail
+        raised = first_crossing(waves.time, waves[wordline_name(cycle, build)], level / 2, "rise", fall, stop)
         leads[cycle.hot].append((raised - released) / NS)
     if not leads[True] or not leads[False]:
         raise MeasureError("the sequence needs accesses in both regions")
@@ -253,6 +290,32 @@ def region_splits(waves, cycles, vdd, vhot):
             comp = value_at(waves.time, waves[f"x1.{prefix}blb{column}"], when)
             splits[region].append(abs(true - comp) * 1e3)
     return {region: min(values) for region, values in splits.items() if values}
+
+
+def read_bitline_margins(waves, cycles, vdd, vhot):
+    """Least margin of the 8T read bitlines against the sense stage's threshold at the sense enable's 50% point,
+    columns 0 and 15, in mV: (on a column that discharges, threshold less RBL; on a held one, RBL less threshold).
+
+    The threshold is the node vm_h, a copy of the sense stage's RBL inverter in the deck with its input tied to its
+    output, which tracks the corner and the rail."""
+    reads = patterns.expected_reads(cycles)
+    low, high = [], []
+    for index, word in reads.items():
+        cycle = cycles[index]
+        if not cycle.hot:
+            continue
+        fall = clock_fall(waves, index, vdd)
+        when = first_crossing(waves.time, waves["x1.sae_h"], vhot / 2, "rise", fall, patterns.rise_ns(index + 1) * NS)
+        threshold = value_at(waves.time, waves["vm_h"], when)
+        for column in (0, 15):
+            level = value_at(waves.time, waves[f"x1.hrbl{column}"], when)
+            if (word >> column) & 1:
+                high.append((level - threshold) * 1e3)
+            else:
+                low.append((threshold - level) * 1e3)
+    if not low or not high:
+        raise MeasureError("the hot reads need both data values in columns 0 and 15")
+    return min(low), min(high)
 
 
 def sense_split(waves, cycles, vdd, vhot):
@@ -369,6 +432,40 @@ def reset_mid_write(waves, cycles, vdd, vhot):
             "stray_wordline_mv": float(max(others)) * 1e3}
 
 
+def figures_8t(bench, waves, vdd, vhot):
+    """The 8T build's figures: the hot read bitline's margins in place of the hot split, and no rail switch."""
+    cycles = patterns.SEQUENCES[bench]
+    result = {"errors": read_errors(waves, cycles, vdd)}
+    if bench == "read_access":
+        build = EIGHT_T
+        hot, cold = access_times(waves, cycles, vdd)
+        write_drop, read_deviation = wordline_levels(waves, cycles, vdd, vhot, build)
+        splits = region_splits(waves, cycles, vdd, vhot)
+        if "cold" not in splits:
+            raise MeasureError("the sequence needs a cold read")
+        margin_low, margin_high = read_bitline_margins(waves, cycles, vdd, vhot)
+        result.update(hot_ns=hot, cold_ns=cold, hot_minus_cold_ns=hot - cold,
+                      hot_wl_write_drop_mv=write_drop, hot_wl_read_error_mv=read_deviation,
+                      wlen_margin_ns=wordline_margin(waves, cycles, vdd),
+                      bitline_undershoot_mv=bitline_undershoot(waves, cycles, vdd, build),
+                      split_cold_mv=splits["cold"], rbl_margin_low_mv=margin_low, rbl_margin_high_mv=margin_high,
+                      q_crossings=q_crossings_between_reads(waves, cycles, vdd))
+        result.update(wordline_peak(waves, cycles, vdd, vhot, build))
+        lead_hot, lead_cold = precharge_lead(waves, cycles, vdd, vhot, build)
+        result.update(precharge_lead_hot_ns=lead_hot, precharge_lead_cold_ns=lead_cold)
+    elif bench == "read_energy":
+        hot_array, hot_all = region_energy(waves, cycles, vdd, vhot, True)
+        cold_array, cold_all = region_energy(waves, cycles, vdd, vhot, False)
+        result.update(hot_array_fj=hot_array * 1e15, cold_array_fj=cold_array * 1e15,
+                      hot_all_fj=hot_all * 1e15, cold_all_fj=cold_all * 1e15,
+                      ratio_array=hot_array / cold_array, ratio_all=hot_all / cold_all)
+    elif bench == "active_power":
+        result["power_uw"] = active_power(waves, cycles, vdd, vhot) * 1e6
+    elif bench != "march":
+        raise MeasureError(f"the 8T build has no {bench} bench")
+    return result
+
+
 def figures(bench, waves, vdd, vhot):
     if bench in POWERUP_BENCHES:
         return powerup(waves)
@@ -410,8 +507,10 @@ def figures(bench, waves, vdd, vhot):
 
 def main(argv):
     benches = list(patterns.SEQUENCES) + list(POWERUP_BENCHES)
+    eight_t = "--8t" in argv[1:]
+    argv = [word for word in argv if word != "--8t"]
     if len(argv) != 2 or argv[1] not in benches:
-        sys.exit(f"usage: macro.py {{{','.join(benches)}}}")
+        sys.exit(f"usage: macro.py {{{','.join(benches)}}} [--8t]")
     try:
         folder = Path(os.environ["SIGNOFF_DIR"])
         vdd = float(os.environ["SIGNOFF_VDD"])
@@ -420,7 +519,7 @@ def main(argv):
         sys.exit(f"macro.py: run environment incomplete ({error})")
     try:
         waves = Waves(rawfile.read(folder / "tran.raw"))
-        result = figures(argv[1], waves, vdd, vhot)
+        result = (figures_8t if eight_t else figures)(argv[1], waves, vdd, vhot)
     except (MeasureError, rawfile.RawError) as error:
         sys.exit(f"macro.py: {error}")
     for name, value in result.items():

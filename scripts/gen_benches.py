@@ -29,6 +29,7 @@ INCLUDES = [
     "netlist/cold_array.spice",
     "netlist/quesp.spice",
 ]
+INCLUDES_8T = INCLUDES[:-1] + ["netlist/quesp_8t.spice"]
 
 SUPPLIES = [("VVDD", "VDD", "{vdd}"), ("VVDDC", "VDDC", "{vdd}"), ("VVDDW", "VDDW", "{vdd}"),
             ("VVDDH", "VDDH", "{vhot}"), ("VBUF", "VBUF", "{vdd}")]
@@ -40,6 +41,14 @@ COMMON_SAVES = ["clk"] + [f"q{i}" for i in range(WIDTH)] + [
     "x1.cbl0", "x1.cblb0", "x1.cbl15", "x1.cblb15",
     "x1.dh0", "x1.dbh0", "x1.dc0", "x1.dbc0", "x1.pre_b_h", "x1.pre_b_c",
 ] + [f"x1.cwl{row}" for row in range(12)]
+# The 8T build saves its read and write wordlines and its read and write bitlines in place of the 6T ones.
+COMMON_SAVES_8T = ["clk"] + [f"q{i}" for i in range(WIDTH)] + [
+    "x1.wlen", "x1.sae_h", "x1.sae_c",
+    "x1.hrbl0", "x1.hrbl15", "x1.hwbl0", "x1.hwblb0", "x1.hwbl15", "x1.hwblb15",
+    "x1.cbl0", "x1.cblb0", "x1.cbl15", "x1.cblb15",
+    "x1.dh0", "x1.dbh0", "x1.dc0", "x1.dbc0", "x1.pre_b_h", "x1.wpre_b_h", "x1.pre_b_c",
+] + [f"x1.xhot.rwl{row}" for row in range(4)] + [f"x1.xhot.wwl{row}" for row in range(4)] + [
+    f"x1.cwl{row}" for row in range(12)]
 CURRENTS = ["i(vvdd)", "i(vvddc)", "i(vvddw)", "i(vvddh)"]
 SPLIT_INCLUDES = INCLUDES[:-1] + ["netlist/quesp_split.spice"]
 SPLIT_SUPPLIES = [(group.source, group.split_pin, "{vhot}" if group.hot_rail else "{vdd}") for group in GROUPS] + [
@@ -96,22 +105,27 @@ def reset_source(pulse):
     return "PWL(" + " ".join(f"{time:g}n {level}" if time else f"0 {level}" for time, level in points) + ")"
 
 
-def reset_state():
+def reset_state(eight_t=False):
     """Initial levels of the internal supplies and control lines as reset leaves them, with CLK low and no access."""
     high, hot = "{vdd}", "{vhot}"
     # The address and data registers have no reset, so they keep the level that they settle to until the first
     # command loads them.
-    nets = {"x1.xhot.vwl": hot}
-    for name in ("acc_h", "acc_c", "wr", "rail_w", "sel_h", "sel_c", "wlen", "wen_h", "wen_c", "go_h", "go_c",
-                 "pre_b_h", "pre_b_c", "sae_h", "sae_c", "sensed_h", "sensed_c"):
+    nets = {} if eight_t else {"x1.xhot.vwl": hot}
+    controls = ["acc_h", "acc_c", "wr", "rail_w", "sel_h", "sel_c", "wlen", "wen_h", "wen_c", "go_h", "go_c",
+                "pre_b_h", "pre_b_c", "sae_h", "sae_c", "sensed_h", "sensed_c"]
+    if eight_t:
+        controls.append("wpre_b_h")
+    for name in controls:
         nets[f"x1.{name}"] = "0"
     nets.update({"x1.pre_req_h": high, "x1.pre_req_c": high})
     nets.update({f"x1.row_b{row}": high for row in range(HOT_ROWS + COLD_ROWS)})
-    nets.update({f"x1.xhot.wl{row}": "0" for row in range(HOT_ROWS)})
+    hot_wordlines = ("rwl", "wwl") if eight_t else ("wl",)
+    nets.update({f"x1.xhot.{line}{row}": "0" for line in hot_wordlines for row in range(HOT_ROWS)})
     nets.update({f"x1.cwl{row}": "0" for row in range(COLD_ROWS)})
+    hot_bitlines = ("hwbl", "hwblb", "hrbl") if eight_t else ("hbl", "hblb")
     for column in range(WIDTH):
-        nets.update({f"x1.hbl{column}": hot, f"x1.hblb{column}": hot,
-                     f"x1.cbl{column}": high, f"x1.cblb{column}": high})
+        nets.update({f"x1.{line}{column}": hot for line in hot_bitlines})
+        nets.update({f"x1.cbl{column}": high, f"x1.cblb{column}": high})
         nets.update({f"x1.dh{column}": "0", f"x1.dbh{column}": "0", f"x1.dc{column}": "0", f"x1.dbc{column}": "0"})
     items = [f"v({net})={level}" for net, level in nets.items()]
     return [".ic " + " ".join(items[i:i + 8]) for i in range(0, len(items), 8)]
@@ -218,10 +232,11 @@ def ramp(value, start_ns):
 
 
 def deck(name, title, cycles, saves, supplies=None, stop_ns=None, clocked=True, reset_pulse=None, trtol=1,
-         split=False, stored=None, bypass=True):
+         split=False, stored=None, bypass=True, eight_t=False):
     stop_ns = stop_ns or patterns.rise_ns(len(cycles)) + TAIL_NS
     lines = [title, HEADER, ""]
-    lines += [f".include $ROOT/{path}" for path in (SPLIT_INCLUDES if split else INCLUDES)]
+    includes = SPLIT_INCLUDES if split else INCLUDES_8T if eight_t else INCLUDES
+    lines += [f".include $ROOT/{path}" for path in includes]
     # The KLU solver halves the transient time of the whole macro against Sparse 1.3 at the same
     # tolerances. The decks run no .noise, which KLU does not support. Gear integration with a tight
     # truncation error (trtol=1): against a 10 ps step limit, trapezoidal integration at the default
@@ -255,7 +270,7 @@ def deck(name, title, cycles, saves, supplies=None, stop_ns=None, clocked=True, 
     ports = (["CLK", "RST_N", "CE", "WE"] + [f"A{i}" for i in range(3, -1, -1)] +
              [f"D{i}" for i in range(WIDTH - 1, -1, -1)] + [f"Q{i}" for i in range(WIDTH - 1, -1, -1)] +
              ([group.split_pin for group in GROUPS] if split else ["VDD", "VDDC", "VDDH", "VDDW"]) + ["0"])
-    lines.append("X1 " + " ".join(ports) + (" quesp_split" if split else " quesp"))
+    lines.append("X1 " + " ".join(ports) + (" quesp_split" if split else " quesp_8t" if eight_t else " quesp"))
     lines += [f"CQ{i} Q{i} 0 10f" for i in range(WIDTH)]
     if clocked:
         lines += ["", "* output latches start at the word before the first read"]
@@ -272,7 +287,7 @@ def deck(name, title, cycles, saves, supplies=None, stop_ns=None, clocked=True, 
         # The supplies too: a node that no .ic names starts at 0 V under uic, and a supply that stepped from there
         # would couple a volt into every node beside it.
         lines.append(".ic " + " ".join(f"v({net.lower()})={value}" for _, net, value in (supplies or SUPPLIES)))
-        lines += reset_state()
+        lines += reset_state(eight_t)
         lines += sequencer_state()
         lines += cell_state(stored or cycles)
     else:
@@ -322,6 +337,17 @@ def main():
              RESET_SAVES, reset_pulse=patterns.reset_pulse_ns()),
         deck("standby", "QUESP standby, clock running and CE low", patterns.STANDBY, COMMON_SAVES[: 1 + WIDTH],
              trtol=3, bypass=False),
+    ]
+    # The 8T build runs the locked macro benches on its own top.
+    decks += [
+        deck("read_access_8t", "QUESP 8T build, read access in both regions", patterns.READ_ACCESS,
+             COMMON_SAVES_8T, eight_t=True),
+        deck("march_8t", "QUESP 8T build, march over all sixteen words", patterns.MARCH,
+             COMMON_SAVES_8T[: 1 + WIDTH] + ["x1.wlen"], trtol=3, eight_t=True),
+        deck("read_energy_8t", "QUESP 8T build, read energy in both regions", patterns.READ_ENERGY,
+             COMMON_SAVES_8T[: 1 + WIDTH], trtol=3, eight_t=True),
+        deck("active_power_8t", "QUESP 8T build, active power at 50 MHz", patterns.ACTIVE_POWER,
+             COMMON_SAVES_8T[: 1 + WIDTH], trtol=3, eight_t=True),
     ]
     stale = []
     for name, text in decks:
