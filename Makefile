@@ -11,7 +11,8 @@ ENERGY_JOBS ?= 1
 # --schematic simulates the hot subarray's schematic in place of its extraction
 CROSSING_FLAGS ?=
 
-.PHONY: all netlists benches layout read test unit check-generated signoff signoff-hot signoff-quesp crossings \
+.PHONY: all netlists benches layout read test unit check-generated signoff signoff-hot signoff-quesp signoff-quesp-8t \
+	crossings \
 	model-trace energy-breakdown standby plots clean
 
 all: netlists benches sequencer layout read
@@ -41,16 +42,23 @@ check-generated: sequencer
 	$(PYTHON) scripts/gen_netlists.py --check
 	$(PYTHON) scripts/gen_benches.py --check
 
-# The two configurations run side by side, each one's output kept together: the drawn block on one core
-# (it is done in about two minutes), the macro on the jobs that memory allows (see .ci/run).
+# The configurations run side by side, each one's output kept together: the drawn block on one core (it is done
+# in about two minutes), and the two builds of the macro on the jobs that memory allows (see .ci/run), shared
+# between them. signoff has no job pool across configurations, so each build gets its own part of JOBS.
+JOBS_8T ?= $(shell echo $$(( $(JOBS) / 2 > 0 ? $(JOBS) / 2 : 1 )))
+JOBS_6T ?= $(shell echo $$(( $(JOBS) - $(JOBS_8T) > 0 ? $(JOBS) - $(JOBS_8T) : 1 )))
+
 signoff:
-	$(MAKE) --no-print-directory -j2 -Otarget signoff-hot signoff-quesp
+	$(MAKE) --no-print-directory -j3 -Otarget signoff-hot signoff-quesp signoff-quesp-8t
 
 signoff-hot: sequencer layout
 	$(SIGNOFF) run signoff/hot_subarray.toml -j 1
 
 signoff-quesp: sequencer layout
-	$(SIGNOFF) run signoff/quesp.toml -j $(JOBS)
+	$(SIGNOFF) run signoff/quesp.toml -j $(JOBS_6T)
+
+signoff-quesp-8t: sequencer
+	$(SIGNOFF) run signoff/quesp_8t.toml -j $(JOBS_8T)
 
 test: check-generated sequencer unit signoff
 

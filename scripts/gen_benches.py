@@ -30,6 +30,7 @@ INCLUDES = [
     "netlist/quesp.spice",
 ]
 INCLUDES_8T = INCLUDES[:-1] + ["netlist/quesp_8t.spice"]
+INCLUDES_HOT = INCLUDES[:2] + ["netlist/quesp_hot.spice"]
 
 SUPPLIES = [("VVDD", "VDD", "{vdd}"), ("VVDDC", "VDDC", "{vdd}"), ("VVDDW", "VDDW", "{vdd}"),
             ("VVDDH", "VDDH", "{vhot}"), ("VBUF", "VBUF", "{vdd}")]
@@ -232,10 +233,10 @@ def ramp(value, start_ns):
 
 
 def deck(name, title, cycles, saves, supplies=None, stop_ns=None, clocked=True, reset_pulse=None, trtol=1,
-         split=False, stored=None, bypass=True, eight_t=False):
+         split=False, stored=None, bypass=True, eight_t=False, hot_only=False):
     stop_ns = stop_ns or patterns.rise_ns(len(cycles)) + TAIL_NS
     lines = [title, HEADER, ""]
-    includes = SPLIT_INCLUDES if split else INCLUDES_8T if eight_t else INCLUDES
+    includes = SPLIT_INCLUDES if split else INCLUDES_8T if eight_t else INCLUDES_HOT if hot_only else INCLUDES
     lines += [f".include $ROOT/{path}" for path in includes]
     # The KLU solver halves the transient time of the whole macro against Sparse 1.3 at the same
     # tolerances. The decks run no .noise, which KLU does not support. Gear integration with a tight
@@ -266,12 +267,17 @@ def deck(name, title, cycles, saves, supplies=None, stop_ns=None, clocked=True, 
     for pin, steps in input_levels(cycles).items():
         lines.append(f"VS{pin} S{pin} 0 {pwl(steps)}")
         lines.append(f"XB{pin} S{pin} 0 0 VBUF VBUF {pin} sky130_fd_sc_hd__buf_2")
-    lines += ["", "* macro and output loads"]
     ports = (["CLK", "RST_N", "CE", "WE"] + [f"A{i}" for i in range(3, -1, -1)] +
-             [f"D{i}" for i in range(WIDTH - 1, -1, -1)] + [f"Q{i}" for i in range(WIDTH - 1, -1, -1)] +
-             ([group.split_pin for group in GROUPS] if split else ["VDD", "VDDC", "VDDH", "VDDW"]) + ["0"])
-    lines.append("X1 " + " ".join(ports) + (" quesp_split" if split else " quesp_8t" if eight_t else " quesp"))
-    lines += [f"CQ{i} Q{i} 0 10f" for i in range(WIDTH)]
+             [f"D{i}" for i in range(WIDTH - 1, -1, -1)])
+    if hot_only:
+        lines += ["", "* the macro less its cold region and output multiplexers"]
+        lines.append("X1 " + " ".join(ports + ["VDD", "VDDH", "VDDW", "0"]) + " quesp_hot")
+    else:
+        lines += ["", "* macro and output loads"]
+        ports += ([f"Q{i}" for i in range(WIDTH - 1, -1, -1)] +
+                  ([group.split_pin for group in GROUPS] if split else ["VDD", "VDDC", "VDDH", "VDDW"]) + ["0"])
+        lines.append("X1 " + " ".join(ports) + (" quesp_split" if split else " quesp_8t" if eight_t else " quesp"))
+        lines += [f"CQ{i} Q{i} 0 10f" for i in range(WIDTH)]
     if clocked:
         lines += ["", "* output latches start at the word before the first read"]
         ic = []
@@ -293,7 +299,7 @@ def deck(name, title, cycles, saves, supplies=None, stop_ns=None, clocked=True, 
     else:
         lines += ["", "* Every supply is at 0 V at time zero, so every node is too: the run starts there (uic) and",
                   "* needs no operating point, which a circuit with no supply can only find by gmin stepping."]
-    currents = SPLIT_CURRENTS if split else CURRENTS
+    currents = SPLIT_CURRENTS if split else [name for name in CURRENTS if name != "i(vvddc)"] if hot_only else CURRENTS
     lines += ["", ".control", "set filetype=binary", "save " + " ".join(saves + currents),
               f"tran {TSTEP_NS:g}n {stop_ns:g}n uic", "write tran.raw",
               ".endc", ".end", ""]
@@ -301,11 +307,11 @@ def deck(name, title, cycles, saves, supplies=None, stop_ns=None, clocked=True, 
 
 
 def powerup_supplies(reverse):
-    """VDD, VDDC and VDDW (and the bench's buffers) first, VDDH after them, or the other way round."""
+    """VDD and VDDW (and the bench's buffers) first, VDDH after them, or the other way round. The power-up decks
+    leave out the cold region, so VDDC has no source."""
     early, late = (SECOND_RAMP_NS, FIRST_RAMP_NS) if reverse else (FIRST_RAMP_NS, SECOND_RAMP_NS)
-    return [("VVDD", "VDD", ramp("{vdd}", early)), ("VVDDC", "VDDC", ramp("{vdd}", early)),
-            ("VVDDW", "VDDW", ramp("{vdd}", early)), ("VVDDH", "VDDH", ramp("{vhot}", late)),
-            ("VBUF", "VBUF", ramp("{vdd}", early))]
+    return [("VVDD", "VDD", ramp("{vdd}", early)), ("VVDDW", "VDDW", ramp("{vdd}", early)),
+            ("VVDDH", "VDDH", ramp("{vhot}", late)), ("VBUF", "VBUF", ramp("{vdd}", early))]
 
 
 def main():
@@ -330,9 +336,11 @@ def main():
              patterns.ENERGY_BREAKDOWN, COMMON_SAVES[: 1 + WIDTH], supplies=SPLIT_SUPPLIES, trtol=3, split=True,
              bypass=False),
         deck("powerup", "QUESP power-up in the legal order, reset held low", [], POWERUP_SAVES,
-             supplies=powerup_supplies(reverse=False), stop_ns=POWERUP_STOP_NS, clocked=False, bypass=False),
+             supplies=powerup_supplies(reverse=False), stop_ns=POWERUP_STOP_NS, clocked=False, bypass=False,
+             hot_only=True),
         deck("powerup_reverse", "QUESP power-up with VDDH first, outside the supply rule", [], POWERUP_SAVES,
-             supplies=powerup_supplies(reverse=True), stop_ns=POWERUP_STOP_NS, clocked=False, bypass=False),
+             supplies=powerup_supplies(reverse=True), stop_ns=POWERUP_STOP_NS, clocked=False, bypass=False,
+             hot_only=True),
         deck("reset_mid_write", "QUESP reset in the middle of a hot write", patterns.RESET_MID_WRITE,
              RESET_SAVES, reset_pulse=patterns.reset_pulse_ns()),
         deck("standby", "QUESP standby, clock running and CE low", patterns.STANDBY, COMMON_SAVES[: 1 + WIDTH],

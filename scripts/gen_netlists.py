@@ -116,17 +116,22 @@ def hot_region_8t(supply):
     return lines
 
 
-def top(split=False, eight_t=False):
+def top(split=False, eight_t=False, hot_only=False):
     """The macro. With split, every block group takes its supply on its own port, for the energy breakdown. With
-    eight_t, the hot region is the 8T one and everything else is the same."""
+    eight_t, the hot region is the 8T one and everything else is the same. With hot_only, the cold region and the
+    output multiplexers are left out, for the power-up benches, which watch only VDDW and the hot wordlines."""
     supply = {group.key: group.split_pin if split else group.pin for group in GROUPS}
     supply_ports = " ".join(group.split_pin for group in GROUPS) if split else "VDD VDDC VDDH VDDW"
     rows = HOT_ROWS + COLD_ROWS
     ports = f"CLK RST_N CE WE {bus('A', 4)} {bus('D', COLUMNS)} {bus('Q', COLUMNS)} {supply_ports} VSS"
+    if hot_only:
+        ports = f"CLK RST_N CE WE {bus('A', 4)} {bus('D', COLUMNS)} VDD VDDH VDDW VSS"
     if split:
         name, title = "quesp_split", "the macro with one supply port for each block group, for the energy breakdown"
     elif eight_t:
         name, title = "quesp_8t", "the macro with the 8T hot region"
+    elif hot_only:
+        name, title = "quesp_hot", "the macro less its cold region and output multiplexers, for the power-up benches"
     else:
         name, title = "quesp", "16 x 16 scratchpad SRAM with a hot and a cold region"
     title = f"* {name}: {title}"
@@ -150,25 +155,12 @@ def top(split=False, eight_t=False):
     lines += hot_region_8t(supply) if eight_t else hot_region_6t(supply)
     lines.append("")
 
-    cold_wordlines = " ".join(f"CWL{r}" for r in range(COLD_ROWS))
-    lines += ["* cold region"]
-    lines += [f"XCDRV{r} ROW_B{r + HOT_ROWS} CWL{r} {supply['cold_wordlines']} VSS wl_driver" for r in range(COLD_ROWS)]
-    lines += [f"XCOLD {cold_wordlines} {bus('CBL', COLUMNS, False)} {bus('CBLB', COLUMNS, False)} "
-              f"{supply['cold_cells']} VSS cold_array",
-              f"XCCTL PRE_REQ_C GO_C DC0 DBC0 PRE_B_C SAE_C SENSED_C {supply['cold_control']} VSS {CONTROL_COLD}"]
-    for c in range(COLUMNS):
-        lines += [f"XCPRE{c} PRE_B_C CBL{c} CBLB{c} {supply['cold_precharge']} precharge",
-                  f"XCSA{c} SAE_C CBL{c} CBLB{c} DC{c} DBC{c} {supply['cold_sense']} VSS {SENSE_COLD}",
-                  f"XCWD{c} WEN_C DR{c} CBL{c} CBLB{c} {supply['write_drivers']} VSS write_driver"]
-    lines.append("")
-
-    lines += ["* output multiplexers"]
-    lines += [f"XMUX{c} SEL_H SEL_C DH{c} DBH{c} DC{c} DBC{c} Q{c} {supply['output_mux']} VSS output_mux"
-              for c in range(COLUMNS)]
-    lines.append("")
+    lines += [] if hot_only else cold_region_and_outputs(supply)
 
     lines += ["* wire estimates"]
     column_lines = ["PRE_B_H", "SAE_H", "WEN_H", "PRE_B_C", "SAE_C", "WEN_C", "SEL_H", "SEL_C"]
+    if hot_only:
+        column_lines = [net for net in column_lines if not net.endswith("_C") or net == "SEL_C"]
     if eight_t:
         column_lines.append("WPRE_B_H")
     for net in column_lines:
@@ -183,15 +175,36 @@ def top(split=False, eight_t=False):
     lines += [wire(f"ROW_OFF{r}", f"ROW_OFF{r}", WIRES_UM["row_select"]) for r in range(HOT_ROWS)]
     for c in range(COLUMNS):
         lines.append(wire(f"DR{c}", f"DR{c}", WIRES_UM["data_line"]))
-        for net in (f"DH{c}", f"DBH{c}", f"DC{c}", f"DBC{c}"):
+        for net in (f"DH{c}", f"DBH{c}") if hot_only else (f"DH{c}", f"DBH{c}", f"DC{c}", f"DBC{c}"):
             lines.append(wire(net, net, WIRES_UM["sense_to_mux"]))
     lines += [".ends", ""]
     return "\n".join(lines)
 
 
+def cold_region_and_outputs(supply):
+    cold_wordlines = " ".join(f"CWL{r}" for r in range(COLD_ROWS))
+    lines = ["* cold region"]
+    lines += [f"XCDRV{r} ROW_B{r + HOT_ROWS} CWL{r} {supply['cold_wordlines']} VSS wl_driver" for r in range(COLD_ROWS)]
+    lines += [f"XCOLD {cold_wordlines} {bus('CBL', COLUMNS, False)} {bus('CBLB', COLUMNS, False)} "
+              f"{supply['cold_cells']} VSS cold_array",
+              f"XCCTL PRE_REQ_C GO_C DC0 DBC0 PRE_B_C SAE_C SENSED_C {supply['cold_control']} VSS {CONTROL_COLD}"]
+    for c in range(COLUMNS):
+        lines += [f"XCPRE{c} PRE_B_C CBL{c} CBLB{c} {supply['cold_precharge']} precharge",
+                  f"XCSA{c} SAE_C CBL{c} CBLB{c} DC{c} DBC{c} {supply['cold_sense']} VSS {SENSE_COLD}",
+                  f"XCWD{c} WEN_C DR{c} CBL{c} CBLB{c} {supply['write_drivers']} VSS write_driver"]
+    lines.append("")
+
+    lines += ["* output multiplexers"]
+    lines += [f"XMUX{c} SEL_H SEL_C DH{c} DBH{c} DC{c} DBC{c} Q{c} {supply['output_mux']} VSS output_mux"
+              for c in range(COLUMNS)]
+    lines.append("")
+    return lines
+
+
 def main():
     outputs = {"hot_subarray.spice": hot_subarray(), "cold_array.spice": cold_array(), "quesp.spice": top(),
-               "quesp_split.spice": top(split=True), "quesp_8t.spice": top(eight_t=True)}
+               "quesp_split.spice": top(split=True), "quesp_8t.spice": top(eight_t=True),
+               "quesp_hot.spice": top(hot_only=True)}
     check = "--check" in sys.argv[1:]
     stale = []
     for name, text in outputs.items():
