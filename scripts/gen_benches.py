@@ -47,7 +47,7 @@ COMMON_SAVES_8T = ["clk"] + [f"q{i}" for i in range(WIDTH)] + [
     "x1.wlen", "x1.sae_h", "x1.sae_c",
     "x1.hrbl0", "x1.hrbl15", "x1.hwbl0", "x1.hwblb0", "x1.hwbl15", "x1.hwblb15",
     "x1.cbl0", "x1.cblb0", "x1.cbl15", "x1.cblb15",
-    "x1.dh0", "x1.dbh0", "x1.dc0", "x1.dbc0", "x1.pre_b_h", "x1.wpre_b_h", "x1.pre_b_c",
+    "x1.dh0", "x1.dbh0", "x1.dc0", "x1.dbc0", "x1.pre_b_h", "x1.wpre_b_h", "x1.pre_b_c", "vm_h",
 ] + [f"x1.xhot.rwl{row}" for row in range(4)] + [f"x1.xhot.wwl{row}" for row in range(4)] + [
     f"x1.cwl{row}" for row in range(12)]
 CURRENTS = ["i(vvdd)", "i(vvddc)", "i(vvddw)", "i(vvddh)"]
@@ -278,6 +278,9 @@ def deck(name, title, cycles, saves, supplies=None, stop_ns=None, clocked=True, 
                   ([group.split_pin for group in GROUPS] if split else ["VDD", "VDDC", "VDDH", "VDDW"]) + ["0"])
         lines.append("X1 " + " ".join(ports) + (" quesp_split" if split else " quesp_8t" if eight_t else " quesp"))
         lines += [f"CQ{i} Q{i} 0 10f" for i in range(WIDTH)]
+        if eight_t:
+            lines += ["", "* The read sense stages' threshold: a copy of their skewed inverter with its input on its output"]
+            lines.append("XVM_H VM_H VM_H VDDH 0 rbl_inverter")
     if clocked:
         lines += ["", "* output latches start at the word before the first read"]
         ic = []

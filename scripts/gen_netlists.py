@@ -47,6 +47,10 @@ def wire(name, net, length_um):
     return f"C{name} {net} VSS {length_um * FF_PER_UM:.3g}f"
 
 
+def capacitor(name, net, other, femtofarads):
+    return f"C{name} {net} {other} {femtofarads:.3g}f"
+
+
 def cell_grid(rows, cell, supply, wires=True, storage=False):
     """Instances of one cell at every row and column, and the wire estimates of their lines.
 
@@ -76,6 +80,77 @@ def hot_subarray():
     lines += [f"XDRV{r} ROW_B{r} ROW_OFF{r} WL{r} VWL VDDW VSS wl_driver_dual" for r in range(HOT_ROWS)]
     # Drawn, so its wires come from the extraction and it carries no estimates.
     lines += cell_grid(HOT_ROWS, "bitcell_hot", "VDDH", wires=False, storage=True)
+    lines += [".ends", ""]
+    return "\n".join(lines)
+
+
+def cell_grid(rows, cell, supply, wires=True, storage=False):
+    """Instances of one cell at every row and column, and the wire estimates of their lines.
+
+    With storage, each cell's storage nodes are nets of the array named as the drawn array's extraction names
+    them (XC0_0_Q, XC0_0_QB).
+    """
+    lines = ["", "* cells"]
+    for r in range(rows):
+        for c in range(COLUMNS):
+            nodes = f" XC{r}_{c}_Q XC{r}_{c}_QB" if storage else ""
+            lines.append(f"XC{r}_{c} BL{c} BLB{c} WL{r}{nodes} {supply} VSS {cell}")
+    if not wires:
+        return lines
+    lines += ["", "* wire estimates"]
+    lines += [wire(f"WL{r}", f"WL{r}", COLUMNS * CELL_WIDTH_UM) for r in range(rows)]
+    for c in range(COLUMNS):
+        lines.append(wire(f"BL{c}", f"BL{c}", rows * CELL_HEIGHT_UM))
+        lines.append(wire(f"BLB{c}", f"BLB{c}", rows * CELL_HEIGHT_UM))
+    return lines
+
+
+def hot_subarray():
+    ports = f"{bus('ROW_B', HOT_ROWS, False)} {bus('ROW_OFF', HOT_ROWS, False)} RAIL_W {bus('BL', COLUMNS, False)} {bus('BLB', COLUMNS, False)} VDDH VDDW VSS"
+    lines = [HEADER + "* hot_subarray: 4 x 16 hot cells, their dual-rail wordline drivers and the rail switch",
+             f".subckt hot_subarray {ports}", "", "* rail switch",
+             "XRAIL RAIL_W VWL VDDH VDDW VSS hot_rail_switch", "", "* wordline drivers"]
+    lines += [f"XDRV{r} ROW_B{r} ROW_OFF{r} WL{r} VWL VDDW VSS wl_driver_dual" for r in range(HOT_ROWS)]
+    # Drawn, so its wires come from the extraction and it carries no estimates.
+    lines += cell_grid(HOT_ROWS, "bitcell_hot", "VDDH", wires=False, storage=True)
+    lines += [".ends", ""]
+    return "\n".join(lines)
+
+
+# The 8T subarray is not drawn yet, so its wires are scaled from the drawn 6T subarray's extraction: 27.2 fF on
+# each wordline over 16 cells of 5.35 um, 5.9 fF of it to the next wordline, and 1.8 fF on each bitline over four
+# cells. The 8T cell is taken as the 6T cell with the read stack's diffusion strip, its spacing and the RBL track
+# added beside it, 1.5 um wider and no taller. Each wordline keeps the 6T share that faces a neighbour, placed on
+# its own row's other wordline, and RBL gets a bitline's load.
+CELL_6T_WIDTH_UM = 5.35
+CELL_8T_WIDTH_UM = CELL_6T_WIDTH_UM + 1.5
+WORDLINE_6T_FF = 27.2
+WORDLINE_6T_NEIGHBOUR_FF = 5.9
+BITLINE_6T_FF = 1.8
+
+
+def hot_subarray_8t():
+    ports = (f"{bus('ROW_B', HOT_ROWS, False)} {bus('ROW_OFF', HOT_ROWS, False)} RAIL_W {bus('WBL', COLUMNS, False)} "
+             f"{bus('WBLB', COLUMNS, False)} {bus('RBL', COLUMNS, False)} VDDH VDDW VSS")
+    lines = [HEADER + "* hot_subarray_8t: 4 x 16 8T hot cells with their read and write wordline drivers",
+             f".subckt hot_subarray_8t {ports}", "", "* write select",
+             "XRAIL RAIL_W RAIL_W_B VDDW VSS gate_inv", "", "* wordline drivers"]
+    lines += [f"XDRV{r} ROW_B{r} ROW_OFF{r} RAIL_W_B WWL{r} RWL{r} VDDH VDDW VSS wl_driver_8t" for r in range(HOT_ROWS)]
+
+    lines += ["", "* cells"]
+    for r in range(HOT_ROWS):
+        for c in range(COLUMNS):
+            lines.append(f"XC{r}_{c} WBL{c} WBLB{c} RBL{c} WWL{r} RWL{r} XC{r}_{c}_Q XC{r}_{c}_QB VDDH VSS bitcell_hot_8t")
+
+    scale = CELL_8T_WIDTH_UM / CELL_6T_WIDTH_UM
+    neighbour = WORDLINE_6T_NEIGHBOUR_FF * scale
+    ground = (WORDLINE_6T_FF - WORDLINE_6T_NEIGHBOUR_FF) * scale
+    lines += ["", "* wire estimates"]
+    for r in range(HOT_ROWS):
+        lines += [capacitor(f"WWL{r}", f"WWL{r}", "VSS", ground), capacitor(f"RWL{r}", f"RWL{r}", "VSS", ground),
+                  capacitor(f"WWL{r}_RWL{r}", f"WWL{r}", f"RWL{r}", neighbour)]
+    for c in range(COLUMNS):
+        lines += [capacitor(f"{line}{c}", f"{line}{c}", "VSS", BITLINE_6T_FF) for line in ("WBL", "WBLB", "RBL")]
     lines += [".ends", ""]
     return "\n".join(lines)
 
@@ -202,7 +277,8 @@ def cold_region_and_outputs(supply):
 
 
 def main():
-    outputs = {"hot_subarray.spice": hot_subarray(), "cold_array.spice": cold_array(), "quesp.spice": top(),
+    outputs = {"hot_subarray.spice": hot_subarray(), "hot_subarray_8t.spice": hot_subarray_8t(),
+               "cold_array.spice": cold_array(), "quesp.spice": top(),
                "quesp_split.spice": top(split=True), "quesp_8t.spice": top(eight_t=True),
                "quesp_hot.spice": top(hot_only=True)}
     check = "--check" in sys.argv[1:]
