@@ -31,7 +31,8 @@ module quesp_model (
     initial Q = 'x;
 
     // For benches: energy totals in joules, and the last read's access time and sense margin (its sense
-    // enable less the time that its bitlines reach the split that the amplifier needs) in nanoseconds.
+    // enable less the time that its bitlines reach the split that the amplifier needs, or that an 8T read
+    // bitline falls through the sense threshold) in nanoseconds.
     real energy_all = 0.0;
     real energy_array = 0.0;
     real access_ns = 0.0;
@@ -48,6 +49,7 @@ module quesp_model (
     real decoder = UNSET;
     real wordline_hot = UNSET, wordline_cold = UNSET;
     real split_hot = UNSET, split_cold = UNSET;
+    real rbl_fall_hot = UNSET;  // 8T build, in place of split_hot
     real sense_timer_hot = UNSET, sense_timer_cold = UNSET;
     real sense_amp_hot = UNSET, sense_amp_cold = UNSET;
     real output_hot = UNSET, output_cold = UNSET;
@@ -84,6 +86,7 @@ module quesp_model (
             else if (name == "wordline_cold") wordline_cold = value;
             else if (name == "split_hot") split_hot = value;
             else if (name == "split_cold") split_cold = value;
+            else if (name == "rbl_fall_hot") rbl_fall_hot = value;
             else if (name == "sense_timer_hot") sense_timer_hot = value;
             else if (name == "sense_timer_cold") sense_timer_cold = value;
             else if (name == "sense_amp_hot") sense_amp_hot = value;
@@ -113,7 +116,8 @@ module quesp_model (
         need("decoder", decoder);
         need("wordline_hot", wordline_hot);
         need("wordline_cold", wordline_cold);
-        need("split_hot", split_hot);
+        if ((split_hot == UNSET) == (rbl_fall_hot == UNSET))
+            $fatal(1, "quesp_model: the parameter file needs exactly one of split_hot and rbl_fall_hot");
         need("split_cold", split_cold);
         need("sense_timer_hot", sense_timer_hot);
         need("sense_timer_cold", sense_timer_cold);
@@ -141,12 +145,13 @@ module quesp_model (
     endfunction
 
     // Access in the low phase. The sense amplifier starts on the later of its enable and a bitline split
-    // that it can resolve, so a slow wordline shows in the access time even where the timer hides it.
+    // that it can resolve, so a slow wordline shows in the access time even where the timer hides it. The
+    // 8T build's hot sense stage has one read bitline, and is ready once it falls through its threshold.
     always @(negedge CLK) begin : access
         logic hot, write;
         logic [3:0] word;
         logic [15:0] data;
-        real wordline_on, split_ready, sense_enable, data_out, q_valid, pulse;
+        real wordline_on, sense_ready, sense_enable, data_out, q_valid, pulse;
 
         if (RST_N && (ACC_H || ACC_C)) begin
             hot   = ACC_H;
@@ -158,9 +163,12 @@ module quesp_model (
             busy_word = word;
 
             wordline_on  = clock_to_wlen + decoder + (hot ? wordline_hot : wordline_cold);
-            split_ready  = wordline_on + (hot ? split_hot : split_cold);
+            if (hot && rbl_fall_hot != UNSET)
+                sense_ready = wordline_on + rbl_fall_hot;
+            else
+                sense_ready = wordline_on + (hot ? split_hot : split_cold);
             sense_enable = clock_to_wlen + (hot ? sense_timer_hot : sense_timer_cold);
-            data_out     = later(sense_enable, split_ready) + (hot ? sense_amp_hot : sense_amp_cold);
+            data_out     = later(sense_enable, sense_ready) + (hot ? sense_amp_hot : sense_amp_cold);
             q_valid      = data_out + (hot ? output_hot : output_cold);
             if (write)
                 pulse = hot ? write_pulse_hot : write_pulse_cold;
@@ -176,7 +184,7 @@ module quesp_model (
                 energy_all   += hot ? read_hot_all : read_cold_all;
                 energy_array += hot ? read_hot_array : read_cold_array;
                 access_ns = q_valid * 1e9;
-                sense_margin_ns = (sense_enable - split_ready) * 1e9;
+                sense_margin_ns = (sense_enable - sense_ready) * 1e9;
             end
 
             fork

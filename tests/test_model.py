@@ -82,6 +82,70 @@ def test_input_load_refuses_hierarchy_and_unknown_ports():
         characterise.input_load(cells, "sense_amp_hot", ["go"])
 
 
+SUBARRAY_8T = """
+.subckt hot_subarray_8t ROW_B0 ROW_OFF0 RAIL_W WBL0 WBL1 WBLB0 WBLB1 RBL0 RBL1 VDDH VDDW VSS
+XRAIL RAIL_W RAIL_W_B VDDW VSS gate_inv
+XDRV0 ROW_B0 ROW_OFF0 RAIL_W_B WWL0 RWL0 VDDH VDDW VSS wl_driver_8t
+XC0_0 WBL0 WBLB0 RBL0 WWL0 RWL0 XC0_0_Q XC0_0_QB VDDH VSS bitcell_hot_8t
+XC0_1 WBL1 WBLB1 RBL1 WWL0 RWL0 XC0_1_Q XC0_1_QB VDDH VSS bitcell_hot_8t
+XC1_1 WBL1 WBLB1 RBL1 WWL1 RWL1 XC1_1_Q XC1_1_QB VDDH VSS bitcell_hot_8t
+CRWL0 RWL0 VSS 27.3f
+CWWL0_RWL0 WWL0 RWL0 7.55f
+CRBL0 RBL0 VSS 1.8f
+CRBL1 RBL1 VSS 1.8f
+CRAIL RAIL_W VSS 3f
+.ends
+.subckt bitcell_hot_8t WBL WBLB RBL WWL RWL Q QB VDDH VSS
+XMread_access RBL RWL READ VSS sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15
+.ends
+.subckt rbl_sense PRE_B SAE RBL D DB VPWR VSS
+XMpre_line MID PRE_B VPWR VPWR sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
+XINV RBL LOW_B VPWR VSS rbl_inverter
+.ends
+"""
+SUPPLIES_8T = {"vddh": "VDDH", "vddw": "VDDW", "vss": "0"}
+
+
+def test_input_load_passes_over_a_subcircuit_that_no_input_reaches():
+    cells = characterise.subcircuits(SUBARRAY_8T)
+    lines = characterise.input_load(cells, "rbl_sense", ["pre_b"]).splitlines()
+    assert lines[1:] == ["XMpre_line vpwr pre_b vpwr vpwr sky130_fd_pr__pfet_01v8 w=0.84 l=0.15", ".ends"]
+    with pytest.raises(CharacteriseError):
+        characterise.input_load(cells, "rbl_sense", ["rbl"])
+
+
+def test_subarray_8t_keeps_the_whole_columns_and_the_accessed_row():
+    cells = characterise.subcircuits(SUBARRAY_8T)
+    outside = characterise.subarray_8t_outside(cells, SUPPLIES_8T, (0,))
+    assert outside["wbl0"] == "HWBL0" and outside["rbl1"] is None and outside["row_b0"] == "ROW_B0"
+    lines, stored = characterise.subarray_8t_lines(cells, outside, "VDDH_COL", "VDDH_LOAD")
+    assert "XHRAIL RAIL_W HRAIL_W_B VDDW 0 gate_inv" in lines
+    assert "XHDRV0 ROW_B0 ROW_OFF0 HRAIL_W_B HWWL0 HRWL0 VDDH VDDW 0 wl_driver_8t" in lines
+    assert "XHC0_0 HWBL0 HWBLB0 HRBL0 HWWL0 HRWL0 HXC0_0_Q HXC0_0_QB VDDH_COL 0 bitcell_hot_8t" in lines
+    assert "XHC0_1 0 0 0 HWWL0 HRWL0 0 0 VDDH_LOAD 0 bitcell_hot_8t_load" in lines
+    assert not any(line.startswith("XHC1_1") for line in lines)
+    assert "CHWWL0_RWL0 HWWL0 HRWL0 7.55f" in lines
+    assert "CHRBL0 HRBL0 0 1.8f" in lines
+    assert not any(line.startswith("CHRBL1") for line in lines)
+    assert stored == [(0, 0, "HXC0_0_Q", "HXC0_0_QB")]
+
+
+def test_subarray_8t_refuses_what_the_slice_cannot_place():
+    cells = characterise.subcircuits(SUBARRAY_8T.replace("CRAIL RAIL_W VSS 3f", "RW RAIL_W VSS 10"))
+    outside = characterise.subarray_8t_outside(cells, SUPPLIES_8T, (0,))
+    with pytest.raises(CharacteriseError):
+        characterise.subarray_8t_lines(cells, outside, "VDDH_COL", "VDDH_LOAD")
+    with pytest.raises(CharacteriseError):
+        characterise.subarray_8t_outside(characterise.subcircuits(NETLIST), SUPPLIES_8T, (0,))
+
+
+def test_rail_select_8t_takes_what_rail_w_drives():
+    cells = characterise.subcircuits(SUBARRAY_8T)
+    outside = characterise.subarray_8t_outside(cells, {"vddh": "VDDH_LOAD", "vddw": "VDD_LOAD", "vss": "0"}, ())
+    assert characterise.rail_select_8t_lines(cells, outside) == ["XHRAIL RAIL_W HRAIL_W_B VDD_LOAD 0 gate_inv",
+                                                                 "CHRAIL RAIL_W 0 3f"]
+
+
 # slice read stages
 
 def ramp(time, at, low, high, width=0.1 * NS):
@@ -158,6 +222,38 @@ def test_read_stages_refuse_a_missing_signal():
     del waves.waves["sae_h"]
     with pytest.raises(RawError):
         characterise.read_stages(waves, 4, VDD, VHOT)
+
+
+def slice_waves_8t(times, index=4):
+    """The 8T form of slice_waves: a read wordline, and one read bitline a column that falls 1 V/ns from
+    ready - 0.1 ns on a column whose cell holds 0, against a sense threshold 0.1 V below VHOT."""
+    waves = slice_waves(times, index).waves
+    time = waves["time"]
+    waves["hrwl0"] = waves.pop("hwl0")
+    waves["vm_h"] = np.full_like(time, VHOT - 0.1)
+    for column in characterise.REAL_COLUMNS:
+        del waves[f"hbl{column}"], waves[f"hblb{column}"]
+        one = (characterise.HOT_WORD >> column) & 1
+        falling = VHOT - np.clip((time - (times[f"ready{column}"] * NS + patterns.fall_ns(index) * NS
+                                          - 0.1 * NS)) / NS, 0, 1)
+        waves[f"hrbl{column}"] = np.full_like(time, VHOT) if one else falling
+    return characterise.Waves(waves)
+
+
+def test_read_stages_8t_time_the_read_bitline_from_the_read_wordline():
+    stages = characterise.read_stages(slice_waves_8t(TIMES), 4, VDD, VHOT, eight_t=True)
+    # column 1 holds 0 (0x5555), so its read bitline is the one that falls
+    assert "split" not in stages
+    assert stages["rbl_fall"] / NS == pytest.approx(0.15, abs=0.01)
+    assert stages["wordline"] / NS == pytest.approx(0.10, abs=0.01)
+    assert stages["access"] / NS == pytest.approx(1.45, abs=0.01)
+
+
+def test_read_stages_8t_refuse_a_read_bitline_that_never_falls():
+    waves = slice_waves_8t(TIMES)
+    waves.waves["hrbl1"] = np.full_like(waves.time, VHOT)
+    with pytest.raises(MeasureError):
+        characterise.read_stages(waves, 4, VDD, VHOT, eight_t=True)
 
 
 # energies
@@ -280,6 +376,25 @@ def test_model_run_refuses_an_unknown_word(model_program, tmp_path):
 def test_model_refuses_bad_parameter_files(model_program, tmp_path, case):
     with pytest.raises(CharacteriseError):
         replay(model_program, tmp_path, CASES / case, characterise.MODEL_RUN)
+
+
+@needs_icarus
+def test_model_8t_waits_for_the_read_bitline(model_program, tmp_path):
+    params = tmp_path / "params.txt"
+    params.write_text((CASES / "model_params.txt").read_text().replace("split_hot 5.0e-11", "rbl_fall_hot 3.0e-10"))
+    reads, _ = replay(model_program, tmp_path, params, characterise.MODEL_RUN)
+    result = characterise.model_reads(reads, characterise.MODEL_RUN)
+    # the read bitline crosses at 0.7 + 0.3, after the enable at 0.9; the cold read is as before
+    assert result["hot"] == pytest.approx((1.0 + 0.2 + 0.3, 0.9 - 1.0), abs=1e-6)
+    assert result["cold"] == pytest.approx((1.15, 0.07), abs=1e-6)
+
+
+@needs_icarus
+def test_model_refuses_both_hot_sense_forms(model_program, tmp_path):
+    params = tmp_path / "params.txt"
+    params.write_text((CASES / "model_params.txt").read_text() + "rbl_fall_hot 3.0e-10\n")
+    with pytest.raises(CharacteriseError):
+        replay(model_program, tmp_path, params, characterise.MODEL_RUN)
 
 
 # trace

@@ -55,7 +55,8 @@ VDDW for the hot region, VDDC for the cold one) and to `energy_all` (every suppl
 
 The model reads the file named by `+params=FILE` in an initial block. Each line is a name and a number in SI units
 (seconds, joules), for example `decoder 1.986207e-10`. A missing file, a missing or unknown name, or a line that is
-not a name and a number stops the simulation with `$fatal`.
+not a name and a number stops the simulation with `$fatal`. The file gives exactly one of split_hot (6T build) and
+rbl_fall_hot (8T build), and the model reads the hot region's sense in that form.
 
 | Name | Meaning |
 |---|---|
@@ -63,6 +64,7 @@ not a name and a number stops the simulation with `$fatal`.
 | decoder | WLEN to the selected ROW_B falling, predecoder NAND3, NOR2 and row inverter |
 | wordline_hot, wordline_cold | ROW_B to the wordline at half its read level |
 | split_hot, split_cold | Wordline at 50% to the bitlines 100 mV apart |
+| rbl_fall_hot | 8T build, in place of split_hot: read wordline at 50% to the read bitline through the sense threshold |
 | sense_timer_hot, sense_timer_cold | WLEN to SAE at 50% (GO rises with WLEN in the timing block) |
 | sense_amp_hot, sense_amp_cold | SAE to the amplifier's rising output at 50% |
 | output_hot, output_cold | Amplifier output to Q at 50%, multiplexer leg and output driver into 10 fF |
@@ -140,6 +142,42 @@ and 2.7% apart (`read_energy` gave 991 fJ and 1912 fJ in that CI run).
 
 The run times are wall times with seven jobs sharing the machine. The transistor run takes most of each: it is five
 cycles at tt and two at the other corners.
+
+## 8T build
+
+`python3 model/characterise.py --8t`, the `model` bench of `signoff/quesp_8t.toml`, characterises the 8T build the
+same way. Its slice takes the hot subarray from the `hot_subarray_8t` netlist itself: the four row drivers
+(`wl_driver_8t`) and the write select inverter as they are, the two whole columns' cells, the accessed row's other
+fourteen cells as gate loads on RWL and WWL, and every wire capacitor between nets that the slice keeps. Each whole
+column has its write bitline precharge, its read sense stage (`rbl_sense`) and its write driver, and
+`region_control_hot_8t` times SAE with its replica column. The load columns carry the input devices of the
+precharge, the read sense stage and the write driver. The transistor run is the same sequence on `quesp_8t`.
+
+The 8T hot region has one read bitline a column and no split. A column whose cell holds 0 discharges its RBL, and
+the sense stage is ready once RBL falls through the threshold of its skewed inverter. So the parameter file gives
+rbl_fall_hot, from the read wordline at 50% to that crossing, in place of split_hot, and for a hot access the model
+takes t_split = t_wl + rbl_fall_hot. The threshold is taken as in the 8T macro decks, from a copy of
+`rbl_inverter` with its input on its output. The max() and the sense margin t_sae - t_split keep their meaning: a
+read wordline that comes up late for the replica's SAE turns the margin negative, where the transistors would
+latch a 1 on a column that holds 0. The wordline stage and read_pulse_hot time RWL, and write_pulse_hot times WWL.
+
+The figures below come from `signoff sim` runs of the 8T `model` bench, one a corner, on the tree of the commit
+that added it. The whole 8T build is simulated from its schematics, since its subarray is not drawn yet.
+
+| Corner | Model hot (ns) | Transistor hot (ns) | Error | Model cold (ns) | Sense margin, hot and cold (ns) |
+|---|---|---|---|---|---|
+| tt | 1.484 | 1.461 | 1.55% | 1.282 | 0.233, 0.051 |
+| ss_cold | 2.292 | 2.246 | 2.02% | 1.938 | 0.354, 0.051 |
+
+At tt the model's read energies from the array pins were 1272 fJ (hot) and 1932 fJ (cold), against 1235 fJ and
+1881 fJ from the steady reads of the transistor run, 2.9% and 2.7% apart.
+
+`tests/faults/read_driver_half.patch` halves the read driver's pull-up (16 um to 8 um) and its `[[fault]]` entry
+aims at `model_sense_margin_hot_slow`. The replica column keeps its own full-width copy, so SAE does not move. We
+applied the patch to a copy of the same tree and ran the bench at ss_cold: the read wordline stage went from 110
+to 150 ps and rbl_fall_hot from 101 to 133 ps, and the hot sense margin fell from 0.354 to 0.292 ns. That is not
+below 0, so the row is not caught yet, and the fault stands in the pending list. The model's hot access hardly
+moved (2.275 ns with the patch, 2.292 ns without), because SAE still comes after the read bitline.
 
 ## Trace
 
