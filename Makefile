@@ -42,23 +42,21 @@ check-generated: sequencer
 	$(PYTHON) scripts/gen_netlists.py --check
 	$(PYTHON) scripts/gen_benches.py --check
 
-# The configurations run side by side, each one's output kept together: the drawn block on one core (it is done
-# in about two minutes), and the two builds of the macro on the jobs that memory allows (see .ci/run), shared
-# between them. signoff has no job pool across configurations, so each build gets its own part of JOBS.
-JOBS_8T ?= $(shell echo $$(( $(JOBS) / 2 > 0 ? $(JOBS) / 2 : 1 )))
-JOBS_6T ?= $(shell echo $$(( $(JOBS) - $(JOBS_8T) > 0 ? $(JOBS) - $(JOBS_8T) : 1 )))
-
+# The two configurations in CI run side by side, each one's output kept together: the drawn block on one core (it
+# is done in about two minutes), the 6T macro on the jobs that memory allows (see .ci/run). The 8T build's
+# configuration is not in CI yet, because with it CI would not fit two cores (signoff/pending); make signoff-quesp-8t
+# runs it on its own.
 signoff:
-	$(MAKE) --no-print-directory -j3 -Otarget signoff-hot signoff-quesp signoff-quesp-8t
+	$(MAKE) --no-print-directory -j2 -Otarget signoff-hot signoff-quesp
 
 signoff-hot: sequencer layout
 	$(SIGNOFF) run signoff/hot_subarray.toml -j 1
 
 signoff-quesp: sequencer layout
-	$(SIGNOFF) run signoff/quesp.toml -j $(JOBS_6T)
+	$(SIGNOFF) run signoff/quesp.toml -j $(JOBS)
 
 signoff-quesp-8t: sequencer
-	$(SIGNOFF) run signoff/quesp_8t.toml -j $(JOBS_8T)
+	$(SIGNOFF) run signoff/quesp_8t.toml -j $(JOBS)
 
 test: check-generated sequencer unit signoff
 

@@ -35,16 +35,11 @@ Cpb_b0 pb_b0 0 5.4f $ wire estimate, predecode line over 16 rows
 Xdecoder pa_b0 pa_b1 pa_b2 pa_b3 pb_b0 pb_b1 pb_b2 pb_b3 row_b0 row_b1 row_b2 row_b3 row_b4 row_b5 row_b6 row_b7
 + row_b8 row_b9 row_b10 row_b11 row_b12 row_b13 row_b14 row_b15 row_off0 row_off1 row_off2 row_off3 vdd 0 row_decoder
 
-* Read half of the row driver, written out until wl_driver_8t lands: the 6T build's hot driver on a fixed
-* VDDH rail, its n-well on VDDW.
-.subckt read_driver ROW_B ROW_OFF RWL VDDH VDDW
-XMpull_up RWL ROW_B VDDH VDDW sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XMpull_down RWL ROW_OFF 0 0 sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-.ends
-Xdrv0 row_b0 row_off0 rwl0 vddh vddw read_driver
-Xdrv1 row_b1 row_off1 rwl1 vddh vddw read_driver
-Crwl0 rwl0 0 4.2f $ wire estimate, 16 columns at 2.6 um
-Crwl1 rwl1 0 4.2f $ wire estimate, 16 columns at 2.6 um
+* row drivers, write drivers off
+Xdrv0 row_b0 row_off0 vdd wwl0 rwl0 vddh vddw 0 wl_driver_8t
+Xdrv1 row_b1 row_off1 vdd wwl1 rwl1 vddh vddw 0 wl_driver_8t
+Crwl0 rwl0 0 34.8f $ wire estimate of hot_subarray_8t
+Crwl1 rwl1 0 34.8f $ wire estimate of hot_subarray_8t
 
 * the other 14 cells of each read row, all holding 0 so every read port conducts
 .subckt row_load RWL VDDH
@@ -71,7 +66,7 @@ Xc0_0 wbl0 wblb0 rbl0 0 rwl0 c0_0_q c0_0_qb vddh 0 bitcell_hot_8t
 Xc0_1 wbl0 wblb0 rbl0 0 rwl1 c0_1_q c0_1_qb vddh 0 bitcell_hot_8t
 Xc0_2 wbl0 wblb0 rbl0 0 0 c0_2_q c0_2_qb vddh 0 bitcell_hot_8t
 Xc0_3 wbl0 wblb0 rbl0 0 0 c0_3_q c0_3_qb vddh 0 bitcell_hot_8t
-Crbl0 rbl0 0 1f $ wire estimate
+Crbl0 rbl0 0 1.8f $ wire estimate of hot_subarray_8t
 Cwbl0 wbl0 0 1.36f $ wire estimate, 4 rows at 3.4 um
 Cwblb0 wblb0 0 1.36f $ wire estimate, 4 rows at 3.4 um
 Xwpre0 wpre_b wbl0 wblb0 vddh precharge
@@ -82,7 +77,7 @@ Xc15_0 wbl15 wblb15 rbl15 0 rwl0 c15_0_q c15_0_qb vddh 0 bitcell_hot_8t
 Xc15_1 wbl15 wblb15 rbl15 0 rwl1 c15_1_q c15_1_qb vddh 0 bitcell_hot_8t
 Xc15_2 wbl15 wblb15 rbl15 0 0 c15_2_q c15_2_qb vddh 0 bitcell_hot_8t
 Xc15_3 wbl15 wblb15 rbl15 0 0 c15_3_q c15_3_qb vddh 0 bitcell_hot_8t
-Crbl15 rbl15 0 1f $ wire estimate
+Crbl15 rbl15 0 1.8f $ wire estimate of hot_subarray_8t
 Cwbl15 wbl15 0 1.36f $ wire estimate, 4 rows at 3.4 um
 Cwblb15 wblb15 0 1.36f $ wire estimate, 4 rows at 3.4 um
 Xwpre15 wpre_b wbl15 wblb15 vddh precharge
@@ -139,9 +134,8 @@ Xmux15 sel_h sel_c d15 db15 0 0 q15 vdd 0 output_mux
 Cq0 q0 0 10f
 Cq15 q15 0 10f
 
-* Inverter threshold: a copy of the sense stage in reset, its read bitline swept in DC
-Vsweep sweep 0 0
-Xthreshold vddh 0 sweep th_d th_db vddh 0 rbl_sense
+* sense threshold, a copy of the skewed inverter with its input on its output
+Xvm vm vm vddh 0 rbl_inverter
 
 * Written state. Column 0 holds 0 1 0 0 in rows 0 to 3, column 15 holds 1 0 0 0. The read node of
 * each cell holding 1 starts at ground, so the first read of it shares the most charge with its RBL.
@@ -162,22 +156,9 @@ Xthreshold vddh 0 sweep th_d th_db vddh 0 rbl_sense
 .ic v(xmux0.true_n)=0 v(xmux0.comp_n)={vdd} v(xmux15.true_n)={vdd} v(xmux15.comp_n)=0 $ Q0 starts high, Q15 low
 
 .control
-* Coarse sweep of the copy's read bitline, then 5 mV steps over 50 mV either side of its crossing.
-* Every point solves the whole deck, so the two sweeps keep it to 42 points.
-save v(sweep) v(xthreshold.sense_b)
-dc vsweep 0.2 1.2 50m
-meas dc coarse when v(xthreshold.sense_b)=v(sweep)
-let low = coarse - 0.05
-let high = coarse + 0.05
-dc vsweep $&low $&high 5m
-set wr_singlescale
-set wr_vecnames
-wrdata read_column_8t_dc.txt v(xthreshold.sense_b)
-destroy all
-
-save v(vdd) v(vddh) v(go) v(pre_b) v(rwl0) v(rwl1) v(rbl0) v(rbl15) v(sae) v(d0) v(db0) v(d15) v(db15) v(q0) v(q15) v(sensed) v(wpre_b) v(xctl.xrep.rwl) v(xctl.xrep.rbl) v(xctl.trip) v(xctl.sae_b) v(xsense0.sense_b) v(xsense0.held) v(xsense15.sense_b) v(xsense15.held) v(xsense0.set_d_b) v(xsense0.set_db_b) v(xsense15.set_d_b) v(xsense15.set_db_b)
+save v(vm) v(vdd) v(vddh) v(go) v(pre_b) v(rwl0) v(rwl1) v(rbl0) v(rbl15) v(sae) v(d0) v(db0) v(d15) v(db15) v(q0) v(q15) v(sensed) v(wpre_b) v(xctl.xrep.rwl) v(xctl.xrep.rbl) v(xctl.trip) v(xctl.sae_b) v(xsense0.low_b) v(xsense0.low_b) v(xsense15.low_b) v(xsense15.low_b) v(xsense0.n_d) v(xsense0.n_db) v(xsense15.n_d) v(xsense15.n_db) v(xctl.xrep.rwl) v(xctl.row_b) v(xctl.sel_b) v(xctl.sae_b)
 tran 10p 40n
 rusage all
-wrdata read_column_8t.txt v(vdd) v(vddh) v(go) v(pre_b) v(rwl0) v(rwl1) v(rbl0) v(rbl15) v(sae) v(d0) v(db0) v(d15) v(db15) v(q0) v(q15) v(sensed) v(wpre_b) v(xctl.xrep.rwl) v(xctl.xrep.rbl) v(xctl.trip) v(xctl.sae_b) v(xsense0.sense_b) v(xsense0.held) v(xsense15.sense_b) v(xsense15.held) v(xsense0.set_d_b) v(xsense0.set_db_b) v(xsense15.set_d_b) v(xsense15.set_db_b)
+wrdata read_column_8t.txt v(vm) v(vdd) v(vddh) v(go) v(pre_b) v(rwl0) v(rwl1) v(rbl0) v(rbl15) v(sae) v(d0) v(db0) v(d15) v(db15) v(q0) v(q15) v(sensed) v(wpre_b) v(xctl.xrep.rwl) v(xctl.xrep.rbl) v(xctl.trip) v(xctl.sae_b) v(xsense0.low_b) v(xsense0.low_b) v(xsense15.low_b) v(xsense15.low_b) v(xsense0.n_d) v(xsense0.n_db) v(xsense15.n_d) v(xsense15.n_db) v(xctl.xrep.rwl) v(xctl.row_b) v(xctl.sel_b) v(xctl.sae_b)
 .endc
 .end

@@ -273,13 +273,13 @@ def precharge_lead(waves, cycles, vdd, vhot, build=SIX_T):
     return min(leads[True]), min(leads[False])
 
 
-def region_splits(waves, cycles, vdd, vhot):
+def region_splits(waves, cycles, vdd, vhot, regions=("hot", "cold")):
     """Least bitline split at the sense enable's 50% point, columns 0 and 15, for each region that the cycles read."""
     splits = {"hot": [], "cold": []}
     for index, cycle in enumerate(cycles):
-        if cycle.op != "read":
-            continue
         region = "hot" if cycle.hot else "cold"
+        if cycle.op != "read" or region not in regions:
+            continue
         rail = vhot if cycle.hot else vdd
         prefix = "h" if cycle.hot else "c"
         fall = clock_fall(waves, index, vdd)
@@ -440,7 +440,7 @@ def figures_8t(bench, waves, vdd, vhot):
         build = EIGHT_T
         hot, cold = access_times(waves, cycles, vdd)
         write_drop, read_deviation = wordline_levels(waves, cycles, vdd, vhot, build)
-        splits = region_splits(waves, cycles, vdd, vhot)
+        splits = region_splits(waves, cycles, vdd, vhot, regions=("cold",))
         if "cold" not in splits:
             raise MeasureError("the sequence needs a cold read")
         margin_low, margin_high = read_bitline_margins(waves, cycles, vdd, vhot)

@@ -4,16 +4,17 @@
 * read bitline precharge line driver
 XMpre1_p PRE1 PRE_REQ VPWR VPWR sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ first stage
 XMpre1_n PRE1 PRE_REQ VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ first stage
-XMpre2_p PRE2 PRE1 VPWR VPWR sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ trial
-XMpre2_n PRE2 PRE1 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 $ trial
-XMpre3_p PRE_B PRE2 VPWR VPWR sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ trial
-XMpre3_n PRE_B PRE2 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ trial
+XMpre2_p PRE2 PRE1 VPWR VPWR sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ taper of about three
+XMpre2_n PRE2 PRE1 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 $ taper of about three
+XMpre3_p PRE_B PRE2 VPWR VPWR sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ 17 series precharge gates and the line, released within the high phase
+XMpre3_n PRE_B PRE2 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ turns the RBL precharges on at the clock fall, ahead of RWL
 
-* write bitline precharge line driver, off while WEN is high
-XMwpre1_p WPRE1 WEN VPWR VPWR sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ trial
-XMwpre1_n WPRE1 WEN VSS VSS sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 $ trial
-XMwpre2_p WPRE_B WPRE1 VPWR VPWR sky130_fd_pr__pfet_01v8 w=3.0 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ trial
-XMwpre2_n WPRE_B WPRE1 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ trial
+* write bitline precharge line driver, off while WEN is high. It runs on VDD, which holds the VDDH precharge
+* PMOS off all the harder, and at sf_cold its slow PMOS on VDDH left WWL only 77 ps behind.
+XMwpre1_p WPRE1 WEN VDD VDD sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drives the 4 um stage
+XMwpre1_n WPRE1 WEN VSS VSS sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 $ drives the 4 um stage
+XMwpre2_p WPRE_B WPRE1 VDD VDD sky130_fd_pr__pfet_01v8 w=4.0 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ turns 16 precharges off well ahead of WWL
+XMwpre2_n WPRE_B WPRE1 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ precharge back on within the high phase
 
 * replica row select on VDD, a copy of the predecoder NAND3, the row NOR2 and the row inverters
 XMsel_pa SEL_B VDD VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as gate_nand3
@@ -45,12 +46,12 @@ XREP ROW_B ROW_OFF PRE_B SAE TRIP VPWR VDD VSS replica_column
 * GO gates the replica's edge, so SAE falls as soon as GO does
 XMgate_pa SAE_B GO VPWR VPWR sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ reset path
 XMgate_pb SAE_B TRIP VPWR VPWR sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ reset path
-XMgate_na SAE_B TRIP GATE_N VSS sky130_fd_pr__nfet_01v8_lvt w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ trial
-XMgate_nb GATE_N GO VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ trial
+XMgate_na SAE_B TRIP GATE_N VSS sky130_fd_pr__nfet_01v8_lvt w=3.0 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ wide, so TRIP pulls SAE_B down through the 20 um gate quickly
+XMgate_nb GATE_N GO VSS VSS sky130_fd_pr__nfet_01v8_lvt w=3.0 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ wide, so TRIP pulls SAE_B down through the 20 um gate quickly
 
 * sense enable line driver
-XMsae_p SAE SAE_B VPWR VPWR sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ trial
-XMsae_n SAE SAE_B VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ trial
+XMsae_p SAE SAE_B VPWR VPWR sky130_fd_pr__pfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ SAE on 17 sense stages and the line, its rise is most of the replica-to-SAE time at sf_cold
+XMsae_n SAE SAE_B VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ SAE falls within the high phase
 
 * sensed return from column 0
 XMdone_pa DONE1 SENSE_D VPWR VPWR sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ two in series
