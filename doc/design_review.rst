@@ -242,3 +242,103 @@ macro runs and the corner crossings, not in a reading of the plan.
        pins, a cold read 1912.1 and 3654.7 fJ, the ratios are 0.518 and 0.774, and active power is 172.5 uW.
      - ``read_energy`` and ``active_power`` at tt (active_power_180, hot_read_energy_1000), ``read_access``,
        ``sa_offset`` and ``sense_column`` at every corner.
+
+The 8T build
+------------
+
+The plan's section on the 8T hot region was read by two more reviewers, against the specification and the landed
+6T build, by reading and hand calculation. Their cases are 8T.1 to 8T.9. The two repairs below came from a review
+of the 6T build's CI waveforms. The 8T figures come from the schematic with wire loads estimated from the drawn 6T
+subarray, since the 8T subarray is not drawn yet, in the sign-off run of the 8T configuration on 820abae
+(``make signoff-quesp-8t``, seven jobs), unless the row names another run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 8T.1
+     - Two hot reads in a row. The precharge comes back on about two stages before SAE falls, so a sense stage
+       that only gates an inverter with SAE lets RBL's recovery flip D or DB while SEL_H still holds the
+       multiplexer open, and Q changes a few hundred picoseconds after the edge.
+     - serious
+     - ``rbl_sense`` sets a cross-coupled latch that SAE low resets (two AND-OR-INVERT halves with an inverter
+       each, the NOR latch's function with one PMOS on the rising output), and its RBL precharge is in series
+       with a PMOS on SAE, so it stays off until SAE is low.
+     - ``read_access`` of the 8T build reads word 0 twice and then word 3 back to back; q_holds counts Q
+       crossings between reads: RESULT_QHOLDS.
+   * - 8T.2
+     - Two builds side by side size their jobs from the same memory and ask for about 41 GiB.
+     - major
+     - The 8T configuration runs on its own for now (``make signoff-quesp-8t``), outside CI, so no two
+       configurations of the macro share the machine. One job pool for both builds is still to come.
+     - The 8T sign-off run on 820abae, seven jobs on 24 GB, ran without running out of memory.
+   * - 8T.3
+     - The 8T read energy and access budgets came from the 6T budget method and stopped at the sense threshold.
+     - minor
+     - Both were measured on the 8T build. A hot read takes RESULT_ENERGY from the hot array pins, a ratio of
+       RESULT_RATIO against a cold read, over the specification's 0.6 (the note on 8T read energy, pending).
+     - ``read_energy`` and ``read_access`` of the 8T build.
+   * - 8T.4
+     - The 6T faults do not carry over to the 8T build.
+     - minor
+     - The 8T build has its own: the read stack on nfet_01v8 against the read port's race with SAE at ss_cold
+       (``read_port_ss_cold``). RESULT_FAULT_SVT. The layout fault comes with the drawing.
+     - The faults in ``signoff/quesp_8t.toml``.
+   * - 8T.5
+     - Drivers without ROW_OFF let ROW_B's edge lift both wordlines 54 to 111 mV over their rails.
+     - serious
+     - ``wl_driver_8t`` takes ROW_OFF on its read pull-down and on the write pull-down beside the one on
+       not-RAIL_W.
+     - ``read_access`` of the 8T build at every corner: every wordline at most RESULT_WLPEAK over its rail,
+       RWL on reads and WWL on writes.
+   * - 8T.6
+     - CI with both builds does not fit two cores at the 6T build's cost.
+     - serious
+     - Not fixed yet. The power-up benches now run on the macro less its cold region (the simulation cost note),
+       but the 8T build needs about 9,000 s of CPU against its 5,400 s, so its configuration runs outside CI and
+       the pending list says so.
+     - The simulation cost note; the README's run time table for the 6T build.
+   * - 8T.7
+     - Hot minus cold at sf_cold with a gated read driver and a PMOS-limited latch lands at 0.30 to 0.33 ns.
+     - serious
+     - The read driver is the 6T hot driver on a fixed VDDH rail with no enable. The first cut still took
+       0.427 ns at sf_cold. The latch and the replica were then made faster at their causes (the note on the 8T
+       read path at sf_cold).
+     - ``read_access`` of the 8T build: hot minus cold RESULT_HMC_SF at sf_cold and RESULT_HMC_FS at fs_hot.
+   * - 8T.8
+     - An inverter-chain sense timer leaves about 15 ps at ss with VDDH at 1.47 V.
+     - major
+     - SAE comes from a replica read column: eight always-on stacks on a dummy RBL with a column's load, on a
+       quarter-scale replica wordline from a quarter-size copy of the read driver, into the columns' skewed
+       inverter.
+     - ``read_port``: RBL's threshold crossing ahead of SAE in each of 200 samples at every corner and at ss_cold
+       with VDDH 1.47 V, least RESULT_PORT; the read margins at SAE in ``read_access``, least RESULT_MARGINS.
+   * - 8T.9
+     - No 8T fault moved a figure of the model.
+     - major
+     - The read driver's PMOS at half width. In the model bench at ss_cold it moves the read wordline stage from
+       110 to 150 ps and the hot sense margin from 0.354 to 0.292 ns (model bench runs on the model's first
+       slice), but the margin stays positive, because the replica keeps its own driver. RESULT_FAULT_HALF.
+     - The faults in ``signoff/quesp_8t.toml``.
+   * - Repair 1
+     - The bitlines step 100 to 133 mV over their rails when the precharge turns off and fall below VSS when it
+       turns on, and the undershoot window ended at the rising edge, before the bitline's lowest point.
+     - major
+     - The window of bitline_undershoot now runs from the clock fall to half a period after the next rising
+       edge, where the precharge has restored the bitline. The read SNM with the bitlines at the rail plus the
+       step was added here: the hot 6T cell at sf_cold with its bitlines at 1.463 V (1.33 V and 133 mV) has a
+       mean of 227.45 mV and a sigma of 6.89 mV over 200 samples, so its mean less five sigmas is 193.0 mV
+       against 194.8 mV at the rail and the specification's 80 mV (``snm_hot`` deck with the bitline sources
+       raised, outside CI). RBL of the 8T build reads RESULT_RBLSTEP above VDDH on held columns at SAE, and the
+       8T cell's read port never opens its storage nodes.
+     - ``read_access`` at every corner (bitline_undershoot), in CI for the 6T build: RESULT_UNDERSHOOT.
+   * - Repair 2
+     - The short split bench no longer reads the least split at the raised rail (306.7 against 304.8 mV).
+     - minor
+     - The row's text says by how much it may differ (1.9 mV on 8292676), far inside its 100 mV limit.
+     - ``hot_split`` at ss_cold with VDDH 1.47 V, in CI.

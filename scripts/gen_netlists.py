@@ -84,39 +84,6 @@ def hot_subarray():
     return "\n".join(lines)
 
 
-def cell_grid(rows, cell, supply, wires=True, storage=False):
-    """Instances of one cell at every row and column, and the wire estimates of their lines.
-
-    With storage, each cell's storage nodes are nets of the array named as the drawn array's extraction names
-    them (XC0_0_Q, XC0_0_QB).
-    """
-    lines = ["", "* cells"]
-    for r in range(rows):
-        for c in range(COLUMNS):
-            nodes = f" XC{r}_{c}_Q XC{r}_{c}_QB" if storage else ""
-            lines.append(f"XC{r}_{c} BL{c} BLB{c} WL{r}{nodes} {supply} VSS {cell}")
-    if not wires:
-        return lines
-    lines += ["", "* wire estimates"]
-    lines += [wire(f"WL{r}", f"WL{r}", COLUMNS * CELL_WIDTH_UM) for r in range(rows)]
-    for c in range(COLUMNS):
-        lines.append(wire(f"BL{c}", f"BL{c}", rows * CELL_HEIGHT_UM))
-        lines.append(wire(f"BLB{c}", f"BLB{c}", rows * CELL_HEIGHT_UM))
-    return lines
-
-
-def hot_subarray():
-    ports = f"{bus('ROW_B', HOT_ROWS, False)} {bus('ROW_OFF', HOT_ROWS, False)} RAIL_W {bus('BL', COLUMNS, False)} {bus('BLB', COLUMNS, False)} VDDH VDDW VSS"
-    lines = [HEADER + "* hot_subarray: 4 x 16 hot cells, their dual-rail wordline drivers and the rail switch",
-             f".subckt hot_subarray {ports}", "", "* rail switch",
-             "XRAIL RAIL_W VWL VDDH VDDW VSS hot_rail_switch", "", "* wordline drivers"]
-    lines += [f"XDRV{r} ROW_B{r} ROW_OFF{r} WL{r} VWL VDDW VSS wl_driver_dual" for r in range(HOT_ROWS)]
-    # Drawn, so its wires come from the extraction and it carries no estimates.
-    lines += cell_grid(HOT_ROWS, "bitcell_hot", "VDDH", wires=False, storage=True)
-    lines += [".ends", ""]
-    return "\n".join(lines)
-
-
 # The 8T subarray is not drawn yet, so its wires are scaled from the drawn 6T subarray's extraction: 27.2 fF on
 # each wordline over 16 cells of 5.35 um, 5.9 fF of it to the next wordline, and 1.8 fF on each bitline over four
 # cells. The 8T cell is taken as the 6T cell with the read stack's diffusion strip, its spacing and the RBL track

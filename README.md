@@ -38,6 +38,24 @@ which CI prints, so the design is not signed off while that list has rows.
    +--    region_control_cold (VDDC) -- D_C, DB_C -------> +
 ```
 
+The 8T build (`quesp_8t`) changes only the hot region, and its pins, sequencer, decoder, timing, cold region and
+output multiplexers are those above:
+
+```
+   ROW_B/ROW_OFF[3:0]  RAIL_W
+        |                |
+   +------------------------------------------+
+   | hot_subarray_8t (VDDH, VDDW)             |
+   |  4 x wl_driver_8t: RWL on VDDH,          |
+   |                    WWL on VDDW (RAIL_W)  |
+   |  4 x 16 bitcell_hot_8t                   |
+   +------------------------------------------+
+      WBL/WBLB: 16 x precharge (WPRE_B), write_driver
+      RBL:      16 x rbl_sense (rbl_inverter, set-reset latch)
+      region_control_hot_8t (VDDH) with replica_column -- SAE
+                                   -- D_H, DB_H --> output_mux x 16
+```
+
 ## Results
 
 Every figure below comes from the run of `.ci/run` on a clean clone of commit 8292676 on 2026-12-25 on eight cores

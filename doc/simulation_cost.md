@@ -146,3 +146,36 @@ The whole `.ci/run` on 8292676, which carries these changes and the smaller sens
 time and 7704 s of CPU on eight cores, against 1746 s and 11,351 s on 1a5f851. That is a larger cut than the
 scaled estimate. The machines vary by a quarter or more from run to run, so part of the difference may be the
 machine and not the decks. The two-core figures are in the README's run time table.
+
+## Power-up benches on the hot part of the macro
+
+The power-up rows watch the current into VDDW and the hot wordlines while the supplies ramp, which involves the hot
+wordline drivers, the rail switch, the n-wells, the decoder and the sequencer, but not the cold array, its
+periphery or the output multiplexers. Since 09da55a the four power-up decks simulate `quesp_hot`, the macro less
+those blocks (generated beside the other tops), and one run takes about 33 s in place of about 62 s. The reference
+is the same deck on the whole macro (1216a2d) at the two corners of the rows, ss_cold and ff_hot, with the hot
+subarray extracted.
+
+| Bench | Corner | Figure | Whole macro | Hot part |
+|---|---|---|---|---|
+| powerup | ss_cold | current into VDDW (uA) | 13.04 | 11.63 |
+| powerup | ss_cold | highest hot wordline (mV) | 204.2 | 200.1 |
+| powerup | ff_hot | current into VDDW (uA) | 1.92 | 1.90 |
+| powerup | ff_hot | highest hot wordline (mV) | 136.89 | 136.89 |
+| powerup_reverse | ss_cold | current into VDDW (uA) | 14488 | 14488 |
+| powerup_reverse | ss_cold | highest hot wordline (mV) | 1358.9 | 1358.8 |
+| powerup_reverse | ff_hot | current into VDDW (uA) | 25155 | 25155 |
+| powerup_reverse | ff_hot | highest hot wordline (mV) | 1406.8 | 1407.2 |
+
+The current at ss_cold moves most, by 1.4 uA against a 100 uA row: the cold array's wells and junctions no longer
+load the ramp. The whole macro stays the reference for the order of the supplies, which this bench does not change.
+
+## The 8T build
+
+The 8T build needs its own locked set of runs, and at the present cost it does not fit CI beside the 6T build. A
+`read_access` run of the 8T build takes about 510 s of CPU at tt on one core (the 6T one 412 s), and one read-port
+sample takes about 2.5 s, most of it the set-up of the kit's models, so the 1200 read-port samples alone come to
+about 3000 s. With the model runs, the march, the energy and power runs and the 2000 cell samples, the 8T build
+needs about 9,000 s of CPU against about 5,400 s in the budget, so both builds together would take about 135
+minutes on two cores. Its configuration therefore runs outside CI (`make signoff-quesp-8t`) until its cost is cut,
+and the pending list says so.
