@@ -13,7 +13,7 @@ CROSSING_FLAGS ?=
 
 .PHONY: all netlists benches layout read test unit check-generated signoff signoff-hot signoff-quesp signoff-quesp-8t \
 	crossings \
-	model-trace energy-breakdown standby plots clean
+	model-trace energy-breakdown energy-breakdown-8t standby plots clean
 
 all: netlists benches sequencer layout read
 
@@ -76,6 +76,10 @@ energy-breakdown: sequencer layout
 	$(SIGNOFF) sim signoff/quesp.toml energy_breakdown read_energy --corner tt -j $(ENERGY_JOBS) \
 		--out build/energy_breakdown && \
 	$(PYTHON) scripts/energy_breakdown_doc.py build/energy_breakdown --commit $$commit
+
+# the same for the 8T build, outside CI; its figures are in the note on 8T read energy
+energy-breakdown-8t: sequencer
+	$(SIGNOFF) sim signoff/quesp_8t.toml energy_breakdown --corner tt -j $(ENERGY_JOBS) --out build/energy_breakdown_8t
 
 # idle supply currents at tt and ff_hot, outside CI, for the datasheet
 standby: sequencer layout

@@ -52,6 +52,7 @@ COMMON_SAVES_8T = ["clk"] + [f"q{i}" for i in range(WIDTH)] + [
     f"x1.cwl{row}" for row in range(12)]
 CURRENTS = ["i(vvdd)", "i(vvddc)", "i(vvddw)", "i(vvddh)"]
 SPLIT_INCLUDES = INCLUDES[:-1] + ["netlist/quesp_split.spice"]
+SPLIT_INCLUDES_8T = INCLUDES[:-1] + ["netlist/quesp_split_8t.spice"]
 SPLIT_SUPPLIES = [(group.source, group.split_pin, "{vhot}" if group.hot_rail else "{vdd}") for group in GROUPS] + [
     ("VBUF", "VBUF", "{vdd}")]
 SPLIT_CURRENTS = [group.current for group in GROUPS]
@@ -236,7 +237,10 @@ def deck(name, title, cycles, saves, supplies=None, stop_ns=None, clocked=True, 
          split=False, stored=None, bypass=True, eight_t=False, hot_only=False):
     stop_ns = stop_ns or patterns.rise_ns(len(cycles)) + TAIL_NS
     lines = [title, HEADER, ""]
-    includes = SPLIT_INCLUDES if split else INCLUDES_8T if eight_t else INCLUDES_HOT if hot_only else INCLUDES
+    if split:
+        includes = SPLIT_INCLUDES_8T if eight_t else SPLIT_INCLUDES
+    else:
+        includes = INCLUDES_8T if eight_t else INCLUDES_HOT if hot_only else INCLUDES
     lines += [f".include $ROOT/{path}" for path in includes]
     # The KLU solver halves the transient time of the whole macro against Sparse 1.3 at the same
     # tolerances. The decks run no .noise, which KLU does not support. Gear integration with a tight
@@ -276,11 +280,14 @@ def deck(name, title, cycles, saves, supplies=None, stop_ns=None, clocked=True, 
         lines += ["", "* macro and output loads"]
         ports += ([f"Q{i}" for i in range(WIDTH - 1, -1, -1)] +
                   ([group.split_pin for group in GROUPS] if split else ["VDD", "VDDC", "VDDH", "VDDW"]) + ["0"])
-        lines.append("X1 " + " ".join(ports) + (" quesp_split" if split else " quesp_8t" if eight_t else " quesp"))
+        top = ("quesp_split_8t" if eight_t else "quesp_split") if split else "quesp_8t" if eight_t else "quesp"
+        lines.append("X1 " + " ".join(ports) + " " + top)
         lines += [f"CQ{i} Q{i} 0 10f" for i in range(WIDTH)]
         if eight_t:
-            lines += ["", "* The read sense stages' threshold: a copy of their skewed inverter with its input on its output"]
-            lines.append("XVM_H VM_H VM_H VDDH 0 rbl_inverter")
+            lines += ["", "* The read sense stages' threshold: a copy of their skewed inverter with its input on its output. It",
+                      "* conducts all the time, so it has its own source, outside the macro's supply currents."]
+            lines.append("VVM_H VDDH_VM 0 {vhot}")
+            lines.append("XVM_H VM_H VM_H VDDH_VM 0 rbl_inverter")
     if clocked:
         lines += ["", "* output latches start at the word before the first read"]
         ic = []
@@ -353,6 +360,9 @@ def main():
     decks += [
         deck("read_access_8t", "QUESP 8T build, read access in both regions", patterns.READ_ACCESS,
              COMMON_SAVES_8T, eight_t=True),
+        deck("energy_breakdown_8t", "QUESP 8T build, energy by block group, each group on its own supply",
+             patterns.ENERGY_BREAKDOWN, COMMON_SAVES_8T[: 1 + WIDTH], supplies=SPLIT_SUPPLIES, trtol=3, split=True,
+             bypass=False, eight_t=True),
         deck("march_8t", "QUESP 8T build, march over all sixteen words", patterns.MARCH,
              COMMON_SAVES_8T[: 1 + WIDTH] + ["x1.wlen"], trtol=3, eight_t=True),
         deck("read_energy_8t", "QUESP 8T build, read energy in both regions", patterns.READ_ENERGY,

@@ -168,7 +168,9 @@ def top(split=False, eight_t=False, hot_only=False):
     ports = f"CLK RST_N CE WE {bus('A', 4)} {bus('D', COLUMNS)} {bus('Q', COLUMNS)} {supply_ports} VSS"
     if hot_only:
         ports = f"CLK RST_N CE WE {bus('A', 4)} {bus('D', COLUMNS)} VDD VDDH VDDW VSS"
-    if split:
+    if split and eight_t:
+        name, title = "quesp_split_8t", "the 8T build with one supply port for each block group, for the energy breakdown"
+    elif split:
         name, title = "quesp_split", "the macro with one supply port for each block group, for the energy breakdown"
     elif eight_t:
         name, title = "quesp_8t", "the macro with the 8T hot region"
@@ -247,6 +249,7 @@ def main():
     outputs = {"hot_subarray.spice": hot_subarray(), "hot_subarray_8t.spice": hot_subarray_8t(),
                "cold_array.spice": cold_array(), "quesp.spice": top(),
                "quesp_split.spice": top(split=True), "quesp_8t.spice": top(eight_t=True),
+               "quesp_split_8t.spice": top(split=True, eight_t=True),
                "quesp_hot.spice": top(hot_only=True)}
     check = "--check" in sys.argv[1:]
     stale = []

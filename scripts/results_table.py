@@ -7,7 +7,7 @@ import sys
 from collections import OrderedDict
 
 CORNERS = ["tt", "ss_cold", "ff_hot", "sf_cold", "fs_hot"]
-SAMPLE = re.compile(r"^(\S+) sample \d+$")
+SAMPLE = re.compile(r"^(.+) sample \d+$")
 
 
 def cell(value):
