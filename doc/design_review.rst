@@ -270,7 +270,7 @@ subarray, since the 8T subarray is not drawn yet, in the sign-off run of the 8T 
        each, the NOR latch's function with one PMOS on the rising output), and its RBL precharge is in series
        with a PMOS on SAE, so it stays off until SAE is low.
      - ``read_access`` of the 8T build reads word 0 twice and then word 3 back to back; q_holds counts Q
-       crossings between reads: RESULT_QHOLDS.
+       crossings between reads: zero at every corner.
    * - 8T.2
      - Two builds side by side size their jobs from the same memory and ask for about 41 GiB.
      - major
@@ -280,21 +280,23 @@ subarray, since the 8T subarray is not drawn yet, in the sign-off run of the 8T 
    * - 8T.3
      - The 8T read energy and access budgets came from the 6T budget method and stopped at the sense threshold.
      - minor
-     - Both were measured on the 8T build. A hot read takes RESULT_ENERGY from the hot array pins, a ratio of
-       RESULT_RATIO against a cold read, over the specification's 0.6 (the note on 8T read energy, pending).
+     - Both were measured on the 8T build. A hot read takes 1238.2 fJ from the hot array pins, a ratio of
+       0.648 against a cold read (``read_energy`` at tt on 2d1914e), over the specification's 0.6. The sense
+       stages take 778 fJ of it and the region control 332 fJ; three attempts are in the note on 8T read energy,
+       and the row is pending.
      - ``read_energy`` and ``read_access`` of the 8T build.
    * - 8T.4
      - The 6T faults do not carry over to the 8T build.
      - minor
      - The 8T build has its own: the read stack on nfet_01v8 against the read port's race with SAE at ss_cold
-       (``read_port_ss_cold``). RESULT_FAULT_SVT. The layout fault comes with the drawing.
+       (``read_port_ss_cold``). It takes read_port_ss_cold from 211.8 to 181.6 ps, not below 0, so it is not caught yet and stays on the pending list. The layout fault comes with the drawing.
      - The faults in ``signoff/quesp_8t.toml``.
    * - 8T.5
      - Drivers without ROW_OFF let ROW_B's edge lift both wordlines 54 to 111 mV over their rails.
      - serious
      - ``wl_driver_8t`` takes ROW_OFF on its read pull-down and on the write pull-down beside the one on
        not-RAIL_W.
-     - ``read_access`` of the 8T build at every corner: every wordline at most RESULT_WLPEAK over its rail,
+     - ``read_access`` of the 8T build at every corner: every wordline at most 8 mV (RWL, sf_cold) and 25 mV (WWL on a hot write, fs_hot) over its rail,
        RWL on reads and WWL on writes.
    * - 8T.6
      - CI with both builds does not fit two cores at the 6T build's cost.
@@ -309,7 +311,7 @@ subarray, since the 8T subarray is not drawn yet, in the sign-off run of the 8T 
      - The read driver is the 6T hot driver on a fixed VDDH rail with no enable. The first cut still took
        0.427 ns at sf_cold. The latch and the replica were then made faster at their causes (the note on the 8T
        read path at sf_cold).
-     - ``read_access`` of the 8T build: hot minus cold RESULT_HMC_SF at sf_cold and RESULT_HMC_FS at fs_hot.
+     - ``read_access`` of the 8T build: hot minus cold 0.283 ns at sf_cold and 0.202 ns at fs_hot.
    * - 8T.8
      - An inverter-chain sense timer leaves about 15 ps at ss with VDDH at 1.47 V.
      - major
@@ -317,13 +319,13 @@ subarray, since the 8T subarray is not drawn yet, in the sign-off run of the 8T 
        quarter-scale replica wordline from a quarter-size copy of the read driver, into the columns' skewed
        inverter.
      - ``read_port``: RBL's threshold crossing ahead of SAE in each of 200 samples at every corner and at ss_cold
-       with VDDH 1.47 V, least RESULT_PORT; the read margins at SAE in ``read_access``, least RESULT_MARGINS.
+       with VDDH 1.47 V, least 66.5 ps (ff_hot), and 126.5 ps at ss_cold with VDDH 1.47 V; the read margins at SAE in ``read_access``, least 577 mV under the threshold on a discharging column (sf_cold) and 637 mV over it on a held one (fs_hot).
    * - 8T.9
      - No 8T fault moved a figure of the model.
      - major
      - The read driver's PMOS at half width. In the model bench at ss_cold it moves the read wordline stage from
        110 to 150 ps and the hot sense margin from 0.354 to 0.292 ns (model bench runs on the model's first
-       slice), but the margin stays positive, because the replica keeps its own driver. RESULT_FAULT_HALF.
+       slice), but the margin stays positive, because the replica keeps its own driver. In the run on 820abae its patch did not apply, since its context still had the driver's earlier comment; it was brought up to date after the run, and the fault stays on the pending list.
      - The faults in ``signoff/quesp_8t.toml``.
    * - Repair 1
      - The bitlines step 100 to 133 mV over their rails when the precharge turns off and fall below VSS when it
@@ -334,7 +336,7 @@ subarray, since the 8T subarray is not drawn yet, in the sign-off run of the 8T 
        step was added here: the hot 6T cell at sf_cold with its bitlines at 1.463 V (1.33 V and 133 mV) has a
        mean of 227.45 mV and a sigma of 6.89 mV over 200 samples, so its mean less five sigmas is 193.0 mV
        against 194.8 mV at the rail and the specification's 80 mV (``snm_hot`` deck with the bitline sources
-       raised, outside CI). RBL of the 8T build reads RESULT_RBLSTEP above VDDH on held columns at SAE, and the
+       raised, outside CI). RBL of the 8T build reads up to 100 mV (ff_hot) above VDDH on held columns at SAE, and the
        8T cell's read port never opens its storage nodes.
      - ``read_access`` at every corner (bitline_undershoot), in CI for the 6T build: RESULT_UNDERSHOOT.
    * - Repair 2

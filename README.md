@@ -66,36 +66,44 @@ characterises schematic slices with the extracted hot wiring and compares them w
 with the hot subarray extracted. The worst value over the corners that each row names is given. `doc/datasheet.md`
 has every figure at every corner, and the corner crossings note the four crossings run outside CI.
 
-| Figure | Limit | Worst | Where |
-|---|---|---|---|
-| Hot read access, clock fall to Q at 10 fF | at most 4 ns (project row 2.5 ns, stretch 3 ns) | 1.981 ns | ss_cold |
-| Cold read access | at most 4 ns (project row 2.5 ns) | 1.906 ns | ss_cold |
-| Hot access less cold access | at most 0.3 ns | 0.234 ns | sf_cold |
-| Wrong bits, read_access (both regions, both values) | 0 | 0 | every corner |
-| Wrong bits, march over all sixteen words | 0 | 0 | tt |
-| Q crossing half the supply between reads (project row) | 0 | 0 | every corner |
-| Hot cell read SNM at 1.33 V, mean less 5 sigma of 200 samples | at least 80 mV | 194.8 mV | sf_cold |
-| Hot cell write trip at 1.62 V wordline and 1.47 V rail, mean less 5 sigma of 200 samples | at least 200 mV | 559.3 mV | fs_hot |
-| Hot-to-cold read energy, array pins | at most 0.6 | 0.518 | tt |
-| Hot-to-cold read energy, all supplies | stretch, at most 0.8 | 0.774 | tt |
-| Hot read energy from the hot array pins (project row) | at most 1000 fJ | 991.0 fJ | tt |
-| Active power at 50 MHz, sequencer included | at most 200 uW (project row 180 uW) | 172.5 uW | tt |
-| Real-number model against transistors, hot access | at most 10% | 0.83% | ss_cold |
-| Model read energy against the transistor run, hot and cold (project row) | at most 10% | 3.7% | tt |
-| Least bitline split at SAE, hot and cold | at least 100 mV and five offset sigmas (project rows) | 332.5 mV and 768.9 mV | ss_cold |
-| Least hot split at SAE with VDDH at 1.47 V (project row) | at least 100 mV | 306.7 mV | ss_cold |
-| Every wordline above its rail (project row) | at most 30 mV | 28.8 mV | sf_cold |
-| Bitline below VSS in an access | at most 100 mV (project row) | 64.7 mV | tt |
-| VWL above VDDW | at most 50 mV (project row) | 12.6 mV | ss_cold |
-| WLEN low ahead of the next rising edge | at least 2 ns (project row) | 5.01 ns | ss_cold |
-| Reset in a hot write: bits changed in other words | 0 (project row) | 0 | ff_hot |
-| Current into VDDW in a legal power-up | at most 100 uA (project row) | 13.0 uA | ss_cold |
-| Current into VDDW with VDDH first (outside the supply rule) | stretch, printed | 25.2 mA | ff_hot |
-| Logic bench failures (model with the sequencer's RTL) | 0 | 0 | |
-| Unknown outputs after reset, RTL and netlist in Icarus | 0 | 0 | |
-| Routing violations, stock OpenROAD flow | 0 | 0 | |
-| Setup slack, slow and fast Liberty, 5% derate | at least 0 | 8.50 and 9.36 ns | |
-| Hold slack, slow and fast Liberty, 5% derate | at least 0 | 0.084 and 0.250 ns | |
+The 8T build's column comes from the sign-off run of its configuration on 820abae (`make signoff-quesp-8t`, seven
+jobs on eight cores, outside CI), which ended SIGNOFF FAIL only on rows and faults that the pending list names. Its
+figures come from the schematic with wire loads estimated from the drawn 6T subarray, since the 8T subarray is not
+drawn yet. Its read-port rows hold every one of 200 samples at every corner, and at ss_cold with VDDH at 1.47 V, to
+SAE after RBL's threshold crossing (least 66.5 ps, ff_hot), and its RBL lies at least 577 mV below the sense
+threshold at SAE on a discharging column and 637 mV above it on a held one. The datasheet's section on the 8T build
+has the rest.
+
+| Figure | Limit | Worst | Where | 8T build |
+|---|---|---|---|---|
+| Hot read access, clock fall to Q at 10 fF | at most 4 ns (project row 2.5 ns, stretch 3 ns) | 1.981 ns | ss_cold | 2.082 ns (ss_cold) |
+| Cold read access | at most 4 ns (project row 2.5 ns) | 1.906 ns | ss_cold | 1.906 ns (ss_cold) |
+| Hot access less cold access | at most 0.3 ns | 0.234 ns | sf_cold | 0.283 ns (sf_cold) |
+| Wrong bits, read_access (both regions, both values) | 0 | 0 | every corner | 0 (every corner) |
+| Wrong bits, march over all sixteen words | 0 | 0 | tt | 0 (tt) |
+| Q crossing half the supply between reads (project row) | 0 | 0 | every corner | 0 (every corner) |
+| Hot cell read SNM at 1.33 V, mean less 5 sigma of 200 samples | at least 80 mV | 194.8 mV | sf_cold | 378.2 mV (sf_cold), the 8T cell's hold SNM with RWL at 1.33 V |
+| Hot cell write trip at 1.62 V wordline and 1.47 V rail, mean less 5 sigma of 200 samples | at least 200 mV | 559.3 mV | fs_hot | 552.3 mV (fs_hot) |
+| Hot-to-cold read energy, array pins | at most 0.6 | 0.518 | tt | 0.679 (tt), missed, pending |
+| Hot-to-cold read energy, all supplies | stretch, at most 0.8 | 0.774 | tt | 0.882 (tt), stretch missed |
+| Hot read energy from the hot array pins (project row) | at most 1000 fJ | 991.0 fJ | tt | 1297.7 fJ (tt), missed, pending |
+| Active power at 50 MHz, sequencer included | at most 200 uW (project row 180 uW) | 172.5 uW | tt | 183.6 uW (tt), project row missed, pending |
+| Real-number model against transistors, hot access | at most 10% | 0.83% | ss_cold | 1.82% (fs_hot) |
+| Model read energy against the transistor run, hot and cold (project row) | at most 10% | 3.7% | tt | 2.7% (tt) |
+| Least bitline split at SAE, hot and cold | at least 100 mV and five offset sigmas (project rows) | 332.5 mV and 768.9 mV | ss_cold |  |
+| Least hot split at SAE with VDDH at 1.47 V (project row) | at least 100 mV | 306.7 mV | ss_cold |  |
+| Every wordline above its rail (project row) | at most 30 mV | 28.8 mV | sf_cold | 28.8 mV (sf_cold, a cold wordline) |
+| Bitline below VSS in an access | at most 100 mV (project row) | 64.7 mV | tt | 49.8 mV (sf_cold) |
+| VWL above VDDW | at most 50 mV (project row) | 12.6 mV | ss_cold |  |
+| WLEN low ahead of the next rising edge | at least 2 ns (project row) | 5.01 ns | ss_cold | 5.02 ns |
+| Reset in a hot write: bits changed in other words | 0 (project row) | 0 | ff_hot |  |
+| Current into VDDW in a legal power-up | at most 100 uA (project row) | 13.0 uA | ss_cold |  |
+| Current into VDDW with VDDH first (outside the supply rule) | stretch, printed | 25.2 mA | ff_hot |  |
+| Logic bench failures (model with the sequencer's RTL) | 0 | 0 | | 0 |
+| Unknown outputs after reset, RTL and netlist in Icarus | 0 | 0 | | 0 |
+| Routing violations, stock OpenROAD flow | 0 | 0 | | 0 |
+| Setup slack, slow and fast Liberty, 5% derate | at least 0 | 8.50 and 9.36 ns | | 8.50 and 9.36 ns |
+| Hold slack, slow and fast Liberty, 5% derate | at least 0 | 0.084 and 0.250 ns | | 0.084 and 0.250 ns |
 
 The drawn hot subarray has its own configuration, `signoff/hot_subarray.toml`, which ends SIGNOFF PASS with DRC,
 LVS, its bitline split row and the layout fault (`doc/hot_subarray_layout.md`, 1400 um2). All four planted faults
@@ -104,9 +112,9 @@ gives each block group's share of a read and a write.
 
 ## Pins
 
-| Pin | Direction | Level | Function |
+| Pin | Direction | Level | Function |  |
 |---|---|---|---|
-| CLK | input | 1.8 V | The rising edge registers the command, the access runs in the low phase |
+| CLK | input | 1.8 V | The rising edge registers the command, the access runs in the low phase |  |
 | RST_N | input | 1.8 V | Reset, active low: clears the access flags at once and the address register at the next rising edge |
 | CE | input | 1.8 V | Access enable, registered |
 | WE | input | 1.8 V | 1 writes, 0 reads, registered |
@@ -135,6 +143,7 @@ sequencer's flow), and `signoff`. Two commands do the rest:
 |---|---|
 | `make` | Types out the arrays, the top netlist and the macro decks, synthesises the sequencer to kit cells and writes its SPICE view, draws the hot subarray, then runs one read at tt |
 | `make test` | Checks that the generated views are current, runs the pytest suite, and runs `signoff run` on `signoff/hot_subarray.toml` and `signoff/quesp.toml`, every bench and corner |
+| `make signoff-quesp-8t` | Runs `signoff run` on `signoff/quesp_8t.toml`, the 8T build, every bench and corner, outside CI for now (about 21 minutes with seven jobs on eight cores) |
 | `make logic-bench`, `make logic-reset`, `make logic-flow` | Run the sequencer's model bench, its reset test and its stock OpenROAD flow on their own, as signoff does |
 | `make crossings` | Runs each block's shortest bench at the four corner crossings, outside CI, and writes the corner crossings note (18 minutes with three jobs on 2026-12-25) |
 | `make standby` | Holds the macro idle with the clock running at tt and ff_hot, outside CI, and prints each supply pin's current (the datasheet's standby table) |

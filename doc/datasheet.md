@@ -178,6 +178,101 @@ limits, where each row's limit is given. Mismatch rows hold their mean or sigma 
 | precharge_lead_cold | ns | 0.3299 | 0.5049 | 0.2451 | 0.2828 | 0.2855 |  |
 | snm_every_sample_sf_cold | mV |  |  |  | 204.3 to 243.1 (200 samples) |  |  |
 
+## The 8T build
+
+`quesp_8t` is the same macro with an 8T hot region. Its pins, supplies, cycle and timing are those above, and no
+pin differs. Each hot cell has a read port, two stacked nfet_01v8_lvt devices from a read bitline RBL to VSS, so a
+read never opens the storage nodes. Each hot row has a read wordline driver on VDDH (ROW_B on its pull-up and
+ROW_OFF on its pull-down, with no enable) and a write wordline driver on VDDW that RAIL_W enables, so RWL also rises
+on hot writes, which costs one RBL discharge. No rail switches under a wordline. The write bitlines keep the 6T
+precharge, keeper and write drivers, and their precharge line switches on writes only.
+
+A hot read runs as a 6T one up to the wordline. RBL's precharge waits for SAE to be low, a skewed inverter on
+RBL (threshold about 0.6 of VDDH) marks a discharging column, and SAE sets a latch that holds D or DB until SAE
+falls. SAE comes from a replica read column: eight always-on stacks on a dummy RBL with a column's load, on a
+quarter-scale replica wordline, into the same skewed inverter.
+
+| Timing, 8T build | Value |
+|---|---|
+| Clock | 50 MHz, as the 6T build |
+| Hot access, worst | 2.082 ns (ss_cold) |
+| Hot access less cold access, worst | 0.283 ns (sf_cold) |
+| SAE after RBL's threshold crossing, least of 200 samples | 66.5 ps (ff_hot) |
+
+The figures come from the sign-off run of `signoff/quesp_8t.toml` on 820abae (seven jobs, outside CI), all from the
+schematic with wire loads scaled from the drawn 6T subarray (the 8T subarray is not drawn yet). The table was typed
+out from the run's `spec/values.csv` by `scripts/results_table.py`. The read energy ratio (0.679 against 0.6), the
+hot read energy and active power project rows are missed and on the pending list, and neither 8T fault is caught
+yet.
+
+| Row | Unit | tt | ss_cold | ff_hot | sf_cold | fs_hot | ss_cold vhot=1.47 |
+|---|---|---|---|---|---|---|---|
+| hot_access | ns | 1.362 | 2.082 | 0.9915 | 1.357 | 1.309 |  |
+| cold_access | ns | 1.266 | 1.906 | 0.9422 | 1.074 | 1.107 |  |
+| hot_minus_cold | ns | 0.0964 | 0.1762 | 0.0493 | 0.2829 | 0.2024 |  |
+| function_corners | bits | 0 | 0 | 0 | 0 | 0 |  |
+| function_full | bits | 0 |  |  |  |  |  |
+| hot_access_3ns | ns | 1.362 | 2.082 | 0.9915 | 1.357 | 1.309 |  |
+| snm_mean_tt | mV | 551 |  |  |  |  |  |
+| snm_sigma_tt | mV | 9.344 |  |  |  |  |  |
+| snm_mean_ss_cold | mV |  | 563.2 |  |  |  |  |
+| snm_sigma_ss_cold | mV |  | 10.44 |  |  |  |  |
+| snm_mean_ff_hot | mV |  |  | 519.9 |  |  |  |
+| snm_sigma_ff_hot | mV |  |  | 8.781 |  |  |  |
+| snm_mean_sf_cold | mV |  |  |  | 435.9 |  |  |
+| snm_sigma_sf_cold | mV |  |  |  | 11.54 |  |  |
+| snm_mean_fs_hot | mV |  |  |  |  | 522.7 |  |
+| snm_sigma_fs_hot | mV |  |  |  |  | 9.939 |  |
+| wm_mean_tt | mV | 794.6 |  |  |  |  |  |
+| wm_sigma_tt | mV | 19.88 |  |  |  |  |  |
+| wm_mean_ss_cold | mV |  | 742.2 |  |  |  |  |
+| wm_sigma_ss_cold | mV |  | 20.96 |  |  |  |  |
+| wm_mean_ff_hot | mV |  |  | 840.3 |  |  |  |
+| wm_sigma_ff_hot | mV |  |  | 19.36 |  |  |  |
+| wm_mean_sf_cold | mV |  |  |  | 949.7 |  |  |
+| wm_sigma_sf_cold | mV |  |  |  | 23.99 |  |  |
+| wm_mean_fs_hot | mV |  |  |  |  | 651.8 |  |
+| wm_sigma_fs_hot | mV |  |  |  |  | 19.88 |  |
+| energy_ratio |  | 0.6787 |  |  |  |  |  |
+| energy_ratio_all |  | 0.8816 |  |  |  |  |  |
+| active_power | uW | 183.6 |  |  |  |  |  |
+| model_agreement | % | 1.454 | 1.664 | 0.9034 | 1.011 | 1.816 |  |
+| logic_bench |  | 0 |  |  |  |  |  |
+| logic_reset |  | 0 |  |  |  |  |  |
+| flow_violations |  | 0 |  |  |  |  |  |
+| setup_slack_slow | ns | 8.497 |  |  |  |  |  |
+| setup_slack_fast | ns | 9.362 |  |  |  |  |  |
+| hold_slack_slow | ns | 0.0843 |  |  |  |  |  |
+| hold_slack_fast | ns | 0.2499 |  |  |  |  |  |
+| snm_every_sample_sf_cold | mV |  |  |  | 397.4 to 463 (200 samples) |  |  |
+| read_port_every_sample | ps | 104.1 to 135.4 (200 samples) | 181.4 to 244.6 (200 samples) | 66.54 to 85.86 (200 samples) | 159.1 to 203.3 (200 samples) | 95.15 to 122.5 (200 samples) |  |
+| read_port_every_sample_raised_rail | ps |  |  |  |  |  | 126.5 to 183.3 (200 samples) |
+| read_port_held_every_sample | mV | 673.6 to 755 (200 samples) | 644.3 to 733.1 (200 samples) | 673.4 to 756.4 (200 samples) | 718.7 to 804.5 (200 samples) | 537 to 618.8 (200 samples) |  |
+| read_port_held_every_sample_raised_rail | mV |  |  |  |  |  | 726.1 to 808 (200 samples) |
+| read_port_ss_cold | ps |  | 211.8 |  |  |  |  |
+| hot_access_project | ns | 1.362 | 2.082 | 0.9915 | 1.357 | 1.309 |  |
+| cold_access_project | ns | 1.266 | 1.906 | 0.9422 | 1.074 | 1.107 |  |
+| q_holds | crossings | 0 | 0 | 0 | 0 | 0 |  |
+| hot_wordline_write | mV | 7.465e-06 | 2.627e-05 | 8.69e-05 | 0.002176 | -9.967e-05 |  |
+| hot_wordline_read | mV | 0.09145 | 0.06694 | 0.1122 | 0.1188 | 0.06849 |  |
+| wordline_peak | mV | 24.75 | 21.21 | 28.2 | 28.77 | 25.01 |  |
+| wordline_margin | ns | 6.692 | 5.017 | 7.486 | 7.214 | 7.167 |  |
+| bitline_undershoot | mV | 45.81 | 43.24 | 46.7 | 49.81 | 45.55 |  |
+| precharge_lead_hot | ns | 0.1956 | 0.2962 | 0.1417 | 0.1907 | 0.1627 |  |
+| precharge_lead_cold | ns | 0.3299 | 0.5048 | 0.2451 | 0.2828 | 0.2855 |  |
+| split_cold | mV | 1008 | 769.9 | 1295 | 1535 | 829.7 |  |
+| rbl_margin_discharging | mV | 675.2 | 637.8 | 704.9 | 576.8 | 649.7 |  |
+| rbl_margin_held | mV | 701.6 | 666.6 | 712.7 | 812.5 | 636.7 |  |
+| active_power_180 | uW | 183.6 |  |  |  |  |  |
+| hot_read_energy_1000 | fJ | 1298 |  |  |  |  |  |
+| model_sense_margin_hot | ns | 0.1215 | 0.2024 | 0.07547 | 0.1747 | 0.1093 |  |
+| model_sense_margin_hot_slow | ns |  | 0.2024 |  |  |  |  |
+| model_sense_margin_cold | ns | 0.05074 | 0.05047 | 0.0536 | 0.07122 | 0.04274 |  |
+| model_hot_access | ns | 1.321 | 2.018 | 0.9677 | 1.314 | 1.286 |  |
+| model_cold_access | ns | 1.282 | 1.937 | 0.955 | 1.089 | 1.127 |  |
+| model_read_energy | % | 2.703 |  |  |  |  |  |
+
+
 ## Where a read's energy goes
 
 Each block group was given its own supply in a second top netlist (`make energy-breakdown`, outside CI, on commit
