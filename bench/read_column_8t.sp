@@ -11,7 +11,7 @@ Vvddh vddh 0 {vhot}
 
 * Reads at each clock fall (10, 30, 50 and 70 ns) of rows 0, 1, 1 and 0. The timing block drops
 * PRE_REQ at the fall and raises GO and WLEN 0.35 ns later. WLEN ends at 2.5 ns, and GO and PRE_REQ
-* return at the clock rise. The row address moves 0.3 ns after the rise.
+* return at the clock rise. The row address moves 0.3 ns after the rise. The run stops after the first two reads.
 Vpre pre_src 0 pwl(0 {vdd} 10n {vdd} 10.1n 0 20n 0 20.1n {vdd} 30n {vdd} 30.1n 0 40n 0 40.1n {vdd} 50n {vdd} 50.1n 0 60n 0 60.1n {vdd} 70n {vdd} 70.1n 0 80n 0 80.1n {vdd})
 Vgo go_src 0 pwl(0 0 10.35n 0 10.45n {vdd} 20n {vdd} 20.1n 0 30.35n 0 30.45n {vdd} 40n {vdd} 40.1n 0 50.35n 0 50.45n {vdd} 60n {vdd} 60.1n 0 70.35n 0 70.45n {vdd} 80n {vdd} 80.1n 0)
 Vwlen wlen_src 0 pwl(0 0 10.35n 0 10.45n {vdd} 12.5n {vdd} 12.6n 0 30.35n 0 30.45n {vdd} 32.5n {vdd} 32.6n 0 50.35n 0 50.45n {vdd} 52.5n {vdd} 52.6n 0 70.35n 0 70.45n {vdd} 72.5n {vdd} 72.6n 0)

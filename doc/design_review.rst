@@ -249,8 +249,8 @@ The 8T build
 The plan's section on the 8T hot region was read by two more reviewers, against the specification and the landed
 6T build, by reading and hand calculation. Their cases are 8T.1 to 8T.9. The two repairs below came from a review
 of the 6T build's CI waveforms. The 8T figures come from the schematic with wire loads estimated from the drawn 6T
-subarray, since the 8T subarray is not drawn yet, in the sign-off run of the 8T configuration on 820abae
-(``make signoff-quesp-8t``, seven jobs), unless the row names another run.
+subarray, since the 8T subarray is not drawn yet, in the sign-off run of the 8T configuration on 50888ae
+(``make signoff-quesp-8t``), unless the row names another run. Its verdict is SIGNOFF OPEN.
 
 .. list-table::
    :header-rows: 1
@@ -323,9 +323,9 @@ subarray, since the 8T subarray is not drawn yet, in the sign-off run of the 8T 
    * - 8T.9
      - No 8T fault moved a figure of the model.
      - major
-     - The read driver's PMOS at half width. In the model bench at ss_cold it moves the read wordline stage from
-       110 to 150 ps and the hot sense margin from 0.354 to 0.292 ns (model bench runs on the model's first
-       slice), but the margin stays positive, because the replica keeps its own driver. In the run on 820abae its patch did not apply, since its context still had the driver's earlier comment; it was brought up to date after the run, and the fault stays on the pending list.
+     - The read driver's PMOS at half width. It moves the model's hot sense margin at ss_cold from 0.202 to
+       0.143 ns, but the margin stays positive, because the replica keeps its own full-width copy of the driver
+       and SAE waits for the slower RBL. It is not caught yet and stays on the pending list.
      - The faults in ``signoff/quesp_8t.toml``.
    * - Repair 1
      - The bitlines step 100 to 133 mV over their rails when the precharge turns off and fall below VSS when it
@@ -338,7 +338,8 @@ subarray, since the 8T subarray is not drawn yet, in the sign-off run of the 8T 
        against 194.8 mV at the rail and the specification's 80 mV (``snm_hot`` deck with the bitline sources
        raised, outside CI). RBL of the 8T build reads up to 100 mV (ff_hot) above VDDH on held columns at SAE, and the
        8T cell's read port never opens its storage nodes.
-     - ``read_access`` at every corner (bitline_undershoot), in CI for the 6T build: RESULT_UNDERSHOOT.
+     - ``read_access`` at every corner (bitline_undershoot), in CI for the 6T build: at most 77.3 mV (sf_cold) on 50888ae, where the old window read at most
+       64.7 mV (8292676); the 8T build's read and write bitlines at most 48.8 mV.
    * - Repair 2
      - The short split bench no longer reads the least split at the raised rail (306.7 against 304.8 mV).
      - minor

@@ -58,21 +58,21 @@ output multiplexers are those above:
 
 ## Results
 
-Every figure below comes from the run of `.ci/run` on a clean clone of commit 8292676 on 2026-12-25 on eight cores
-(`signoff run signoff/quesp.toml -j 7`), which ended SIGNOFF PASS on both configurations. The macro benches simulate the extracted hot subarray
+Every figure below comes from the run of `.ci/run` on a clean clone of commit 50888ae on 2026-12-25 under
+`taskset -c 0,1` (`signoff run signoff/quesp.toml -j 2`), which ended SIGNOFF PASS on both configurations. The macro benches simulate the extracted hot subarray
 and the schematic of every other block, starting from a stored state with no operating point; the block and cell
 benches simulate schematics; the model bench
 characterises schematic slices with the extracted hot wiring and compares them with a transistor read of the macro
 with the hot subarray extracted. The worst value over the corners that each row names is given. `doc/datasheet.md`
 has every figure at every corner, and the corner crossings note the four crossings run outside CI.
 
-The 8T build's column comes from the sign-off run of its configuration on 820abae (`make signoff-quesp-8t`, seven
-jobs on eight cores, outside CI), which ended SIGNOFF FAIL only on rows and faults that the pending list names. Its
-figures come from the schematic with wire loads estimated from the drawn 6T subarray, since the 8T subarray is not
-drawn yet. Its read-port rows hold every one of 200 samples at every corner, and at ss_cold with VDDH at 1.47 V, to
-SAE after RBL's threshold crossing (least 66.5 ps, ff_hot), and its RBL lies at least 577 mV below the sense
-threshold at SAE on a discharging column and 637 mV above it on a held one. The datasheet's section on the 8T build
-has the rest.
+The 8T build's column comes from the sign-off run of its configuration on 50888ae (`make signoff-quesp-8t`, four
+jobs on six cores beside the two-core CI run, outside CI), which ended SIGNOFF OPEN: every row and fault that
+failed is on the pending list. Its figures come from the schematic with wire loads estimated from the drawn 6T
+subarray, since the 8T subarray is not drawn yet. Its read-port rows hold every one of 200 samples at every corner,
+and at ss_cold with VDDH at 1.47 V, to SAE after RBL's threshold crossing (least 66.5 ps, ff_hot), and its RBL lies
+at least 577 mV below the sense threshold at SAE on a discharging column and 637 mV above it on a held one. The
+datasheet's section on the 8T build has the rest.
 
 | Figure | Limit | Worst | Where | 8T build |
 |---|---|---|---|---|
@@ -84,20 +84,20 @@ has the rest.
 | Q crossing half the supply between reads (project row) | 0 | 0 | every corner | 0 (every corner) |
 | Hot cell read SNM at 1.33 V, mean less 5 sigma of 200 samples | at least 80 mV | 194.8 mV | sf_cold | 378.2 mV (sf_cold), the 8T cell's hold SNM with RWL at 1.33 V |
 | Hot cell write trip at 1.62 V wordline and 1.47 V rail, mean less 5 sigma of 200 samples | at least 200 mV | 559.3 mV | fs_hot | 552.3 mV (fs_hot) |
-| Hot-to-cold read energy, array pins | at most 0.6 | 0.518 | tt | 0.679 (tt), missed, pending |
-| Hot-to-cold read energy, all supplies | stretch, at most 0.8 | 0.774 | tt | 0.882 (tt), stretch missed |
-| Hot read energy from the hot array pins (project row) | at most 1000 fJ | 991.0 fJ | tt | 1297.7 fJ (tt), missed, pending |
-| Active power at 50 MHz, sequencer included | at most 200 uW (project row 180 uW) | 172.5 uW | tt | 183.6 uW (tt), project row missed, pending |
-| Real-number model against transistors, hot access | at most 10% | 0.83% | ss_cold | 1.82% (fs_hot) |
-| Model read energy against the transistor run, hot and cold (project row) | at most 10% | 3.7% | tt | 2.7% (tt) |
+| Hot-to-cold read energy, array pins | at most 0.6 | 0.518 | tt | 0.648 (tt), missed, pending |
+| Hot-to-cold read energy, all supplies | stretch, at most 0.8 | 0.774 | tt | 0.881 (tt), stretch missed |
+| Hot read energy from the hot array pins (project row) | at most 1000 fJ | 991.0 fJ | tt | 1238.2 fJ (tt), missed, pending |
+| Active power at 50 MHz, sequencer included | at most 200 uW (project row 180 uW) | 172.5 uW | tt | 180.6 uW (tt), project row missed, pending |
+| Real-number model against transistors, hot access | at most 10% | 0.83% | ss_cold | 1.80% (fs_hot) |
+| Model read energy against the transistor run, hot and cold (project row) | at most 10% | 3.7% | tt | 4.4% (tt) |
 | Least bitline split at SAE, hot and cold | at least 100 mV and five offset sigmas (project rows) | 332.5 mV and 768.9 mV | ss_cold |  |
 | Least hot split at SAE with VDDH at 1.47 V (project row) | at least 100 mV | 306.7 mV | ss_cold |  |
 | Every wordline above its rail (project row) | at most 30 mV | 28.8 mV | sf_cold | 28.8 mV (sf_cold, a cold wordline) |
-| Bitline below VSS in an access | at most 100 mV (project row) | 64.7 mV | tt | 49.8 mV (sf_cold) |
+| Bitline below VSS in an access, until the precharge has restored it | at most 100 mV (project row) | 77.3 mV | sf_cold | 48.8 mV (sf_cold) |
 | VWL above VDDW | at most 50 mV (project row) | 12.6 mV | ss_cold |  |
 | WLEN low ahead of the next rising edge | at least 2 ns (project row) | 5.01 ns | ss_cold | 5.02 ns |
 | Reset in a hot write: bits changed in other words | 0 (project row) | 0 | ff_hot |  |
-| Current into VDDW in a legal power-up | at most 100 uA (project row) | 13.0 uA | ss_cold |  |
+| Current into VDDW in a legal power-up | at most 100 uA (project row) | 11.6 uA | ss_cold |  |
 | Current into VDDW with VDDH first (outside the supply rule) | stretch, printed | 25.2 mA | ff_hot |  |
 | Logic bench failures (model with the sequencer's RTL) | 0 | 0 | | 0 |
 | Unknown outputs after reset, RTL and netlist in Icarus | 0 | 0 | | 0 |
@@ -155,12 +155,18 @@ sequencer's flow), and `signoff`. Two commands do the rest:
 
 | Machine | Commit | Wall time | CPU time | Macro jobs | Verdict |
 |---|---|---|---|---|---|
+| 8 cores, 24 GB | 50888ae | 1192 s (19.9 minutes) | 7722 s | 7 | SIGNOFF PASS on both configurations |
+| 2 cores (`taskset -c 0,1`) | 50888ae | 4212 s (70.2 minutes) | 8269 s | 2 | SIGNOFF PASS on both configurations |
 | 8 cores, 24 GB | 8292676 | 1185 s (19.8 minutes) | 7704 s | 7 | SIGNOFF PASS on both configurations |
 | 2 cores (`taskset -c 0,1`) | 8292676 | 3820 s (63.7 minutes) | 7467 s | 2 | SIGNOFF PASS on both configurations |
 
-Both are whole `.ci/run` calls on clean clones with an empty HOME, as printed by the script itself. The
-two-core run had the corner crossings, the energy breakdown, the standby and the model trace runs on the other six
-cores of the machine beside it, which share its memory bandwidth but none of its cores.
+Each is a whole `.ci/run` call on a clean clone with an empty HOME, as printed by the script itself, and CI holds
+the 6T build only. On 50888ae the two-core run had the 8T build's sign-off (four jobs on cores 2 to 7) beside it for
+its first 38 minutes, which shares its memory bandwidth but none of its cores. On 8292676 it had the corner
+crossings, the energy breakdown, the standby and the model trace runs beside it. The commits after 50888ae change
+documents, the pending list's text, the plot script and a comment in the 8T read column design bench only. The 8T build's own sign-off took 1282 s of wall time
+and 8471 s of CPU with seven jobs on eight cores (820abae), so with both builds CI would take about 130 minutes on
+two cores; the simulation cost note has the figures.
 
 The macro runs are the bulk of the CPU. In the 8-core run a `read_access` run took 340 to 376 s with seven jobs
 sharing the machine, the march 533 s, `reset_mid_write` 319 s and the five model runs 653 s together. The 2000 cell

@@ -81,8 +81,8 @@ floorplan and the cells.
 
 ## Results
 
-Every figure below comes from the run of `.ci/run` on a clean clone of commit 8292676 on 2026-12-25
-(`signoff run signoff/quesp.toml -j 7`), which ended SIGNOFF PASS on both configurations. The macro benches (`read_access`, `hot_split`, `march`, `read_energy`, `active_power`, `powerup`, `reset_mid_write`)
+Every figure below comes from the run of `.ci/run` on a clean clone of commit 50888ae on 2026-12-25 under
+`taskset -c 0,1` (`signoff run signoff/quesp.toml -j 2`), which ended SIGNOFF PASS on both configurations. The macro benches (`read_access`, `hot_split`, `march`, `read_energy`, `active_power`, `powerup`, `reset_mid_write`)
 simulate the extracted hot subarray and the schematic of every other block, and start from a stored state with no
 operating point; the block and cell benches
 (`sense_column`, `rail_switch`, `sa_offset`, `snm_*`, `wm_*`) simulate schematics. The table was typed out from the
@@ -147,16 +147,16 @@ limits, where each row's limit is given. Mismatch rows hold their mean or sigma 
 | q_holds | crossings | 0 | 0 | 0 | 0 | 0 |  |
 | rail_overshoot | mV | 12.01 | 12.57 | 7.572 | 10.79 | 11.34 |  |
 | wordline_peak | mV | 24.45 | 21.21 | 28.2 | 28.77 | 22.09 |  |
-| bitline_undershoot | mV | 64.72 | 64.49 | 52.86 | 63.14 | 58.17 |  |
+| bitline_undershoot | mV | 76.89 | 75.87 | 61.03 | 77.31 | 63.37 |  |
 | rail_switch_overshoot | mV | 12.14 | 12.57 | 7.747 | 11.06 | 11.62 |  |
-| powerup_current | uA | 10.23 | 13.04 | 1.925 | 5.997 | 1.431 |  |
-| powerup_wordline | mV | 174.2 | 204.2 | 136.9 | 193.1 | 148.6 |  |
+| powerup_current | uA | 7.941 | 11.63 | 1.899 | 5.792 | 1.431 |  |
+| powerup_wordline | mV | 171.3 | 200.1 | 136.9 | 194 | 148.5 |  |
 | reset_outputs |  | 0 |  |  |  |  |  |
 | reset_known_inputs |  | 16 |  |  |  |  |  |
 | cold_snm | mV | 391.7 | 397.2 | 357.1 | 360.2 | 455.8 |  |
 | cold_write_trip | mV | 732 | 548.3 | 907.6 | 976.8 | 708.5 |  |
 | powerup_reverse_current | uA | 1.934e+04 | 1.449e+04 | 2.516e+04 | 1.449e+04 | 1.786e+04 |  |
-| powerup_reverse_wordline | mV | 1395 | 1359 | 1407 | 1349 | 1297 |  |
+| powerup_reverse_wordline | mV | 1395 | 1359 | 1407 | 1351 | 1297 |  |
 | mux_leg_hot_minus_cold | ns | -0.008063 | -0.01223 | -0.007251 | 0.01727 | 0.01505 |  |
 | sense_kick_hot | mV | 180.1 | 150.5 | 203.1 | 163.8 | 164.3 |  |
 | sense_kick_cold | mV | 225.1 | 186.1 | 261.5 | 268.9 | 247.2 |  |
@@ -199,17 +199,17 @@ quarter-scale replica wordline, into the same skewed inverter.
 | Hot access less cold access, worst | 0.283 ns (sf_cold) |
 | SAE after RBL's threshold crossing, least of 200 samples | 66.5 ps (ff_hot) |
 
-The figures come from the sign-off run of `signoff/quesp_8t.toml` on 820abae (seven jobs, outside CI), all from the
-schematic with wire loads scaled from the drawn 6T subarray (the 8T subarray is not drawn yet). The table was typed
-out from the run's `spec/values.csv` by `scripts/results_table.py`. The read energy ratio (0.679 against 0.6), the
-hot read energy and active power project rows are missed and on the pending list, and neither 8T fault is caught
-yet.
+The figures come from the sign-off run of `signoff/quesp_8t.toml` on 50888ae (outside CI), which ended SIGNOFF
+OPEN, all from the schematic with wire loads scaled from the drawn 6T subarray (the 8T subarray is not drawn yet).
+The table was typed out from the run's `spec/values.csv` by `scripts/results_table.py`. The read energy ratio
+(0.648 against 0.6), the hot read energy and active power project rows are missed and on the pending list, and
+neither 8T fault is caught yet.
 
 | Row | Unit | tt | ss_cold | ff_hot | sf_cold | fs_hot | ss_cold vhot=1.47 |
 |---|---|---|---|---|---|---|---|
 | hot_access | ns | 1.362 | 2.082 | 0.9915 | 1.357 | 1.309 |  |
 | cold_access | ns | 1.266 | 1.906 | 0.9422 | 1.074 | 1.107 |  |
-| hot_minus_cold | ns | 0.0964 | 0.1762 | 0.0493 | 0.2829 | 0.2024 |  |
+| hot_minus_cold | ns | 0.09635 | 0.1763 | 0.04931 | 0.2829 | 0.2024 |  |
 | function_corners | bits | 0 | 0 | 0 | 0 | 0 |  |
 | function_full | bits | 0 |  |  |  |  |  |
 | hot_access_3ns | ns | 1.362 | 2.082 | 0.9915 | 1.357 | 1.309 |  |
@@ -233,10 +233,10 @@ yet.
 | wm_sigma_sf_cold | mV |  |  |  | 23.99 |  |  |
 | wm_mean_fs_hot | mV |  |  |  |  | 651.8 |  |
 | wm_sigma_fs_hot | mV |  |  |  |  | 19.88 |  |
-| energy_ratio |  | 0.6787 |  |  |  |  |  |
-| energy_ratio_all |  | 0.8816 |  |  |  |  |  |
-| active_power | uW | 183.6 |  |  |  |  |  |
-| model_agreement | % | 1.454 | 1.664 | 0.9034 | 1.011 | 1.816 |  |
+| energy_ratio |  | 0.648 |  |  |  |  |  |
+| energy_ratio_all |  | 0.8806 |  |  |  |  |  |
+| active_power | uW | 180.6 |  |  |  |  |  |
+| model_agreement | % | 1.456 | 1.663 | 0.9035 | 1.004 | 1.799 |  |
 | logic_bench |  | 0 |  |  |  |  |  |
 | logic_reset |  | 0 |  |  |  |  |  |
 | flow_violations |  | 0 |  |  |  |  |  |
@@ -253,25 +253,24 @@ yet.
 | hot_access_project | ns | 1.362 | 2.082 | 0.9915 | 1.357 | 1.309 |  |
 | cold_access_project | ns | 1.266 | 1.906 | 0.9422 | 1.074 | 1.107 |  |
 | q_holds | crossings | 0 | 0 | 0 | 0 | 0 |  |
-| hot_wordline_write | mV | 7.465e-06 | 2.627e-05 | 8.69e-05 | 0.002176 | -9.967e-05 |  |
-| hot_wordline_read | mV | 0.09145 | 0.06694 | 0.1122 | 0.1188 | 0.06849 |  |
-| wordline_peak | mV | 24.75 | 21.21 | 28.2 | 28.77 | 25.01 |  |
-| wordline_margin | ns | 6.692 | 5.017 | 7.486 | 7.214 | 7.167 |  |
-| bitline_undershoot | mV | 45.81 | 43.24 | 46.7 | 49.81 | 45.55 |  |
-| precharge_lead_hot | ns | 0.1956 | 0.2962 | 0.1417 | 0.1907 | 0.1627 |  |
-| precharge_lead_cold | ns | 0.3299 | 0.5048 | 0.2451 | 0.2828 | 0.2855 |  |
-| split_cold | mV | 1008 | 769.9 | 1295 | 1535 | 829.7 |  |
-| rbl_margin_discharging | mV | 675.2 | 637.8 | 704.9 | 576.8 | 649.7 |  |
-| rbl_margin_held | mV | 701.6 | 666.6 | 712.7 | 812.5 | 636.7 |  |
-| active_power_180 | uW | 183.6 |  |  |  |  |  |
-| hot_read_energy_1000 | fJ | 1298 |  |  |  |  |  |
+| hot_wordline_write | mV | 7.455e-06 | 2.634e-05 | 8.59e-05 | 0.001899 | -9.962e-05 |  |
+| hot_wordline_read | mV | 0.0918 | 0.06709 | 0.1122 | 0.1186 | 0.0681 |  |
+| wordline_peak | mV | 24.74 | 21.22 | 28.2 | 28.77 | 24.88 |  |
+| wordline_margin | ns | 6.692 | 5.021 | 7.486 | 7.214 | 7.166 |  |
+| bitline_undershoot | mV | 45.5 | 42.85 | 46.7 | 48.76 | 45.54 |  |
+| precharge_lead_hot | ns | 0.1956 | 0.2961 | 0.1417 | 0.1906 | 0.1627 |  |
+| precharge_lead_cold | ns | 0.3299 | 0.5049 | 0.2451 | 0.2828 | 0.2855 |  |
+| split_cold | mV | 1008 | 768.9 | 1295 | 1535 | 829.7 |  |
+| rbl_margin_discharging | mV | 675.2 | 637.7 | 704.4 | 576.8 | 649.7 |  |
+| rbl_margin_held | mV | 701.7 | 666.6 | 712.7 | 812.5 | 636.9 |  |
+| active_power_180 | uW | 180.6 |  |  |  |  |  |
+| hot_read_energy_1000 | fJ | 1238 |  |  |  |  |  |
 | model_sense_margin_hot | ns | 0.1215 | 0.2024 | 0.07547 | 0.1747 | 0.1093 |  |
 | model_sense_margin_hot_slow | ns |  | 0.2024 |  |  |  |  |
 | model_sense_margin_cold | ns | 0.05074 | 0.05047 | 0.0536 | 0.07122 | 0.04274 |  |
 | model_hot_access | ns | 1.321 | 2.018 | 0.9677 | 1.314 | 1.286 |  |
 | model_cold_access | ns | 1.282 | 1.937 | 0.955 | 1.089 | 1.127 |  |
-| model_read_energy | % | 2.703 |  |  |  |  |  |
-
+| model_read_energy | % | 4.428 |  |  |  |  |  |
 
 ## Where a read's energy goes
 
@@ -369,6 +368,15 @@ and is restored by the keeper and the next precharge. Each wordline falls withou
 hot one dips 0.06 to 0.10 V below 0 V just before it rises, as the driver's gates fall. Note also that the hot
 bitlines rise 0.07 to 0.11 V above VDDH in the first 0.9 ns after the clock falls, before the wordline rises. That
 step was read in the waveforms of this run and has not been traced to its cause.
+
+![8T build: hot write, hot read and cold read at sf_cold](read_8t_sf_cold.png)
+
+The same cycles of the 8T build at sf_cold, where its hot minus cold is largest, from the 8T sign-off run on
+820abae (schematic), drawn by `scripts/plot_read.py --8t`. On the hot write WWL rises to VDDW (1.98 V) after the
+driven write bitline is low, and the other write bitline dips to 1.05 V before the cell flips and the keeper brings
+it back. On the hot read RWL rises to VDDH (1.33 V), and the plotted RBL belongs to a cell that holds 1, so it
+stays far above the sense threshold (dotted, 0.58 V). It steps about 50 mV over VDDH as its precharge turns off and
+settles near 1.25 V once SAE is up. SAE rises about 0.25 ns after RWL and Q0 about 0.35 ns after SAE.
 
 ![Hot cell butterflies and write ramps with their spreads](hot_cell_sf_cold_fs_hot.png)
 

@@ -172,10 +172,12 @@ load the ramp. The whole macro stays the reference for the order of the supplies
 
 ## The 8T build
 
-The 8T build needs its own locked set of runs, and at the present cost it does not fit CI beside the 6T build. A
-`read_access` run of the 8T build takes about 510 s of CPU at tt on one core (the 6T one 412 s), and one read-port
-sample takes about 2.5 s, most of it the set-up of the kit's models, so the 1200 read-port samples alone come to
-about 3000 s. With the model runs, the march, the energy and power runs and the 2000 cell samples, the 8T build
-needs about 9,000 s of CPU against about 5,400 s in the budget, so both builds together would take about 135
-minutes on two cores. Its configuration therefore runs outside CI (`make signoff-quesp-8t`) until its cost is cut,
-and the pending list says so.
+The 8T build needs its own locked set of runs, and at its present cost it does not fit CI beside the 6T build. Its
+sign-off run on 820abae (seven jobs on eight cores, schematic) took 1282 s of wall time and 8471 s of CPU, faults
+included. With seven jobs sharing the machine a `read_access` run took 470 to 510 s, the march 713 s, the five
+model runs 1060 s together, `read_energy` and `active_power` 688 s, the 2000 cell samples about 2900 s and the 1201
+read-port samples about 2450 s (about 1.2 s of CPU a sample on an idle core, most of it the set-up of the kit's
+models). Against the 6T build's roughly 7,000 s, both builds would need about 15,500 s, about 130 minutes on two
+cores. So the 8T configuration runs outside CI (`make signoff-quesp-8t`) until its cost is cut, and the pending
+list says so. The largest parts to cut are the macro runs themselves, since every locked row needs one at its
+corners, and the read port's set-up.

@@ -26,7 +26,6 @@ earlier without a race on a discharging column.
 | The skewed inverter is 2.52/0.84 um | Its output rises faster into the latch and the replica's NAND |
 | The replica has eight always-on stacks, on a quarter-scale replica wordline (a 4 um driver, four read-port gates, a quarter of the wire) | It crosses the threshold ahead of a real column, and its wordline keeps the row's RC at a quarter of the energy |
 
-Hot minus cold at sf_cold went from 0.427 ns to 0.283 ns (`read_access` at sf_cold, schematic, on the netlists
-of 820abae apart from the write precharge line driver, which moved to VDD afterwards for the precharge lead on hot
-writes). The read margins at SAE stayed far above their 100 mV rows: RBL 577 mV under the threshold on a
-discharging column and 815 mV over it on a held one.
+Hot minus cold at sf_cold went from 0.427 ns to 0.283 ns, and it is 0.202 ns at fs_hot (the 8T sign-off run on
+820abae, schematic). The read margins at SAE stayed far above their 100 mV rows: RBL at least 577 mV under the
+threshold on a discharging column and 637 mV over it on a held one.
