@@ -316,7 +316,7 @@ subarray, since the 8T subarray is not drawn yet, in the sign-off run of the 8T 
      - An inverter-chain sense timer leaves about 15 ps at ss with VDDH at 1.47 V.
      - major
      - SAE comes from a replica read column: eight always-on stacks on a dummy RBL with a column's load, on a
-       quarter-scale replica wordline from a quarter-size copy of the read driver, into the columns' skewed
+       replica wordline with a quarter of a row's driver and wire and twelve read-port gates, into the columns' skewed
        inverter.
      - ``read_port``: RBL's threshold crossing ahead of SAE in each of 200 samples at every corner and at ss_cold
        with VDDH 1.47 V, least 66.5 ps (ff_hot), and 126.5 ps at ss_cold with VDDH 1.47 V; the read margins at SAE in ``read_access``, least 577 mV under the threshold on a discharging column (sf_cold) and 637 mV over it on a held one (fs_hot).

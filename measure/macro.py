@@ -432,6 +432,17 @@ def reset_mid_write(waves, cycles, vdd, vhot):
             "stray_wordline_mv": float(max(others)) * 1e3}
 
 
+def energy_figures(bench, waves, cycles, vdd, vhot):
+    """Read energy of each region and their ratios, or the active power, alike in both builds."""
+    if bench == "active_power":
+        return {"power_uw": active_power(waves, cycles, vdd, vhot) * 1e6}
+    hot_array, hot_all = region_energy(waves, cycles, vdd, vhot, True)
+    cold_array, cold_all = region_energy(waves, cycles, vdd, vhot, False)
+    return dict(hot_array_fj=hot_array * 1e15, cold_array_fj=cold_array * 1e15,
+                hot_all_fj=hot_all * 1e15, cold_all_fj=cold_all * 1e15,
+                ratio_array=hot_array / cold_array, ratio_all=hot_all / cold_all)
+
+
 def figures_8t(bench, waves, vdd, vhot):
     """The 8T build's figures: the hot read bitline's margins in place of the hot split, and no rail switch."""
     cycles = patterns.SEQUENCES[bench]
@@ -453,14 +464,8 @@ def figures_8t(bench, waves, vdd, vhot):
         result.update(wordline_peak(waves, cycles, vdd, vhot, build))
         lead_hot, lead_cold = precharge_lead(waves, cycles, vdd, vhot, build)
         result.update(precharge_lead_hot_ns=lead_hot, precharge_lead_cold_ns=lead_cold)
-    elif bench == "read_energy":
-        hot_array, hot_all = region_energy(waves, cycles, vdd, vhot, True)
-        cold_array, cold_all = region_energy(waves, cycles, vdd, vhot, False)
-        result.update(hot_array_fj=hot_array * 1e15, cold_array_fj=cold_array * 1e15,
-                      hot_all_fj=hot_all * 1e15, cold_all_fj=cold_all * 1e15,
-                      ratio_array=hot_array / cold_array, ratio_all=hot_all / cold_all)
-    elif bench == "active_power":
-        result["power_uw"] = active_power(waves, cycles, vdd, vhot) * 1e6
+    elif bench in ("read_energy", "active_power"):
+        result.update(energy_figures(bench, waves, cycles, vdd, vhot))
     elif bench != "march":
         raise MeasureError(f"the 8T build has no {bench} bench")
     return result
@@ -494,14 +499,8 @@ def figures(bench, waves, vdd, vhot):
         if "hot" not in splits:
             raise MeasureError("the sequence needs a hot read")
         result["split_hot_mv"] = splits["hot"]
-    elif bench == "read_energy":
-        hot_array, hot_all = region_energy(waves, cycles, vdd, vhot, True)
-        cold_array, cold_all = region_energy(waves, cycles, vdd, vhot, False)
-        result.update(hot_array_fj=hot_array * 1e15, cold_array_fj=cold_array * 1e15,
-                      hot_all_fj=hot_all * 1e15, cold_all_fj=cold_all * 1e15,
-                      ratio_array=hot_array / cold_array, ratio_all=hot_all / cold_all)
-    elif bench == "active_power":
-        result["power_uw"] = active_power(waves, cycles, vdd, vhot) * 1e6
+    elif bench in ("read_energy", "active_power"):
+        result.update(energy_figures(bench, waves, cycles, vdd, vhot))
     return result
 
 

@@ -1,11 +1,13 @@
-* replica_column: dummy read column on VDDH with an always-conducting stack, whose skewed inverter times SAE
+* replica_column: dummy read column on VDDH with always-conducting stacks, whose skewed inverter times SAE
 .subckt replica_column ROW_B ROW_OFF PRE_B SAE TRIP VPWR VNW VSS
 
-* read driver and wordline, a quarter of a row's, so the replica wordline has the row's delay at a quarter of its energy
+* read driver and wordline: a quarter of the row's driver and wire. With the stacks' eight gates and four more it
+* carries twelve read-port gates, not a quarter row's four, so it rises up to about 38 ps behind a row's wordline at
+* ss_cold and sf_cold (read_port), a lag that the SAE timing takes in
 XMdrive_p RWL ROW_B VPWR VNW sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ a quarter of the row's read driver
 XMdrive_n RWL ROW_OFF VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, the replica wordline only has to fall within the low phase
 
-* read wordline: three more read-port gates and a quarter of the wire
+* read wordline: four more read-port gates and a quarter of the wire
 XMrow1 VSS RWL VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ read port gate
 XMrow2 VSS RWL VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ read port gate
 XMrow3 VSS RWL VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ read port gate

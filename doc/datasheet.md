@@ -190,7 +190,8 @@ precharge, keeper and write drivers, and their precharge line switches on writes
 A hot read runs as a 6T one up to the wordline. RBL's precharge waits for SAE to be low, a skewed inverter on
 RBL (threshold about 0.6 of VDDH) marks a discharging column, and SAE sets a latch that holds D or DB until SAE
 falls. SAE comes from a replica read column: eight always-on stacks on a dummy RBL with a column's load, on a
-quarter-scale replica wordline, into the same skewed inverter.
+replica wordline with a quarter of a row's driver and wire and twelve read-port gates, into the same skewed
+inverter.
 
 | Timing, 8T build | Value |
 |---|---|

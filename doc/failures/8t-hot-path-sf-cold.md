@@ -24,7 +24,7 @@ earlier without a race on a discharging column.
 | The held side of the latch takes RBL itself in place of a second inverter | SAE only has to wait for the skewed inverter on the discharging side |
 | One SAE foot a column for both halves, minimum reset and precharge devices | Less load on SAE |
 | The skewed inverter is 2.52/0.84 um | Its output rises faster into the latch and the replica's NAND |
-| The replica has eight always-on stacks, on a quarter-scale replica wordline (a 4 um driver, four read-port gates, a quarter of the wire) | It crosses the threshold ahead of a real column, and its wordline keeps the row's RC at a quarter of the energy |
+| The replica has eight always-on stacks, on a replica wordline with a quarter of a row's driver (4 um) and wire and twelve read-port gates | It crosses the threshold ahead of a real column although its wordline rises up to about 38 ps behind a row's (ss_cold, sf_cold), at a fraction of a row's energy |
 
 Hot minus cold at sf_cold went from 0.427 ns to 0.283 ns, and it is 0.202 ns at fs_hot (the 8T sign-off run on
 820abae, schematic). The read margins at SAE stayed far above their 100 mV rows: RBL at least 577 mV under the

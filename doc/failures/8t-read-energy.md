@@ -31,7 +31,7 @@ at sf_cold, where hot minus cold has 17 ps in hand.
 | Attempt | Hot read, hot array pins | Ratio | Hot minus cold, sf_cold | Run |
 |---|---|---|---|---|
 | Replica with three stacks, NOR latch with 2.52 um PMOS | 1314.7 fJ | 0.688 | 0.427 ns | `read_energy` and `read_access`, schematic |
-| Quarter-scale replica wordline, minimum RBL precharge, one SAE foot a column, set-reset latch | 1297.7 fJ | 0.679 | 0.283 ns | the 8T sign-off run on 820abae |
+| Replica wordline on a quarter of a row's driver and wire, minimum RBL precharge, one SAE foot a column, set-reset latch | 1297.7 fJ | 0.679 | 0.283 ns | the 8T sign-off run on 820abae |
 | The same, with the threshold copy on its own source (adopted) | 1238.2 fJ | 0.648 | 0.283 ns | `read_energy` at tt on 2d1914e |
 | Skewed inverter's NMOS 0.42 um, the held side's RBL device 0.42 um, D and DB inverters 2.0 um, SAE driver 14 um | 1162.6 fJ | 0.608 | about 0.31 ns | `read_energy` at tt, and `read_column_8t` at sf_cold (Q 13 to 25 ps later) |
 
