@@ -155,6 +155,7 @@ sequencer's flow), and `signoff`. Two commands do the rest:
 
 | Machine | Commit | Wall time | CPU time | Macro jobs | Verdict |
 |---|---|---|---|---|---|
+| 8 cores, 24 GB | c706935 | 1148 s (19.1 minutes) | 7397 s | 7 | SIGNOFF PASS on both configurations |
 | 8 cores, 24 GB | 50888ae | 1192 s (19.9 minutes) | 7722 s | 7 | SIGNOFF PASS on both configurations |
 | 2 cores (`taskset -c 0,1`) | 50888ae | 4212 s (70.2 minutes) | 8269 s | 2 | SIGNOFF PASS on both configurations |
 | 8 cores, 24 GB | 8292676 | 1185 s (19.8 minutes) | 7704 s | 7 | SIGNOFF PASS on both configurations |
@@ -163,8 +164,9 @@ sequencer's flow), and `signoff`. Two commands do the rest:
 Each is a whole `.ci/run` call on a clean clone with an empty HOME, as printed by the script itself, and CI holds
 the 6T build only. On 50888ae the two-core run had the 8T build's sign-off (four jobs on cores 2 to 7) beside it for
 its first 38 minutes, which shares its memory bandwidth but none of its cores. On 8292676 it had the corner
-crossings, the energy breakdown, the standby and the model trace runs beside it. The commits after 50888ae change
-documents, the pending list's text, the plot script and a comment in the 8T read column design bench only. The 8T build's own sign-off took 1282 s of wall time
+crossings, the energy breakdown, the standby and the model trace runs beside it. The last run is of c706935. Between 50888ae and it the commits changed documents, the pending
+list's text, the plot script, comments, and one measurement function that now gives both builds' energy figures
+(with the same values). Only this table changed after it. The 8T build's own sign-off took 1282 s of wall time
 and 8471 s of CPU with seven jobs on eight cores (820abae), so with both builds CI would take about 130 minutes on
 two cores; the simulation cost note has the figures.
 
