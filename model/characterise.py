@@ -19,7 +19,6 @@ NS = 1e-9
 WIDTH = patterns.WIDTH
 HOT_ROWS = gen_netlists.HOT_ROWS
 COLD_ROWS = gen_netlists.COLD_ROWS
-KIT_CELLS = ROOT / "build/gen/sc_hd_cells.spice"
 SEQUENCER = ROOT / "build/gen/quesp_sequencer.spice"
 MODEL_SOURCES = [ROOT / "tb/model_replay.sv", ROOT / "model/quesp_model.sv", ROOT / "rtl/quesp_sequencer.sv"]
 KIT_VERILOG = ["primitives.v", "sky130_fd_sc_hd.v"]
@@ -332,7 +331,7 @@ def slice_deck(header, netlist, cells, stop_ns, eight_t=False):
     else:
         loads = hot_loads(cells)
     lines = ["QUESP model characterisation, one slice of each region",
-             f".include {header}", f".include {netlist}", f".include {KIT_CELLS}", ""]
+             f".include {header}", f".include {netlist}", ""]
     load_inputs = LOAD_INPUTS_8T if eight_t else LOAD_INPUTS
     lines += [input_load(cells, block, inputs) for block, inputs in load_inputs.items()]
     # Gear at trtol 3, as the macro's energy decks: against trtol 1 it moved their energies by under 1%
@@ -493,7 +492,7 @@ def slice_deck(header, netlist, cells, stop_ns, eight_t=False):
 def sequencer_deck(header, netlist, cells, stop_ns, eight_t=False):
     """The synthesised sequencer fed at the macro's pins, its outputs loaded with the blocks that they drive."""
     lines = ["QUESP model characterisation, the sequencer and its loads",
-             f".include {header}", f".include {netlist}", f".include {KIT_CELLS}", f".include {SEQUENCER}", ""]
+             f".include {header}", f".include {netlist}", f".include {SEQUENCER}", ""]
     lines += [input_load(cells, block, LOAD_INPUTS[block]) for block in ("write_driver", "output_mux")]
     # Gear at the default truncation error: the sequencer's energies moved by at most 2.2% (write) against
     # trtol 3, in three quarters of the time.
@@ -533,9 +532,15 @@ def sequencer_deck(header, netlist, cells, stop_ns, eight_t=False):
 
 
 def macro_deck(header, netlist, cycles, eight_t=False):
-    """The macro deck that gen_benches types out for these cycles, run outside signoff's deck runner."""
+    """The macro deck that gen_benches types out for these cycles, run outside signoff's deck runner. The kit
+    cells come in signoff's netlist, extracted as in every deck, so the deck's own copies go, as signoff's runner
+    drops them."""
     saves = ["clk"] + [f"q{bit}" for bit in range(WIDTH)]
     _, text = gen_benches.deck("model_macro", "QUESP model bench, transistor read", cycles, saves, eight_t=eight_t)
+    kit_copies = f".include $ROOT/{gen_benches.SEQUENCER_CELLS.relative_to(ROOT)}\n"
+    if kit_copies not in text:
+        raise SystemExit("characterise.py: the macro deck has no include of the kit cells to take out")
+    text = text.replace(kit_copies, "")
     title, rest = text.replace("$ROOT", str(ROOT)).split("\n", 1)
     rest = rest.replace("write tran.raw", "write macro.raw\nrusage time")
     return "\n".join([title, f".include {header}", f".include {netlist}", rest])

@@ -16,9 +16,14 @@ build/gen/quesp_sequencer.json: rtl/quesp_sequencer.sv rtl/synth.tcl
 	@mkdir -p build/gen
 	TMPDIR=/tmp yosys -q -l build/gen/quesp_sequencer.yosys.log -c rtl/synth.tcl
 
-build/gen/quesp_sequencer.spice build/gen/sc_hd_cells.spice &: build/gen/quesp_sequencer.json scripts/netlist_to_spice.py
+# Each net of the sequencer gets a wire estimate for its fanout. signoff supplies the kit cells to every deck
+# itself, extracted from the kit's layouts (signoff/sequencer_cells.toml), and drops the decks' include of
+# sc_hd_cells.spice, whose pin lists gen_benches.py reads.
+build/gen/quesp_sequencer.spice build/gen/sc_hd_cells.spice &: build/gen/quesp_sequencer.json scripts/netlist_to_spice.py \
+		scripts/gen_netlists.py
 	python3 scripts/netlist_to_spice.py $< --top quesp_sequencer \
 		--kit $(SC_HD)/spice/sky130_fd_sc_hd.spice \
+		--wire-load $(SC_HD)/lib/sky130_fd_sc_hd__tt_025C_1v80.lib \
 		--ports "$(SEQUENCER_PORTS)" --out build/gen/quesp_sequencer.spice \
 		--cells-out build/gen/sc_hd_cells.spice \
 		--extra-cells sky130_fd_sc_hd__buf_2,sky130_fd_sc_hd__buf_4,sky130_fd_sc_hd__inv_1

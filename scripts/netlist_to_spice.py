@@ -7,6 +7,8 @@ import os
 import re
 import sys
 
+from gen_netlists import FF_PER_UM
+
 POWER_PINS = {"VPWR": "VDD", "VPB": "VDD", "VGND": "VSS", "VNB": "VSS"}
 SUPPLIES = ("VDD", "VSS")
 LINE_WIDTH = 100
@@ -66,6 +68,40 @@ def read_module(path, top):
         return design["modules"][top]
     except (KeyError, TypeError) as error:
         raise NetlistError(f"{path}: no module {top}") from error
+
+
+def read_wire_load(path):
+    """Return the fanout lengths (um) and the slope (um a fanout past the table) of a Liberty file's default wire
+    load."""
+    try:
+        with open(path) as handle:
+            text = handle.read()
+    except OSError as error:
+        raise NetlistError(f"cannot read {path}: {error}") from error
+    default = re.search(r'default_wire_load\s*:\s*"?(\w+)"?\s*;', text)
+    if not default:
+        raise NetlistError(f"{path}: no default_wire_load")
+    name = default.group(1)
+    block = re.search(r'wire_load\s*\(\s*"?' + re.escape(name) + r'"?\s*\)\s*\{([^}]*)\}', text)
+    if not block:
+        raise NetlistError(f"{path}: no wire_load {name}")
+    lengths = {int(fanout): float(length) for fanout, length
+               in re.findall(r"fanout_length\s*\(\s*(\d+)\s*,\s*([0-9.eE+-]+)\s*\)", block.group(1))}
+    slope = re.search(r"slope\s*:\s*([0-9.eE+-]+)\s*;", block.group(1))
+    if not lengths or not slope:
+        raise NetlistError(f"{path}: wire_load {name} has no fanout lengths or no slope")
+    return lengths, float(slope.group(1))
+
+
+def wire_length(fanout, lengths, slope):
+    if fanout <= 0:
+        return 0.0
+    if fanout in lengths:
+        return lengths[fanout]
+    largest = max(lengths)
+    if fanout < largest:
+        raise NetlistError(f"the wire load has no length for fanout {fanout}")
+    return lengths[largest] + slope * (fanout - largest)
 
 
 def bit_names(ports):
@@ -129,8 +165,12 @@ def wrap(words, indent="+ "):
     return lines
 
 
-def convert(module, top, kit, port_order=None, source="a Yosys netlist"):
-    """Return the subcircuit's lines and the set of kit cells it instantiates."""
+def convert(module, top, kit, port_order=None, source="a Yosys netlist", wire_load=None):
+    """Return the subcircuit's lines and the set of kit cells it instantiates.
+
+    With wire_load, the (lengths, slope) of a Liberty wire-load model, each net gets a capacitor to VSS for the
+    length of its fanout at FF_PER_UM. The fanout counts the cell inputs on the net and an output port.
+    """
     ports = module.get("ports")
     if not isinstance(ports, dict) or not ports:
         raise NetlistError(f"module {top} has no ports")
@@ -163,6 +203,7 @@ def convert(module, top, kit, port_order=None, source="a Yosys netlist"):
 
     used = set()
     instances = set()
+    fanout = {}
     cells = module.get("cells", {})
     for index, (cell_name, cell) in enumerate(cells.items()):
         kind = cell.get("type", "")
@@ -187,6 +228,11 @@ def convert(module, top, kit, port_order=None, source="a Yosys netlist"):
             if not isinstance(bits, list) or len(bits) != 1:
                 raise NetlistError(f"cell {cell_name} ({kind}) pin {pin} is not one bit wide")
             nodes.append(net(bits[0], f"cell {cell_name} pin {pin}"))
+            if wire_load is not None:
+                direction = cell.get("port_directions", {}).get(pin)
+                if direction not in ("input", "output"):
+                    raise NetlistError(f"cell {cell_name} ({kind}) gives no direction for pin {pin}")
+                fanout[nodes[-1]] = fanout.get(nodes[-1], 0) + (direction == "input")
 
         label = "u" + str(index) if cell.get("hide_name", 1) else spice_name(cell_name)
         instance = "X" + label
@@ -195,6 +241,17 @@ def convert(module, top, kit, port_order=None, source="a Yosys netlist"):
         instances.add(instance.lower())
         lines += wrap([instance] + nodes + [kind])
         used.add(kind)
+
+    if wire_load is not None:
+        for info in ports.values():
+            if info.get("direction") == "output":
+                for bit in info["bits"]:
+                    fanout[names[bit]] = fanout.get(names[bit], 0) + 1
+        lines += ["", f"* wire estimates: the kit's wire-load length for each net's fanout, at {FF_PER_UM:g} fF/um"]
+        for node in sorted(fanout):
+            length = wire_length(fanout[node], *wire_load)
+            if length > 0:
+                lines.append(f"Cw_{node} {node} VSS {length * FF_PER_UM:.3g}f")
 
     lines.append(f".ends {top}")
     return lines, used
@@ -256,6 +313,7 @@ def main(argv=None):
     parser.add_argument("--out", required=True, help="subcircuit to write")
     parser.add_argument("--cells-out", help="where to write the kit subcircuits that the netlist uses")
     parser.add_argument("--extra-cells", default="", help="more kit cells for --cells-out, comma-separated")
+    parser.add_argument("--wire-load", help="Liberty file whose default wire-load model sets each net's wire")
     args = parser.parse_args(argv)
 
     outputs = [args.out] + ([args.cells_out] if args.cells_out else [])
@@ -263,7 +321,8 @@ def main(argv=None):
         kit = read_kit(args.kit)
         module = read_module(args.netlist, args.top)
         order = args.ports.split() if args.ports else None
-        lines, used = convert(module, args.top, kit, order, source=args.netlist)
+        wire_load = read_wire_load(args.wire_load) if args.wire_load else None
+        lines, used = convert(module, args.top, kit, order, source=args.netlist, wire_load=wire_load)
         extra = {name for name in args.extra_cells.replace(",", " ").split()}
         library = cell_library(kit, used | extra, args.kit) if args.cells_out else None
     except NetlistError as error:

@@ -128,3 +128,16 @@ def test_hot_split_is_the_start_of_read_access():
         text = (ROOT / "bench" / f"{deck}.sp").read_text()
         ics[deck] = [line for line in text.splitlines() if line.startswith(".ic")]
     assert ics["hot_split"] == ics["read_access"]
+
+
+@pytest.mark.parametrize("config", ["signoff/quesp.toml", "signoff/quesp_8t.toml"])
+def test_model_bench_has_the_extracted_kit_cells(config):
+    import tomllib
+
+    extracted = tomllib.loads((ROOT / "signoff/sequencer_cells.toml").read_text())["cell"]
+    names = {cell["name"] for cell in extracted}
+    assert names and all(cell["parasitics"] == "c" for cell in extracted)
+    settings = tomllib.loads((ROOT / config).read_text())
+    assert "signoff/sequencer_cells.toml" in settings["include"]
+    model = next(bench for bench in settings["bench"] if bench["name"] == "model")
+    assert names <= set(model["cell"])

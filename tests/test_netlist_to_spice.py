@@ -174,3 +174,51 @@ def test_kit_pin_orders():
     real = converter.read_kit(str(KIT_SPICE))
     assert real["sky130_fd_sc_hd__dfrtp_1"][0] == ["CLK", "D", "RESET_B", "VGND", "VNB", "VPB", "VPWR", "Q"]
     assert real["sky130_fd_sc_hd__dlclkp_1"][0] == ["CLK", "GATE", "VGND", "VNB", "VPB", "VPWR", "GCLK"]
+
+
+def test_default_wire_load():
+    lengths, slope = converter.read_wire_load(str(CASES / "wire_load.lib"))
+    assert lengths == {1: 20.0, 2: 30.0, 3: 45.0}
+    assert slope == 8.0
+
+
+@pytest.mark.parametrize("old, new", [
+    ('default_wire_load : "Small" ;', ""),
+    ('default_wire_load : "Small" ;', 'default_wire_load : "Large" ;'),
+    ("slope : 8.0;", ""),
+])
+def test_garbled_wire_load(tmp_path, old, new):
+    broken = tmp_path / "cells.lib"
+    broken.write_text((CASES / "wire_load.lib").read_text().replace(old, new))
+    with pytest.raises(converter.NetlistError):
+        converter.read_wire_load(str(broken))
+
+
+@pytest.mark.parametrize("fanout, length", [(0, 0.0), (1, 20.0), (3, 45.0), (5, 61.0)])
+def test_wire_length(fanout, length):
+    assert converter.wire_length(fanout, {1: 20.0, 2: 30.0, 3: 45.0}, 8.0) == pytest.approx(length)
+
+
+def test_wire_length_gap_in_table():
+    with pytest.raises(converter.NetlistError, match="fanout 2"):
+        converter.wire_length(2, {1: 20.0, 3: 45.0}, 8.0)
+
+
+def test_wire_estimates(kit, module):
+    lines, _ = converter.convert(module, "small", kit, wire_load=({1: 20.0, 2: 30.0, 3: 45.0}, 8.0))
+    capacitors = {line.split()[1]: line.split()[3] for line in lines if line.startswith("Cw_")}
+    # CLK reaches both flops; every other net one input or the output port
+    assert capacitors == {"CLK": "3f", "D0": "2f", "D1": "2f", "Q0": "2f", "Q1": "2f", "n7": "2f"}
+    assert lines[-1] == ".ends small"
+
+
+def test_wire_estimates_need_pin_directions(kit, module):
+    del module["cells"]["first"]["port_directions"]["D"]
+    with pytest.raises(converter.NetlistError, match="no direction for pin D"):
+        converter.convert(module, "small", kit, wire_load=({1: 20.0}, 8.0))
+
+
+def test_command_with_wire_load(tmp_path):
+    status, out, _ = run(tmp_path, CASES / "small.json", wire_load=str(CASES / "wire_load.lib"))
+    assert status == 0
+    assert "Cw_CLK CLK VSS 3f" in out.read_text().splitlines()
