@@ -1,8 +1,10 @@
 // Read/write sequencer for QUESP. Each rising CLK edge with CE high registers the
 // address and raises the flags for that cycle: the region (words 0 to 3 are hot),
-// the direction, and RAIL_W on a hot write or SEL_H or SEL_C on a read. With CE low
-// the flags drop and the address and data registers hold. The data register sits
-// behind the kit's clock gate and loads only on writes, to save its clock power.
+// the direction, and RAIL_W on a hot write or SEL_H or SEL_C on a read. Four one-hot
+// flops hold the kind of access, and the region and write flags are their ORs, so
+// only four flags clock every cycle. With CE low the flags drop and the address and
+// data registers hold. The data register sits behind the kit's clock gate and loads
+// only on writes, to save its clock power.
 
 module quesp_sequencer (
     input  logic        CLK,
@@ -23,6 +25,7 @@ module quesp_sequencer (
 
     logic hot;
     logic write_enable;
+    logic cold_write;
     logic data_clock;
 
     assign hot          = A[3:2] == 2'b00;
@@ -37,24 +40,26 @@ module quesp_sequencer (
             AR <= A;
     end
 
-    // access flags
+    // access flags, one-hot: hot write, hot read, cold write, cold read
     always_ff @(posedge CLK or negedge RST_N) begin
         if (!RST_N) begin
-            ACC_H  <= 1'b0;
-            ACC_C  <= 1'b0;
-            WR     <= 1'b0;
-            RAIL_W <= 1'b0;
-            SEL_H  <= 1'b0;
-            SEL_C  <= 1'b0;
+            RAIL_W     <= 1'b0;
+            SEL_H      <= 1'b0;
+            cold_write <= 1'b0;
+            SEL_C      <= 1'b0;
         end else begin
-            ACC_H  <= CE & hot;
-            ACC_C  <= CE & ~hot;
-            WR     <= write_enable;
-            RAIL_W <= write_enable & hot;
-            SEL_H  <= CE & ~WE & hot;
-            SEL_C  <= CE & ~WE & ~hot;
+            RAIL_W     <= write_enable & hot;
+            SEL_H      <= CE & ~WE & hot;
+            cold_write <= write_enable & ~hot;
+            SEL_C      <= CE & ~WE & ~hot;
         end
     end
+
+    // An OR can dip for a moment after the rising edge, as one flop falls and another
+    // rises. The timing block acts on the flags only in the low phase, long after.
+    assign ACC_H = RAIL_W | SEL_H;
+    assign ACC_C = cold_write | SEL_C;
+    assign WR    = RAIL_W | cold_write;
 
     // gated data register
     sky130_fd_sc_hd__dlclkp_1 data_gate (
