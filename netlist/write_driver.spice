@@ -7,18 +7,15 @@ XNE WEN_B WEN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 
 XPD DIN_B DIN VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ local data inverter
 XND DIN_B DIN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ local data inverter
 
-* BL pull-down gate, high for a 0
-XP1E P1 WEN_B VDD VDD sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ stacked, drives one 1.5 um gate
-XP1D GATE_BL DIN P1 VDD sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ stacked, drives one 1.5 um gate
-XN1D GATE_BL DIN N1 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ pulls the gate low for the other data value
-XN1E N1 WEN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ pulls the gate low for the other data value
+* Pull-down gates: GATE_BL high for a 0, GATE_BLB high for a 1. Only one of the two tri-state inverters
+* drives high in a write, so they share their enable devices, which halves the gate on WEN and WEN_B.
+XPE_S P_EN WEN_B VDD VDD sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ stacked, drives one 1.5 um gate
+XNE_S N_EN WEN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ pulls a gate low for the other data value
+XP1D GATE_BL DIN P_EN VDD sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ stacked, drives one 1.5 um gate
+XN1D GATE_BL DIN N_EN VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ pulls the gate low for the other data value
+XP2D GATE_BLB DIN_B P_EN VDD sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ stacked, drives one 1.5 um gate
+XN2D GATE_BLB DIN_B N_EN VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ pulls the gate low for the other data value
 XC1 GATE_BL WEN_B CL VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ clamp switch, minimum: the write enable drives only its gate
-
-* BLB pull-down gate, high for a 1
-XP2E P2 WEN_B VDD VDD sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ stacked, drives one 1.5 um gate
-XP2D GATE_BLB DIN_B P2 VDD sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ stacked, drives one 1.5 um gate
-XN2D GATE_BLB DIN_B N2 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ pulls the gate low for the other data value
-XN2E N2 WEN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ pulls the gate low for the other data value
 XC2 GATE_BLB WEN_B CL VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ clamp switch, minimum: the write enable drives only its gate
 
 * shared clamp resistor, always on: the pull-down's gate falls in about 0.5 ns (90 to 10%, tt), so
