@@ -1,10 +1,11 @@
 * timing: access phase, precharge-then-wordline order, wordline pulse and write timer
 .subckt timing CLK ACC_H ACC_C WR SENSED_H SENSED_C PRE_REQ_H PRE_REQ_C WLEN WEN_H WEN_C GO_H GO_C VDD VSS
 
-* clock buffer, PHASE high while CLK is low
+* Clock buffer, PHASE high while CLK is low. PHASE reaches four gates of this block only, so a plain
+* inverter drives it.
 XC1 CLK CLK1 VDD VSS gate_inv
 XC2 CLK1 CLK2 VDD VSS gate_inv
-XC3 CLK2 PHASE VDD VSS gate_inv4
+XC3 CLK2 PHASE VDD VSS gate_inv
 
 * precharge release
 XPH PHASE ACC_H PRE_REQ_H VDD VSS gate_nand2

@@ -2,9 +2,9 @@
 .subckt write_driver WEN DIN BL BLB VDD VSS
 
 * enable and data complements
-XPE WEN_B WEN VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ local enable inverter
+XPE WEN_B WEN VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ local enable inverter, minimum: its rising edge ends a write whose wordline is already down
 XNE WEN_B WEN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ local enable inverter
-XPD DIN_B DIN VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ local data inverter
+XPD DIN_B DIN VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum: DIN settles half a cycle before the write
 XND DIN_B DIN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ local data inverter
 
 * Pull-down gates: GATE_BL high for a 0, GATE_BLB high for a 1. Only one of the two tri-state inverters
