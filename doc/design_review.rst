@@ -345,3 +345,8 @@ subarray, since the 8T subarray is not drawn yet, in the sign-off run of the 8T 
      - minor
      - The row's text says by how much it may differ (1.9 mV on 8292676), far inside its 100 mV limit.
      - ``hot_split`` at ss_cold with VDDH 1.47 V, in CI.
+   * - Repair 3
+     - The sequencer's kit cells ran without junctions. Extracted, active power reached 211.6 uW at tt.
+     - major
+     - One-hot flags, shared enables in the multiplexer and write driver, smaller local inverters.
+     - ``active_power`` at tt, in CI.

@@ -38,11 +38,12 @@ def corner_text():
 def netlist_text(run):
     """What the run simulated, from the netlist that signoff gave it."""
     cells = (run / "cells.spice").read_text()
-    if "hot_subarray, extracted" in cells:
-        return ("transistors: the hot subarray extracted from its layout (capacitance only), every other block "
-                "from its schematic with estimated wire loads, and the sequencer as kit cells")
-    return ("transistors, all from schematics: the hot subarray without wire loads, every other block with estimated "
-            "wire loads, and the sequencer as kit cells")
+    hot = ("the hot subarray extracted from its layout (capacitance only)" if "* hot_subarray, extracted" in cells
+           else "the hot subarray from its schematic without wire loads")
+    sequencer = ("the sequencer's kit cells extracted from the kit's layouts (capacitance only)"
+                 if "* sky130_fd_sc_hd__dfrtp_1, extracted" in cells else "the sequencer as the kit's cell netlists")
+    return (f"transistors: {hot}, {sequencer} with a wire estimate on each net, and every other block from its "
+            "schematic with estimated wire loads")
 
 
 def commit():

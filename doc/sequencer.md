@@ -2,9 +2,18 @@
 
 The sequencer (`rtl/quesp_sequencer.sv`) is the macro's only synchronous logic. Each rising CLK edge with CE high
 registers the address and raises the flags of that cycle: ACC_H or ACC_C for the region, WR for a write, RAIL_W
-for a hot write, and SEL_H or SEL_C for a read. The data register loads only on writes, behind the kit's clock gate.
-RST_N clears the flags and the data register at once and the address register at the next rising edge, so a reset
-never moves the address under an open row.
+for a hot write, and SEL_H or SEL_C for a read. Four one-hot flops hold the kind of access (RAIL_W, SEL_H, SEL_C
+and a cold-write flop), and ACC_H, ACC_C and WR are ORs of them, so eight flops clock every cycle, four of them the
+address register's. An OR can dip for a moment after the rising edge when one access kind follows another, and the
+timing block acts on the flags only in the low phase. The data register loads only on writes, behind the kit's
+clock gate. RST_N clears the flags and the data register at once and the address register at the next rising edge,
+so a reset never moves the address under an open row.
+
+The macro benches simulate each of the sequencer's kit cells as Magic extracts it from the kit's layout, with its
+junction areas and in-cell capacitance (`signoff/sequencer_cells.toml`, typed out by `scripts/gen_benches.py`),
+since the kit's SPICE netlists carry W and L alone. Each net of the sequencer has a wire estimate, the kit
+Liberty's default wire-load length for its fanout at 0.1 fF/um (2.3 fF for a fanout of one, 12.6 fF on CLK and
+16.8 fF on the gated data clock).
 
 Three command benches in `signoff/quesp.toml` check it, each run once (`no_corners`), since none of them depends on
 a SPICE corner.
@@ -91,7 +100,7 @@ any of them is missing or garbled. `tests/test_flow.py` covers the reading.
 | Setting | Value |
 |---|---|
 | Platform | sky130hd, synthesis by the flow's own Yosys script with the slang front end |
-| Die and core | 90 x 90 um and 70 x 70 um, placement density 0.4 (54 pins set the size, not the 42 cells) |
+| Die and core | 90 x 90 um and 70 x 70 um, placement density 0.4 (54 pins set the size, not the 44 cells) |
 | Corners | `CORNERS = slow fast`, with ss_100C_1v60 and ff_n40C_1v95 Liberty from the PDK |
 | Clock | 20 ns, uncertainty 0.2 ns for setup and 0.05 ns for hold |
 | Derate | 5% early and late on cells and nets |
