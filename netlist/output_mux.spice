@@ -1,16 +1,17 @@
 * output multiplexer and level shifter, differential cascode voltage switch on VDD
 .subckt output_mux SEL_H SEL_C D_H DB_H D_C DB_C Q VDD VSS
 
-* hot legs, data gated at VDDH. One select device serves both legs, since only one of D_H and DB_H is high at a
-* time: it halves the gate that SEL_H charges.
-XMhot_d TRUE_N D_H HOT_S VSS sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ lvt so a 1.33 V gate beats the keeper 3 to 1 at fs_hot
-XMhot_db COMP_N DB_H HOT_S VSS sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ lvt so a 1.33 V gate beats the keeper 3 to 1 at fs_hot
-XMhot_sel HOT_S SEL_H VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ as wide as a data device
+* hot legs, data gated at VDDH
+XMhot_d TRUE_N D_H HOT_D VSS sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ lvt so a 1.33 V gate beats the keeper 3 to 1 at fs_hot
+XMhot_sel_d HOT_D SEL_H VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ as wide as the data device
+XMhot_db COMP_N DB_H HOT_DB VSS sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ lvt so a 1.33 V gate beats the keeper 3 to 1 at fs_hot
+XMhot_sel_db HOT_DB SEL_H VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ as wide as the data device
 
-* cold legs, data gated at VDDC, with one select device as on the hot side
-XMcold_d TRUE_N D_C COLD_S VSS sky130_fd_pr__nfet_01v8 w=0.96 l=0.15 ad=0.2784 as=0.2784 pd=2.5 ps=2.5 $ narrower, matches the hot leg's pull-down time
-XMcold_db COMP_N DB_C COLD_S VSS sky130_fd_pr__nfet_01v8 w=0.96 l=0.15 ad=0.2784 as=0.2784 pd=2.5 ps=2.5 $ narrower, matches the hot leg's pull-down time
-XMcold_sel COLD_S SEL_C VSS VSS sky130_fd_pr__nfet_01v8 w=0.96 l=0.15 ad=0.2784 as=0.2784 pd=2.5 ps=2.5 $ as wide as a data device
+* cold legs, data gated at VDDC
+XMcold_d TRUE_N D_C COLD_D VSS sky130_fd_pr__nfet_01v8 w=0.96 l=0.15 ad=0.2784 as=0.2784 pd=2.5 ps=2.5 $ narrower, matches the hot leg's pull-down time
+XMcold_sel_d COLD_D SEL_C VSS VSS sky130_fd_pr__nfet_01v8 w=0.96 l=0.15 ad=0.2784 as=0.2784 pd=2.5 ps=2.5 $ as wide as the data device
+XMcold_db COMP_N DB_C COLD_DB VSS sky130_fd_pr__nfet_01v8 w=0.96 l=0.15 ad=0.2784 as=0.2784 pd=2.5 ps=2.5 $ narrower, matches the hot leg's pull-down time
+XMcold_sel_db COLD_DB SEL_C VSS VSS sky130_fd_pr__nfet_01v8 w=0.96 l=0.15 ad=0.2784 as=0.2784 pd=2.5 ps=2.5 $ as wide as the data device
 
 * keepers
 XMkeep_true TRUE_N COMP_N VDD VDD sky130_fd_pr__pfet_01v8 w=0.64 l=0.30 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 $ long and weak, a third of the hot leg at fs_hot
