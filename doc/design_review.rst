@@ -348,5 +348,5 @@ subarray, since the 8T subarray is not drawn yet, in the sign-off run of the 8T 
    * - Repair 3
      - The sequencer's kit cells ran without junctions. Extracted, active power reached 211.6 uW at tt.
      - major
-     - One-hot flags, shared enables in the multiplexer and write driver, smaller local inverters.
+     - One-hot flags, shared write driver enables, smaller local inverters, a three-stage write timer.
      - ``active_power`` at tt, in CI.

@@ -1,5 +1,5 @@
 * gate_delay
 .subckt gate_delay A Y VPWR VSS
-XP Y A VPWR VPWR sky130_fd_pr__pfet_01v8 w=0.42 l=0.8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long channel, delay stage
-XN Y A VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long channel, delay stage
+XP Y A VPWR VPWR sky130_fd_pr__pfet_01v8 w=0.42 l=1.2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long channel, delay stage
+XN Y A VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1.2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long channel, delay stage
 .ends

@@ -136,7 +136,7 @@ rise and several milliamps flow into VDDW. An access that a reset cuts short lea
 
 The machine needs ngspice, Yosys (with read_slang built in), Icarus Verilog, the SKY130 PDK in `$PDK_ROOT/sky130A`,
 Python 3 with numpy and pytest (and matplotlib for `make plots`), GNU make, a Python with the klayout module (`$PYTHON_EXE`, for the layout), Magic and
-netgen (which signoff runs on the layout), OpenROAD with the OpenROAD flow scripts in `$FLOW_HOME` (for the
+netgen (which signoff runs on the layout, and Magic on the sequencer's kit cells), OpenROAD with the OpenROAD flow scripts in `$FLOW_HOME` (for the
 sequencer's flow), and `signoff`. Two commands do the rest:
 
 | Command | What it does |
@@ -195,7 +195,7 @@ next, on 1a5f851, took 1746 s, with every bench 26 to 35% slower, the unchanged 
 | `bench/` | ngspice decks. The macro decks are typed out by `scripts/gen_benches.py` from the command sequences in `measure/patterns.py` |
 | `measure/` | Python measurements that read the decks' saved waveforms |
 | `model/` | The real-number SystemVerilog model, the characteriser that its bench runs, and the trace replay |
-| `signoff/` | The configurations of the macro and of the drawn hot subarray, the locked limits and corners, and the pending list |
+| `signoff/` | The configurations of the macro and of the drawn hot subarray, the locked limits and corners, the pending list, and `sequencer_cells.toml`, which `scripts/gen_benches.py` types out: the sequencer's kit cells, extracted from the kit's layouts in every deck |
 | `tests/` | pytest tests, with their inputs in `tests/cases/` and the planted faults in `tests/faults/` |
 | `tb/` | Icarus testbenches: the sequencer's own, the logic bench, the reset test and the model's replay bench |
 | `doc/` | Datasheet, hot subarray layout, the model, the sequencer's benches and flow, design review table, and notes on design failures in `doc/failures/` |

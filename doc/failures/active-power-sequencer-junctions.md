@@ -37,17 +37,26 @@ already clocks on writes only. The six flag flops clocked on every cycle.
 | 1 | Four one-hot flag flops (hot write, hot read, cold write, cold read), with ACC_H, ACC_C and WR as their ORs (2ffabce) | 206.6 uW |
 | 2 | As 1, with one select device for both legs of each region in the output multiplexer and shared enable devices in the write driver's two tri-state inverters (d1fb822) | 201.5 uW |
 | 3 | As 2, with the timing block's PHASE buffer a plain inverter and the write driver's local data and enable inverters at minimum PMOS (d30d08f) | 198.3 uW |
+| | As 3, with the multiplexer's shared select device withdrawn (dc157b6) | 200.5 uW |
+| 4 | As the row before, with the write timer and hold chain tapered to three stages behind a small NAND | 197.9 uW |
 
-Each figure is one `signoff sim` run of `active_power` at tt on that commit's netlists. After attempts 2 and 3,
-`read_access` at sf_cold and ss_cold held every row.
+Each figure is one `signoff sim` run of `active_power` at tt on that commit's netlists, except 200.5 uW, which
+is the sign-off run of `.ci/run` on dc157b6.
 
-A write timer and hold chain of fewer, longer stages was also tried on the timing block alone. It saved 79 fJ of
-an 894 fJ write at tt, but its long devices kicked their output nodes to 0.79 V below ground and 0.56 V above VDD
-as their inputs switched, against 0.46 V and 0.38 V in the chain of eight stages, so it was not taken.
+The multiplexer's shared select device was withdrawn after attempt 3. With one device for both legs, the leg
+whose gate is low still reaches the shared tail, and in the 8T build's transistor read the low side's floating
+node charged to 0.68 V through it; the model's agreement with the transistors went from 1% to 8.4%.
+
+The write timer was first tried with two long stages a chain, on the timing block alone in a design bench
+(`bench/timing_chain.sp`, loads as capacitors). It saved 79 fJ of an 894 fJ write at tt, but its long devices
+kicked their output nodes to 0.79 V below ground and 0.56 V above VDD as their inputs switched, against 0.46 V
+and 0.38 V in the chain of eight stages. The tapered chain of attempt 4 saved 90 fJ in the same bench and keeps
+every node within 0.43 V below ground and 0.36 V above VDD at every corner, with the pulse end within 2.6% of
+the chain of eight. In the macro at the same commit, `read_access` at ss_cold and fs_hot held every row.
 
 ## Fix
 
-Attempt 3 is built, and the row holds at 198.3 uW. The project row of 180 uW is missed and stays on the pending
+Attempt 4 is built, and the row holds at 197.9 uW. The project row of 180 uW is missed and stays on the pending
 list. The rest of the sequencer's clocked load is the data register's: a flop-based register that loads at the
 rising edge keeps its masters open while the gated clock idles low, and only a change of the interface's data
 timing would close them.
