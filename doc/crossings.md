@@ -4,7 +4,7 @@
 
 The signed-off corners hold the 1.8 V supply and the hot rail at fixed pairs. The specification's ranges also allow the pairs in between, so each block's shortest bench is run once, outside CI, at four crossings of process, temperature and the two supplies. The macro benches simulate the extracted hot subarray and the schematic of every other block, with estimated wire loads. The block benches simulate schematics.
 
-This file was written by `python3 scripts/crossings.py --jobs 3`, which ran from 2026-12-25 15:50 to 2026-12-25 16:08 (machine time) on commit 8292676. Each run's deck, logs and tables are kept under `build/crossings/CROSSING/BENCH/`.
+This file was written by `python3 scripts/crossings.py --jobs 3`, which ran from 2026-12-26 14:08 to 2026-12-26 14:31 (machine time) on commit 7c005c0. Each run's deck, logs and tables are kept under `build/crossings/CROSSING/BENCH/`.
 
 | Crossing | Corner and settings | Process, temperature, 1.8 V supply, VDDH |
 |---|---|---|
@@ -44,25 +44,25 @@ A figure is held to the tightest binding limit among the rows that name it. The 
 | sense_column | mux_hot_minus_cold_ns | at most 0.1 ns | mux_leg_hot_minus_cold | 0.008947 | 0.01934 | -0.03408 | -0.02536 |
 | sense_column | cold_kick_mv | no limit | split goals below | 270.6 | 246.3 | 186.1 | 198 |
 | sense_column | hot_kick_mv | no limit | split goals below | 166.9 | 162.2 | 165.7 | 185.8 |
-| read_access | bitline_undershoot_mv | at most 100 mV | bitline_undershoot | 47.41 | 67.1 | 63.4 | 71.43 |
-| read_access | cold_ns | at most 2.5 ns | cold_access_project, cold_access | 1.091 | 1.048 | 1.918 | 1.326 |
+| read_access | bitline_undershoot_mv | at most 100 mV | bitline_undershoot | 58.81 | 76.26 | 76.34 | 82.49 |
+| read_access | cold_ns | at most 2.5 ns | cold_access_project, cold_access | 1.103 | 1.054 | 1.921 | 1.331 |
 | read_access | errors | at most 0 bits | function_corners | 0 | 0 | 0 | 0 |
-| read_access | hot_minus_cold_ns | at most 0.3 ns | hot_minus_cold | 0.1718 | 0.213 | -0.1121 | -0.1159 |
-| read_access | hot_ns | at most 2.5 ns | hot_access_project, hot_access | 1.262 | 1.261 | 1.805 | 1.21 |
-| read_access | hot_wl_read_error_mv | at most 30 mV | hot_wordline_read | 1.863 | 0.3026 | 0.05135 | 0.2118 |
-| read_access | hot_wl_write_drop_mv | at most 30 mV | hot_wordline_write | 0.01112 | 0.00154 | 0.0005368 | 0.005872 |
-| read_access | precharge_lead_cold_ns | at least 0.1 ns | precharge_lead_cold | 0.2865 | 0.2738 | 0.5049 | 0.3449 |
-| read_access | precharge_lead_hot_ns | at least 0.1 ns | precharge_lead_hot | 0.2081 | 0.1933 | 0.5292 | 0.3726 |
+| read_access | hot_minus_cold_ns | at most 0.3 ns | hot_minus_cold | 0.1713 | 0.2128 | -0.102 | -0.1138 |
+| read_access | hot_ns | at most 2.5 ns | hot_access_project, hot_access | 1.275 | 1.267 | 1.819 | 1.217 |
+| read_access | hot_wl_read_error_mv | at most 30 mV | hot_wordline_read | 1.852 | 0.3528 | 0.05057 | 0.2168 |
+| read_access | hot_wl_write_drop_mv | at most 30 mV | hot_wordline_write | 0.01348 | 0.002312 | 0.0005181 | 0.005835 |
+| read_access | precharge_lead_cold_ns | at least 0.1 ns | precharge_lead_cold | 0.2743 | 0.2645 | 0.4871 | 0.3308 |
+| read_access | precharge_lead_hot_ns | at least 0.1 ns | precharge_lead_hot | 0.1892 | 0.1784 | 0.5027 | 0.3528 |
 | read_access | q_crossings | at most 0 crossings | q_holds | 0 | 0 | 0 | 0 |
-| read_access | split_cold_mv | at least 100 mV | split_cold | 1466 | 818.2 | 768.9 | 1011 |
-| read_access | split_hot_mv | at least 100 mV | split_hot | 962.3 | 462.6 | 304.8 | 266.7 |
-| read_access | vwl_overshoot_mv | at most 50 mV | rail_overshoot | 8.882 | 14.64 | 12.48 | 11.24 |
-| read_access | wlen_margin_ns | at least 2 ns | wordline_margin | 7.017 | 7.42 | 5.009 | 6.367 |
-| read_access | wordline_peak_mv | at most 30 mV | wordline_peak | 29.32 | 23.58 | 21.23 | 22.17 |
-| powerup | hot_wl_max_mv | at most 300 mV | powerup_wordline | 163.8 | 171.2 | 204.2 | 161.3 |
-| powerup | vddw_reverse_ua | at most 100 uA | powerup_current | 2.045 | 9.266 | 13.04 | 6.503 |
-| read_access, sa_offset | split_hot_mv - 5 x hot_offset_mv sigma | at least 0 mV | goals split_hot_over_5sigma_* | 774.4 | 289 | 114.1 | 78.46 |
-| read_access, sa_offset | split_cold_mv - 5 x cold_offset_mv sigma | at least 0 mV | goals split_cold_over_5sigma_* | 1239 | 610.9 | 590.4 | 826.5 |
+| read_access | split_cold_mv | at least 100 mV | split_cold | 1491 | 849.2 | 791.7 | 1039 |
+| read_access | split_hot_mv | at least 100 mV | split_hot | 975.2 | 480.5 | 356.4 | 299.8 |
+| read_access | vwl_overshoot_mv | at most 50 mV | rail_overshoot | 8.813 | 14.69 | 11.97 | 11.29 |
+| read_access | wlen_margin_ns | at least 2 ns | wordline_margin | 6.981 | 7.415 | 4.89 | 6.25 |
+| read_access | wordline_peak_mv | at most 30 mV | wordline_peak | 27.75 | 23.59 | 20.87 | 20.71 |
+| powerup | hot_wl_max_mv | at most 300 mV | powerup_wordline | 164.5 | 168.6 | 212.2 | 166.3 |
+| powerup | vddw_reverse_ua | at most 100 uA | powerup_current | 2.045 | 7.847 | 7.558 | 8.585 |
+| read_access, sa_offset | split_hot_mv - 5 x hot_offset_mv sigma | at least 0 mV | goals split_hot_over_5sigma_* | 787.3 | 306.9 | 165.8 | 111.6 |
+| read_access, sa_offset | split_cold_mv - 5 x cold_offset_mv sigma | at least 0 mV | goals split_cold_over_5sigma_* | 1265 | 641.9 | 613.2 | 853.9 |
 
 ## Operating point
 

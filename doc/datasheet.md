@@ -81,22 +81,24 @@ floorplan and the cells.
 
 ## Results
 
-Every figure below comes from the run of `.ci/run` on a clean clone of commit 50888ae on 2026-12-25 under
-`taskset -c 0,1` (`signoff run signoff/quesp.toml -j 2`), which ended SIGNOFF PASS on both configurations. The macro benches (`read_access`, `hot_split`, `march`, `read_energy`, `active_power`, `powerup`, `reset_mid_write`)
-simulate the extracted hot subarray and the schematic of every other block, and start from a stored state with no
-operating point; the block and cell benches
-(`sense_column`, `rail_switch`, `sa_offset`, `snm_*`, `wm_*`) simulate schematics. The table was typed out from the
-run's `spec/values.csv` by `scripts/results_table.py`; row names are those of `signoff/quesp.toml` and its locked
-limits, where each row's limit is given. Mismatch rows hold their mean or sigma over 200 samples.
+Every figure below comes from the sign-off run of `signoff/quesp.toml` on a clean clone of commit 7c005c0 on
+2026-12-26 (`make signoff-quesp`, four jobs), which ended SIGNOFF OPEN: the one row that failed, the project's 180
+uW active power row, is on the pending list. The macro benches (`read_access`, `hot_split`, `march`, `read_energy`,
+`active_power`, `powerup`, `reset_mid_write`) simulate the extracted hot subarray, the sequencer's kit cells as
+extracted from the kit's layouts, and the schematic of every other block, and start from a stored state with no
+operating point; the block and cell benches (`sense_column`, `rail_switch`, `sa_offset`, `snm_*`, `wm_*`) simulate
+schematics. The table was typed out from the run's `spec/values.csv` by `scripts/results_table.py`; row names are
+those of `signoff/quesp.toml` and its locked limits, where each row's limit is given. Mismatch rows hold their mean
+or sigma over 200 samples.
 
 | Row | Unit | tt | ss_cold | ff_hot | sf_cold | fs_hot | ss_cold vhot=1.47 |
 |---|---|---|---|---|---|---|---|
-| hot_access | ns | 1.311 | 1.981 | 0.9591 | 1.308 | 1.285 |  |
-| cold_access | ns | 1.266 | 1.906 | 0.9422 | 1.074 | 1.107 |  |
-| hot_minus_cold | ns | 0.0457 | 0.0747 | 0.01694 | 0.2339 | 0.1783 |  |
+| hot_access | ns | 1.324 | 2.007 | 0.9654 | 1.324 | 1.289 |  |
+| cold_access | ns | 1.277 | 1.93 | 0.9481 | 1.09 | 1.11 |  |
+| hot_minus_cold | ns | 0.04702 | 0.07628 | 0.01728 | 0.2342 | 0.1787 |  |
 | function_corners | bits | 0 | 0 | 0 | 0 | 0 |  |
 | function_full | bits | 0 |  |  |  |  |  |
-| hot_access_3ns | ns | 1.311 | 1.981 | 0.9591 | 1.308 | 1.285 |  |
+| hot_access_3ns | ns | 1.324 | 2.007 | 0.9654 | 1.324 | 1.289 |  |
 | snm_mean_tt | mV | 290.7 |  |  |  |  |  |
 | snm_sigma_tt | mV | 6.747 |  |  |  |  |  |
 | snm_mean_ss_cold | mV |  | 322.9 |  |  |  |  |
@@ -117,53 +119,53 @@ limits, where each row's limit is given. Mismatch rows hold their mean or sigma 
 | wm_sigma_sf_cold | mV |  |  |  | 19.67 |  |  |
 | wm_mean_fs_hot | mV |  |  |  |  | 652.7 |  |
 | wm_sigma_fs_hot | mV |  |  |  |  | 18.68 |  |
-| energy_ratio |  | 0.5183 |  |  |  |  |  |
-| energy_ratio_all |  | 0.7742 |  |  |  |  |  |
-| active_power | uW | 172.5 |  |  |  |  |  |
-| model_agreement | % | 0.5424 | 0.8294 | 0.121 | 0.5974 | 0.746 |  |
+| energy_ratio |  | 0.5185 |  |  |  |  |  |
+| energy_ratio_all |  | 0.7913 |  |  |  |  |  |
+| active_power | uW | 197.9 |  |  |  |  |  |
+| model_agreement | % | 0.314 | 0.874 | 0.2791 | 0.495 | 0.5093 |  |
 | logic_bench |  | 0 |  |  |  |  |  |
 | logic_reset |  | 0 |  |  |  |  |  |
 | flow_violations |  | 0 |  |  |  |  |  |
-| setup_slack_slow | ns | 8.497 |  |  |  |  |  |
-| setup_slack_fast | ns | 9.362 |  |  |  |  |  |
-| hold_slack_slow | ns | 0.0843 |  |  |  |  |  |
-| hold_slack_fast | ns | 0.2499 |  |  |  |  |  |
-| model_sense_margin_hot | ns | 0.04652 | 0.03514 | 0.04168 | 0.07753 | 0.05064 |  |
-| model_sense_margin_hot_slow | ns |  | 0.03514 |  |  |  |  |
-| model_sense_margin_cold | ns | 0.05509 | 0.05671 | 0.05768 | 0.07534 | 0.04732 |  |
-| model_hot_access | ns | 1.252 | 1.895 | 0.9239 | 1.245 | 1.244 |  |
-| model_cold_access | ns | 1.282 | 1.938 | 0.9542 | 1.089 | 1.127 |  |
-| model_read_energy | % | 3.676 |  |  |  |  |  |
-| split_hot_raised_rail | mV |  |  |  |  |  | 306.7 |
+| setup_slack_slow | ns | 8.168 |  |  |  |  |  |
+| setup_slack_fast | ns | 9.303 |  |  |  |  |  |
+| hold_slack_slow | ns | 0.4278 |  |  |  |  |  |
+| hold_slack_fast | ns | 0.2287 |  |  |  |  |  |
+| model_sense_margin_hot | ns | 0.0478 | 0.04168 | 0.04425 | 0.07756 | 0.05708 |  |
+| model_sense_margin_hot_slow | ns |  | 0.04168 |  |  |  |  |
+| model_sense_margin_cold | ns | 0.0589 | 0.05852 | 0.06021 | 0.07594 | 0.04727 |  |
+| model_hot_access | ns | 1.263 | 1.922 | 0.9326 | 1.26 | 1.245 |  |
+| model_cold_access | ns | 1.294 | 1.964 | 0.9608 | 1.099 | 1.125 |  |
+| model_read_energy | % | 3.903 |  |  |  |  |  |
+| split_hot_raised_rail | mV |  |  |  |  |  | 361.5 |
 | reset_disturbed_bits | bits |  |  | 0 |  |  |  |
-| reset_wordline_rail | mV |  |  | 0.002298 |  |  |  |
-| active_power_180 | uW | 172.5 |  |  |  |  |  |
-| hot_read_energy_1000 | fJ | 991 |  |  |  |  |  |
-| hot_wordline_write | mV | 0.003171 | 0.0004734 | 0.4247 | -0.0639 | 0.1085 |  |
-| hot_wordline_read | mV | 0.2981 | 0.1579 | 0.3367 | 5.155 | 0.115 |  |
-| wordline_margin | ns | 6.688 | 5.014 | 7.486 | 7.214 | 7.166 |  |
-| hot_access_project | ns | 1.311 | 1.981 | 0.9591 | 1.308 | 1.285 |  |
-| cold_access_project | ns | 1.266 | 1.906 | 0.9422 | 1.074 | 1.107 |  |
+| reset_wordline_rail | mV |  |  | 0.002086 |  |  |  |
+| active_power_180 | uW | 197.9 |  |  |  |  |  |
+| hot_read_energy_1000 | fJ | 990 |  |  |  |  |  |
+| hot_wordline_write | mV | 0.003259 | 0.000785 | 0.4232 | -0.06528 | 0.1087 |  |
+| hot_wordline_read | mV | 0.2831 | 0.1646 | 0.3433 | 5.166 | 0.1064 |  |
+| wordline_margin | ns | 6.623 | 4.888 | 7.459 | 7.242 | 7.112 |  |
+| hot_access_project | ns | 1.324 | 2.007 | 0.9654 | 1.324 | 1.289 |  |
+| cold_access_project | ns | 1.277 | 1.93 | 0.9481 | 1.09 | 1.11 |  |
 | q_holds | crossings | 0 | 0 | 0 | 0 | 0 |  |
-| rail_overshoot | mV | 12.01 | 12.57 | 7.572 | 10.79 | 11.34 |  |
-| wordline_peak | mV | 24.45 | 21.21 | 28.2 | 28.77 | 22.09 |  |
-| bitline_undershoot | mV | 76.89 | 75.87 | 61.03 | 77.31 | 63.37 |  |
+| rail_overshoot | mV | 11.81 | 12.14 | 7.302 | 10.91 | 11.19 |  |
+| wordline_peak | mV | 24.27 | 20.89 | 26.75 | 27.04 | 21.66 |  |
+| bitline_undershoot | mV | 74.92 | 74.61 | 58.15 | 76.08 | 61.4 |  |
 | rail_switch_overshoot | mV | 12.14 | 12.57 | 7.747 | 11.06 | 11.62 |  |
-| powerup_current | uA | 7.941 | 11.63 | 1.899 | 5.792 | 1.431 |  |
-| powerup_wordline | mV | 171.3 | 200.1 | 136.9 | 194 | 148.5 |  |
+| powerup_current | uA | 5.965 | 7.558 | 1.992 | 5.255 | 1.431 |  |
+| powerup_wordline | mV | 175.2 | 212.2 | 135.5 | 194.7 | 148 |  |
 | reset_outputs |  | 0 |  |  |  |  |  |
 | reset_known_inputs |  | 16 |  |  |  |  |  |
 | cold_snm | mV | 391.7 | 397.2 | 357.1 | 360.2 | 455.8 |  |
 | cold_write_trip | mV | 732 | 548.3 | 907.6 | 976.8 | 708.5 |  |
 | powerup_reverse_current | uA | 1.934e+04 | 1.449e+04 | 2.516e+04 | 1.449e+04 | 1.786e+04 |  |
-| powerup_reverse_wordline | mV | 1395 | 1359 | 1407 | 1351 | 1297 |  |
+| powerup_reverse_wordline | mV | 1398 | 1370 | 1419 | 1349 | 1303 |  |
 | mux_leg_hot_minus_cold | ns | -0.008063 | -0.01223 | -0.007251 | 0.01727 | 0.01505 |  |
 | sense_kick_hot | mV | 180.1 | 150.5 | 203.1 | 163.8 | 164.3 |  |
 | sense_kick_cold | mV | 225.1 | 186.1 | 261.5 | 268.9 | 247.2 |  |
 | read_cell_dip_hot | mV | 3.223 | 2.268 | 4.791 | 0.4736 | 6.043 |  |
 | read_cell_dip_cold | mV | 16.62 | 12.07 | 21.02 | 19.6 | 15.81 |  |
-| split_hot | mV | 590.1 | 332.5 | 745.6 | 750.8 | 491.8 |  |
-| split_cold | mV | 1008 | 768.9 | 1295 | 1535 | 829.7 |  |
+| split_hot | mV | 623.9 | 348.5 | 774.7 | 771.6 | 508.2 |  |
+| split_cold | mV | 1038 | 791.3 | 1318 | 1566 | 843.1 |  |
 | offset_sigma_hot_tt | mV | 37.65 |  |  |  |  |  |
 | offset_sigma_hot_ss_cold | mV |  | 34.48 |  |  |  |  |
 | offset_sigma_hot_ff_hot | mV |  |  | 39.69 |  |  |  |
@@ -174,8 +176,8 @@ limits, where each row's limit is given. Mismatch rows hold their mean or sigma 
 | offset_sigma_cold_ff_hot | mV |  |  | 44.09 |  |  |  |
 | offset_sigma_cold_sf_cold | mV |  |  |  | 42.75 |  |  |
 | offset_sigma_cold_fs_hot | mV |  |  |  |  | 42.93 |  |
-| precharge_lead_hot | ns | 0.2997 | 0.4501 | 0.2279 | 0.1644 | 0.2248 |  |
-| precharge_lead_cold | ns | 0.3299 | 0.5049 | 0.2451 | 0.2828 | 0.2855 |  |
+| precharge_lead_hot | ns | 0.2827 | 0.4241 | 0.2149 | 0.144 | 0.2118 |  |
+| precharge_lead_cold | ns | 0.3171 | 0.4871 | 0.2358 | 0.269 | 0.2773 |  |
 | snm_every_sample_sf_cold | mV |  |  |  | 204.3 to 243.1 (200 samples) |  |  |
 
 ## The 8T build
@@ -196,24 +198,25 @@ inverter.
 | Timing, 8T build | Value |
 |---|---|
 | Clock | 50 MHz, as the 6T build |
-| Hot access, worst | 2.082 ns (ss_cold) |
+| Hot access, worst | 2.110 ns (ss_cold) |
 | Hot access less cold access, worst | 0.283 ns (sf_cold) |
 | SAE after RBL's threshold crossing, least of 200 samples | 66.5 ps (ff_hot) |
 
-The figures come from the sign-off run of `signoff/quesp_8t.toml` on 50888ae (outside CI), which ended SIGNOFF
-OPEN, all from the schematic with wire loads scaled from the drawn 6T subarray (the 8T subarray is not drawn yet).
-The table was typed out from the run's `spec/values.csv` by `scripts/results_table.py`. The read energy ratio
-(0.648 against 0.6), the hot read energy and active power project rows are missed and on the pending list, and
-neither 8T fault is caught yet.
+The figures come from the sign-off run of `signoff/quesp_8t.toml` on 7c005c0 (outside CI), all from the schematic
+with wire loads scaled from the drawn 6T subarray (the 8T subarray is not drawn yet). The run ended SIGNOFF FAIL,
+because the active power row (206.6 uW against 200 uW) was not on the pending list yet; it is now. The table was
+typed out from the run's `spec/values.csv` by `scripts/results_table.py`. The read energy ratio (0.649 against
+0.6), the active power and both project rows on energy and power are missed and on the pending list, and neither
+8T fault is caught yet.
 
 | Row | Unit | tt | ss_cold | ff_hot | sf_cold | fs_hot | ss_cold vhot=1.47 |
 |---|---|---|---|---|---|---|---|
-| hot_access | ns | 1.362 | 2.082 | 0.9915 | 1.357 | 1.309 |  |
-| cold_access | ns | 1.266 | 1.906 | 0.9422 | 1.074 | 1.107 |  |
-| hot_minus_cold | ns | 0.09635 | 0.1763 | 0.04931 | 0.2829 | 0.2024 |  |
+| hot_access | ns | 1.375 | 2.11 | 0.9982 | 1.373 | 1.312 |  |
+| cold_access | ns | 1.279 | 1.931 | 0.9487 | 1.09 | 1.111 |  |
+| hot_minus_cold | ns | 0.09655 | 0.1786 | 0.04949 | 0.2828 | 0.2009 |  |
 | function_corners | bits | 0 | 0 | 0 | 0 | 0 |  |
 | function_full | bits | 0 |  |  |  |  |  |
-| hot_access_3ns | ns | 1.362 | 2.082 | 0.9915 | 1.357 | 1.309 |  |
+| hot_access_3ns | ns | 1.375 | 2.11 | 0.9982 | 1.373 | 1.312 |  |
 | snm_mean_tt | mV | 551 |  |  |  |  |  |
 | snm_sigma_tt | mV | 9.344 |  |  |  |  |  |
 | snm_mean_ss_cold | mV |  | 563.2 |  |  |  |  |
@@ -234,62 +237,63 @@ neither 8T fault is caught yet.
 | wm_sigma_sf_cold | mV |  |  |  | 23.99 |  |  |
 | wm_mean_fs_hot | mV |  |  |  |  | 651.8 |  |
 | wm_sigma_fs_hot | mV |  |  |  |  | 19.88 |  |
-| energy_ratio |  | 0.648 |  |  |  |  |  |
-| energy_ratio_all |  | 0.8806 |  |  |  |  |  |
-| active_power | uW | 180.6 |  |  |  |  |  |
-| model_agreement | % | 1.456 | 1.663 | 0.9035 | 1.004 | 1.799 |  |
+| energy_ratio |  | 0.6491 |  |  |  |  |  |
+| energy_ratio_all |  | 0.8921 |  |  |  |  |  |
+| active_power | uW | 206.6 |  |  |  |  |  |
+| model_agreement | % | 0.9874 | 1.544 | 1.013 | 0.7088 | 1.426 |  |
 | logic_bench |  | 0 |  |  |  |  |  |
 | logic_reset |  | 0 |  |  |  |  |  |
 | flow_violations |  | 0 |  |  |  |  |  |
-| setup_slack_slow | ns | 8.497 |  |  |  |  |  |
-| setup_slack_fast | ns | 9.362 |  |  |  |  |  |
-| hold_slack_slow | ns | 0.0843 |  |  |  |  |  |
-| hold_slack_fast | ns | 0.2499 |  |  |  |  |  |
+| setup_slack_slow | ns | 8.168 |  |  |  |  |  |
+| setup_slack_fast | ns | 9.303 |  |  |  |  |  |
+| hold_slack_slow | ns | 0.4278 |  |  |  |  |  |
+| hold_slack_fast | ns | 0.2287 |  |  |  |  |  |
 | snm_every_sample_sf_cold | mV |  |  |  | 397.4 to 463 (200 samples) |  |  |
 | read_port_every_sample | ps | 104.1 to 135.4 (200 samples) | 181.4 to 244.6 (200 samples) | 66.54 to 85.86 (200 samples) | 159.1 to 203.3 (200 samples) | 95.15 to 122.5 (200 samples) |  |
 | read_port_every_sample_raised_rail | ps |  |  |  |  |  | 126.5 to 183.3 (200 samples) |
 | read_port_held_every_sample | mV | 673.6 to 755 (200 samples) | 644.3 to 733.1 (200 samples) | 673.4 to 756.4 (200 samples) | 718.7 to 804.5 (200 samples) | 537 to 618.8 (200 samples) |  |
 | read_port_held_every_sample_raised_rail | mV |  |  |  |  |  | 726.1 to 808 (200 samples) |
 | read_port_ss_cold | ps |  | 211.8 |  |  |  |  |
-| hot_access_project | ns | 1.362 | 2.082 | 0.9915 | 1.357 | 1.309 |  |
-| cold_access_project | ns | 1.266 | 1.906 | 0.9422 | 1.074 | 1.107 |  |
+| hot_access_project | ns | 1.375 | 2.11 | 0.9982 | 1.373 | 1.312 |  |
+| cold_access_project | ns | 1.279 | 1.931 | 0.9487 | 1.09 | 1.111 |  |
 | q_holds | crossings | 0 | 0 | 0 | 0 | 0 |  |
-| hot_wordline_write | mV | 7.455e-06 | 2.634e-05 | 8.59e-05 | 0.001899 | -9.962e-05 |  |
-| hot_wordline_read | mV | 0.0918 | 0.06709 | 0.1122 | 0.1186 | 0.0681 |  |
-| wordline_peak | mV | 24.74 | 21.22 | 28.2 | 28.77 | 24.88 |  |
-| wordline_margin | ns | 6.692 | 5.021 | 7.486 | 7.214 | 7.166 |  |
-| bitline_undershoot | mV | 45.5 | 42.85 | 46.7 | 48.76 | 45.54 |  |
-| precharge_lead_hot | ns | 0.1956 | 0.2961 | 0.1417 | 0.1906 | 0.1627 |  |
-| precharge_lead_cold | ns | 0.3299 | 0.5049 | 0.2451 | 0.2828 | 0.2855 |  |
-| split_cold | mV | 1008 | 768.9 | 1295 | 1535 | 829.7 |  |
-| rbl_margin_discharging | mV | 675.2 | 637.7 | 704.4 | 576.8 | 649.7 |  |
-| rbl_margin_held | mV | 701.7 | 666.6 | 712.7 | 812.5 | 636.9 |  |
-| active_power_180 | uW | 180.6 |  |  |  |  |  |
+| hot_wordline_write | mV | 0.0001019 | 2.975e-05 | 0.0004265 | 0.000115 | 9.445e-05 |  |
+| hot_wordline_read | mV | 0.09227 | 0.06908 | 0.1119 | 0.08971 | 0.06278 |  |
+| wordline_peak | mV | 24.27 | 20.87 | 27.24 | 27.04 | 25.03 |  |
+| wordline_margin | ns | 6.623 | 4.889 | 7.459 | 7.242 | 7.112 |  |
+| bitline_undershoot | mV | 45.1 | 42.7 | 47.01 | 48.13 | 45.89 |  |
+| precharge_lead_hot | ns | 0.2297 | 0.3467 | 0.168 | 0.2207 | 0.191 |  |
+| precharge_lead_cold | ns | 0.3171 | 0.4871 | 0.2357 | 0.269 | 0.2773 |  |
+| split_cold | mV | 1038 | 791.3 | 1318 | 1566 | 843.1 |  |
+| rbl_margin_discharging | mV | 676.7 | 638.2 | 711.2 | 577 | 655 |  |
+| rbl_margin_held | mV | 703.2 | 667.6 | 715.1 | 816.1 | 637.7 |  |
+| active_power_180 | uW | 206.6 |  |  |  |  |  |
 | hot_read_energy_1000 | fJ | 1238 |  |  |  |  |  |
-| model_sense_margin_hot | ns | 0.1215 | 0.2024 | 0.07547 | 0.1747 | 0.1093 |  |
-| model_sense_margin_hot_slow | ns |  | 0.2024 |  |  |  |  |
-| model_sense_margin_cold | ns | 0.05074 | 0.05047 | 0.0536 | 0.07122 | 0.04274 |  |
-| model_hot_access | ns | 1.321 | 2.018 | 0.9677 | 1.314 | 1.286 |  |
-| model_cold_access | ns | 1.282 | 1.937 | 0.955 | 1.089 | 1.127 |  |
-| model_read_energy | % | 4.428 |  |  |  |  |  |
+| model_sense_margin_hot | ns | 0.1216 | 0.2091 | 0.07699 | 0.1767 | 0.1104 |  |
+| model_sense_margin_hot_slow | ns |  | 0.2091 |  |  |  |  |
+| model_sense_margin_cold | ns | 0.0542 | 0.05377 | 0.05593 | 0.07229 | 0.04233 |  |
+| model_hot_access | ns | 1.328 | 2.044 | 0.9754 | 1.326 | 1.285 |  |
+| model_cold_access | ns | 1.294 | 1.961 | 0.9616 | 1.099 | 1.125 |  |
+| model_read_energy | % | 4.57 |  |  |  |  |  |
 
 ## Where a read's energy goes
 
 Each block group was given its own supply in a second top netlist (`make energy-breakdown`, outside CI, on commit
-8292676 at tt, hot subarray extracted, every other block schematic). Per read, in fJ:
+7c005c0 at tt, hot subarray extracted, the sequencer's kit cells extracted from the kit's layouts, every other
+block schematic). Per read, in fJ:
 
 | Block group | Hot read | Cold read |
 |---|---:|---:|
-| Sequencer (VDD) | 312 | 285 |
-| Timing (VDD) | 346 | 341 |
-| Decoder (VDD) | 251 | 196 |
-| Output multiplexers and Q loads (VDD) | 926 | 929 |
-| Hot subarray, cells and wordline (VDDH, VDDW) | 112 | 0 |
-| Bitlines and precharge (region pin) | 192 | 606 |
-| Sense amplifiers (region pin) | 435 | 810 |
-| Region control: sense timer, sense enable and precharge lines (region pin) | 252 | 424 |
+| Sequencer (VDD) | 566 | 535 |
+| Timing (VDD) | 319 | 314 |
+| Decoder (VDD) | 247 | 192 |
+| Output multiplexers and Q loads (VDD) | 938 | 927 |
+| Hot subarray, cells and wordline (VDDH, VDDW) | 113 | 0 |
+| Bitlines and precharge (region pin) | 192 | 607 |
+| Sense amplifiers (region pin) | 435 | 807 |
+| Region control: sense timer, sense enable and precharge lines (region pin) | 252 | 423 |
 | Cold wordline drivers (VDDC) | 0 | 72 |
-| All pins | 2829 | 3665 |
+| All pins | 3063 | 3879 |
 
 The sense amplifiers are still the largest part of an array read in both regions, ahead of the bitlines, even at
 about half their first width. Of the periphery, the output multiplexer with its 10 fF loads costs most, and Q's
@@ -298,19 +302,20 @@ own load is about a third of it. The energy breakdown note has the writes and th
 ## Standby
 
 With CE low and the clock running at 50 MHz, the macro draws the currents below (`make standby`, outside CI, on
-commit 8292676; averaged over four idle cycles, hot subarray extracted, every other block schematic). Most of it is
-the clock's own load in the sequencer and the timing block on VDD. The arrays leak little at tt; at ff_hot the cold
+commit 7c005c0; averaged over four idle cycles, hot subarray extracted, the sequencer's kit cells extracted from the
+kit's layouts, every other block schematic). Most of it is the clock's own load in the sequencer and the timing
+block on VDD. The arrays leak little at tt; at ff_hot the cold
 array's 192 cells draw 2.1 uA, and the hot region's 64 cells 0.55 uA.
 
 | Corner | VDD (uA) | VDDC (uA) | VDDH (uA) | VDDW (uA) | Hot region share | Cold region share | Energy of one 20 ns idle cycle |
 |---|---:|---:|---:|---:|---:|---:|---:|
-| tt | 8.743 | 0.032 | 0.013 | 0.002 | 0.13% | 0.37% | 316 fJ |
-| ff_hot | 11.785 | 2.115 | 0.547 | 0.028 | 3.0% | 14.8% | 568 fJ |
+| tt | 13.039 | 0.032 | 0.013 | 0.002 | 0.09% | 0.25% | 471 fJ |
+| ff_hot | 16.024 | 2.115 | 0.547 | 0.028 | 2.3% | 11.4% | 736 fJ |
 
 Every access energy in this datasheet is the energy of its whole 20 ns cycle, so it already holds that cycle's
-leakage. Against a hot read of 2830 fJ and a cold read of 3655 fJ from all pins at tt (`read_energy` in the CI run
-named above), an idle cycle costs 316 fJ, and from the array pins alone the idle hot region costs 0.4 fJ a cycle
-against a hot read's 991 fJ.
+leakage. Against a hot read of 3050 fJ and a cold read of 3855 fJ from all pins at tt (`read_energy` in the
+sign-off run named above), an idle cycle costs 471 fJ, and from the array pins alone the idle hot region costs 0.4
+fJ a cycle against a hot read's 990 fJ.
 
 ## Model and logic
 
@@ -347,18 +352,19 @@ drawn cells share diffusion); it was not traced further.
 ## Corner crossings
 
 Each block's shortest bench was run once, outside CI, at four crossings of process, temperature and the two
-supplies that the signed-off corners leave out (`make crossings`, with the subarray extracted, on commit 8292676):
+supplies that the signed-off corners leave out (`make crossings`, with the subarray extracted, on commit 7c005c0):
 sf at 70 C, fs at 0 C, ss with 1.62 V and VDDH 1.47 V, and ff at 0 C with 1.62 V and 1.47 V. Every run gave its
 figures and every figure met its tightest row, Q held between reads at all four, and no macro run needed an
 operating point; the corner crossings note has the table. Hot minus cold is at most 0.213 ns there (fs, 0 C), the
-least hot split at SAE 267 mV (ff, 0 C, 1.62 V), 78 mV above five offset sigmas, and the highest wordline 29.3 mV
+least hot split at SAE 300 mV (ff, 0 C, 1.62 V), 112 mV above five offset sigmas, and the highest wordline 27.8 mV
 above its rail (sf, 70 C). The design has no kit resistors or capacitors, so the crossing of passives against
 transistors does not apply.
 
 ## Plots
 
-The plots below were drawn by `scripts/plot_datasheet.py` (`make plots`) from the run folders of the CI run on
-8292676 and from the energy breakdown run on the same commit. The hot subarray is extracted in the macro runs.
+The plots below were drawn by `scripts/plot_datasheet.py` (`make plots`) from the run folders of the sign-off run
+on 7c005c0 and from the energy breakdown run on the same commit, except the hot cell's curves, which come from the
+CI run on 8292676. The hot subarray is extracted in the macro runs.
 
 ![Hot write, hot read and cold read at tt](read_tt.png)
 

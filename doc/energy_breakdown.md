@@ -5,48 +5,48 @@ Every block group of the macro takes its supply on its own port in `quesp_split`
 
 The drawn hot subarray cannot be split, because its extraction is one unit with one VDDH and one VDDW pin. On VDDH it draws for its cells and for the read wordline, which the rail switch feeds from VDDH. On VDDW it draws for the write wordline, the rail switch's gate drivers and the n-wells. Each region control block holds the sense timer and the drivers of both the sense enable and the precharge lines, so those lines are counted there. A small negative figure is charge that a group hands back to its source, such as a junction to an n-well on VDDW as the wordline rises.
 
-Energy in fJ per access at tt (tt devices, 1.8 V, VDDH 1.4 V, 27 C), averaged over both data values. The figures come from transistors: the hot subarray extracted from its layout (capacitance only), every other block from its schematic with estimated wire loads, and the sequencer as kit cells.
+Energy in fJ per access at tt (tt devices, 1.8 V, VDDH 1.4 V, 27 C), averaged over both data values. The figures come from transistors: the hot subarray extracted from its layout (capacitance only), the sequencer's kit cells extracted from the kit's layouts (capacitance only) with a wire estimate on each net, and every other block from its schematic with estimated wire loads.
 
 | Block group | Pin | Hot read | Cold read | Hot write | Cold write |
 |---|---|---:|---:|---:|---:|
-| Sequencer | VDD | 312 | 285 | 948 | 943 |
-| Timing | VDD | 346 | 341 | 810 | 811 |
-| Decoder | VDD | 251 | 196 | 264 | 197 |
-| Write drivers, both regions | VDD | 2 | 1 | 602 | 592 |
-| Output multiplexers and Q loads | VDD | 926 | 929 | 0 | 0 |
-| Hot subarray on VDDH: cells and read wordline | VDDH | 113 | 0 | 92 | 0 |
-| Hot subarray on VDDW: write wordline, rail switch | VDDW | -1 | 0 | 217 | 0 |
-| Hot bitlines and precharge | VDDH | 192 | 0 | 360 | 0 |
+| Sequencer | VDD | 566 | 535 | 1849 | 1848 |
+| Timing | VDD | 319 | 314 | 643 | 645 |
+| Decoder | VDD | 247 | 192 | 259 | 192 |
+| Write drivers, both regions | VDD | 1 | 1 | 508 | 513 |
+| Output multiplexers and Q loads | VDD | 938 | 927 | 0 | 0 |
+| Hot subarray on VDDH: cells and read wordline | VDDH | 114 | 0 | 89 | 0 |
+| Hot subarray on VDDW: write wordline, rail switch | VDDW | -1 | 0 | 211 | 0 |
+| Hot bitlines and precharge | VDDH | 192 | 0 | 355 | 0 |
 | Hot sense amplifiers | VDDH | 435 | 1 | 0 | 0 |
 | Hot region control | VDDH | 252 | 0 | 76 | 0 |
-| Cold wordline drivers | VDDC | 0 | 72 | 0 | 72 |
-| Cold cells | VDDC | 0 | 0 | 0 | 134 |
-| Cold bitlines and precharge | VDDC | 0 | 606 | 0 | 812 |
-| Cold sense amplifiers | VDDC | 0 | 810 | 2 | 1 |
-| Cold region control | VDDC | 0 | 424 | 0 | 133 |
-| VDD | | **1837** | **1752** | **2624** | **2544** |
-| VDDH | | **992** | **0** | **528** | **0** |
-| VDDW | | **-1** | **0** | **217** | **0** |
-| VDDC | | **1** | **1913** | **1** | **1153** |
-| Hot array pins (VDDH and VDDW) | | **991** | **1** | **745** | **0** |
-| Cold array pin (VDDC) | | **1** | **1913** | **1** | **1153** |
-| All pins | | **2829** | **3665** | **3370** | **3697** |
+| Cold wordline drivers | VDDC | 0 | 72 | 0 | 71 |
+| Cold cells | VDDC | 0 | 0 | 0 | 141 |
+| Cold bitlines and precharge | VDDC | 0 | 607 | 0 | 775 |
+| Cold sense amplifiers | VDDC | 0 | 807 | 2 | 1 |
+| Cold region control | VDDC | 0 | 423 | 0 | 133 |
+| VDD | | **2072** | **1969** | **3259** | **3199** |
+| VDDH | | **992** | **1** | **521** | **0** |
+| VDDW | | **-1** | **0** | **211** | **0** |
+| VDDC | | **1** | **1910** | **1** | **1122** |
+| Hot array pins (VDDH and VDDW) | | **991** | **1** | **732** | **0** |
+| Cold array pin (VDDC) | | **1** | **1910** | **1** | **1122** |
+| All pins | | **3063** | **3879** | **3992** | **4321** |
 
-The hot-to-cold read energy ratio is 0.518 from the array pins and 0.772 from all pins. The run read back every word without a wrong bit.
+The hot-to-cold read energy ratio is 0.519 from the array pins and 0.790 from all pins. The run read back every word without a wrong bit.
 
 The same reads in the `read_energy` bench of the same run, on the unsplit top:
 
 | Energy per read | Breakdown | read_energy | Difference |
 |---|---:|---:|---:|
-| Hot read, hot array pins | 990.9 fJ | 991.0 fJ | -0.02% |
-| Cold read, cold array pin | 1912.6 fJ | 1912.1 fJ | +0.03% |
-| Hot read, all pins | 2828.9 fJ | 2829.6 fJ | -0.02% |
-| Cold read, all pins | 3665.3 fJ | 3654.7 fJ | +0.29% |
+| Hot read, hot array pins | 990.6 fJ | 990.0 fJ | +0.06% |
+| Cold read, cold array pin | 1909.8 fJ | 1909.5 fJ | +0.02% |
+| Hot read, all pins | 3063.1 fJ | 3050.5 fJ | +0.42% |
+| Cold read, all pins | 3879.2 fJ | 3855.1 fJ | +0.63% |
 
-The cold read from all pins differs by 10.6 fJ. The last read of `read_energy` ends its run, so no next address is set up inside it, while here one more read follows it. The address inputs reach only the sequencer, which pays for that setup in the last measured cycle.
+The cold read from all pins differs by 24.1 fJ. The last read of `read_energy` ends its run, so no next address is set up inside it, while here one more read follows it. The address inputs reach only the sequencer, which pays for that setup in the last measured cycle.
 
 ## How it was run
 
-`make energy-breakdown` at commit 8292676, which runs `signoff sim signoff/quesp.toml energy_breakdown read_energy --corner tt -j 1` into `build/energy_breakdown` and then this page's generator. The deck integrates with Gear at trtol 3, as `read_energy` does.
+`make energy-breakdown` at commit 7c005c0, which runs `signoff sim signoff/quesp.toml energy_breakdown read_energy --corner tt -j 1` into `build/energy_breakdown` and then this page's generator. The deck integrates with Gear at trtol 3, as `read_energy` does.
 
 The bench is kept out of CI. It is one more full-macro run, of 25 cycles against the 12 of `read_energy`, and no row of the specification reads it.

@@ -119,28 +119,29 @@ region, as `read_energy` takes them. The model replays the same write and read, 
 
 ## Results
 
-The figures below come from the `model` bench in the CI run on commit 8292676 (2026-12-25), one run a corner. Model
+The figures below come from the `model` bench in the sign-off run on commit 7c005c0 (2026-12-26, four jobs), one
+run a corner. Model
 figures come from the model, whose parameters were characterised on the slice (schematics with the hot subarray's
 extracted wiring). The transistor figures come from the macro deck, with the hot subarray extracted and the rest
 schematic, started from its stored state with no operating point. Every row that the bench feeds was met at every
 corner.
 
-| Corner | Model hot (ns) | Transistor hot (ns) | Error | Model cold (ns) | Sense margin, hot and cold (ns) | Run time in CI (s) |
+| Corner | Model hot (ns) | Transistor hot (ns) | Error | Model cold (ns) | Sense margin, hot and cold (ns) | Run time (s) |
 |---|---|---|---|---|---|---|
-| tt | 1.252 | 1.245 | 0.54% | 1.282 | 0.047, 0.055 | 169 |
-| ss_cold | 1.895 | 1.879 | 0.83% | 1.938 | 0.035, 0.057 | 118 |
-| ff_hot | 0.924 | 0.923 | 0.12% | 0.954 | 0.042, 0.058 | 123 |
-| sf_cold | 1.245 | 1.238 | 0.60% | 1.089 | 0.078, 0.075 | 128 |
-| fs_hot | 1.244 | 1.234 | 0.75% | 1.127 | 0.051, 0.047 | 115 |
+| tt | 1.263 | 1.259 | 0.31% | 1.294 | 0.048, 0.059 | 232 |
+| ss_cold | 1.922 | 1.906 | 0.87% | 1.964 | 0.042, 0.059 | 146 |
+| ff_hot | 0.933 | 0.930 | 0.28% | 0.961 | 0.044, 0.060 | 166 |
+| sf_cold | 1.260 | 1.254 | 0.49% | 1.099 | 0.078, 0.076 | 182 |
+| fs_hot | 1.245 | 1.239 | 0.51% | 1.125 | 0.057, 0.047 | 172 |
 
 When the macro decks still solved an operating point, the transistor reads gave 1.234, 1.856, 0.916, 1.240 and
 1.207 ns (errors 0.14% to 0.66%, commit 47182dc). The transistor read here is the one hot read of the bench's own
-sequence, the second cycle of the run. `read_access` takes the worst of five hot reads and gives more (1.311 ns at
-tt in the same CI run), so the two are not the same figure. At tt the model's read energies from the array pins
-were 1010 fJ (hot) and 1932 fJ (cold), against 974 fJ and 1881 fJ from the steady reads of the transistor run, 3.7%
-and 2.7% apart (`read_energy` gave 991 fJ and 1912 fJ in that CI run).
+sequence, the second cycle of the run. `read_access` takes the worst of five hot reads and gives more (1.324 ns at
+tt in the same run), so the two are not the same figure. At tt the model's read energies from the array pins
+were 1011 fJ (hot) and 1927 fJ (cold), against 973 fJ and 1879 fJ from the steady reads of the transistor run, 3.9%
+and 2.5% apart (`read_energy` gave 990 fJ and 1909 fJ in that run).
 
-The run times are wall times with seven jobs sharing the machine. The transistor run takes most of each: it is five
+The run times are wall times with four jobs sharing four cores, beside the 8T build's sign-off on the other four. The transistor run takes most of each: it is five
 cycles at tt and two at the other corners.
 
 ## 8T build
@@ -191,10 +192,10 @@ cold-only energy less the hybrid one, over the cold-only energy.
 
 | Energy of the trace, tt | Hybrid | Cold only | Saved |
 |---|---|---|---|
-| Array pins | 1107.9 pJ | 1684.6 pJ | 34.2% |
-| All pins | 3323.6 pJ | 3902.2 pJ | 14.8% |
+| Array pins | 1104.0 pJ | 1669.4 pJ | 33.9% |
+| All pins | 3674.4 pJ | 4246.5 pJ | 13.5% |
 
-These figures come from the model, characterised by the `make model-trace` run on commit 8292676 (2026-12-25).
+These figures come from the model, characterised by the `make model-trace` run on commit 7c005c0 (2026-12-26).
 The all-pins saving is smaller because the sequencer, the decoder, the timing block, the
 output multiplexers and the Q loads cost the same in both regions. That paper's 22 to 51% (Table 1) includes
 leakage over whole programs and a 0.7 V hot region, so the two are not directly comparable.

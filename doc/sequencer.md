@@ -113,25 +113,23 @@ violations at both corners. The hold slack is the worst of hold and removal.
 
 ## Results
 
-From `signoff sim signoff/quesp.toml BENCH`, each in its own folder, on commit 58d1961 (logic_bench and
-logic_flow) and on commit 62c5fe6 (logic_reset, with its listed case). Run times are wall time on the 8-core
-machine with other work running.
+From the sign-off run of `signoff/quesp.toml` on commit 7c005c0 (`make signoff-quesp`, four jobs on four cores,
+with the 8T build's sign-off on the other four). Run times are wall times.
 
 | Figure | Limit | Value | From | Run time |
 |---|---|---|---|---|
-| logic_bench.failures | at most 0 | 0 (7 cases, 3089 checks) | the real-number model with the sequencer's RTL (`make logic-bench` once the model was in the tree) | 1 s |
-| logic_reset.unknown_outputs | at most 0 | 0 | RTL and synthesised netlist | 1 s, with the netlist already synthesised |
+| logic_bench.failures | at most 0 | 0 (7 cases, 3089 checks) | the real-number model with the sequencer's RTL | under 1 s |
+| logic_reset.unknown_outputs | at most 0 | 0 | RTL and synthesised netlist | under 1 s, with the netlist already synthesised |
 | logic_reset.reset_errors | at most 0 (project row) | 0 | RTL and synthesised netlist | |
 | logic_reset.known_inputs_unknown_outputs | stretch, at most 0 (listed case) | **16, missed** (the RTL's DR) | RTL and synthesised netlist | |
-| logic_flow.violations | at most 0 | 0 | routed layout | 70 s |
-| logic_flow.setup_slack_slow_ns | at least 0 | 8.497 ns | routed layout, OpenRCX parasitics | |
-| logic_flow.setup_slack_fast_ns | at least 0 | 9.362 ns | routed layout, OpenRCX parasitics | |
-| logic_flow.hold_slack_slow_ns | at least 0 | 0.084 ns (removal of RST_N at RAIL_W) | routed layout, OpenRCX parasitics | |
-| logic_flow.hold_slack_fast_ns | at least 0 | 0.250 ns | routed layout, OpenRCX parasitics | |
+| logic_flow.violations | at most 0 | 0 | routed layout | 86 s |
+| logic_flow.setup_slack_slow_ns | at least 0 | 8.168 ns | routed layout, OpenRCX parasitics | |
+| logic_flow.setup_slack_fast_ns | at least 0 | 9.303 ns | routed layout, OpenRCX parasitics | |
+| logic_flow.hold_slack_slow_ns | at least 0 | 0.428 ns | routed layout, OpenRCX parasitics | |
+| logic_flow.hold_slack_fast_ns | at least 0 | 0.229 ns | routed layout, OpenRCX parasitics | |
 
 Two earlier flow runs took 124 s with OpenROAD on every core and 79 s on two threads. The script now gives it two
 (`NUM_CORES=2`).
 
 With the planted fault `tests/faults/rail_w_on_reads.patch` applied to a copy, signoff's fault run of logic_bench
-gave 631 failures. The whole `faults` check was not run to its end, because its clean reference reruns every row of
-the configuration.
+in the same sign-off run gave 793 failures.
