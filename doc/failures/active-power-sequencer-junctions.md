@@ -57,6 +57,8 @@ the chain of eight. In the macro at the same commit, `read_access` at ss_cold an
 ## Fix
 
 Attempt 4 is built, and the row holds at 197.9 uW. The project row of 180 uW is missed and stays on the pending
+list. The 8T build shares the periphery and every attempt, and gives 206.6 uW at tt (8T sign-off run on 7c005c0,
+schematic), 8.7 uW more than the 6T build, all in its hot region; its row of 200 uW is missed and on the pending
 list. The rest of the sequencer's clocked load is the data register's: a flop-based register that loads at the
 rising edge keeps its masters open while the gated clock idles low, and only a change of the interface's data
 timing would close them.
