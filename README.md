@@ -156,6 +156,8 @@ sequencer's flow), and `signoff`. Two commands do the rest:
 
 | Machine | Commit | Wall time | CPU time | Macro jobs | Verdict |
 |---|---|---|---|---|---|
+| 2 cores (`taskset -c 0,1`) | 800dc91 | 4246 s (70.8 minutes) | 8313 s | 2 | SIGNOFF PASS hot_subarray, SIGNOFF OPEN quesp |
+| 8 cores, 24 GB | c1504c8 | 1553 s (25.9 minutes) | 10052 s | 7 | SIGNOFF PASS hot_subarray, SIGNOFF OPEN quesp |
 | 8 cores, 24 GB | c706935 | 1148 s (19.1 minutes) | 7397 s | 7 | SIGNOFF PASS on both configurations |
 | 8 cores, 24 GB | 50888ae | 1192 s (19.9 minutes) | 7722 s | 7 | SIGNOFF PASS on both configurations |
 | 2 cores (`taskset -c 0,1`) | 50888ae | 4212 s (70.2 minutes) | 8269 s | 2 | SIGNOFF PASS on both configurations |
@@ -163,19 +165,21 @@ sequencer's flow), and `signoff`. Two commands do the rest:
 | 2 cores (`taskset -c 0,1`) | 8292676 | 3820 s (63.7 minutes) | 7467 s | 2 | SIGNOFF PASS on both configurations |
 
 Each is a whole `.ci/run` call on a clean clone with an empty HOME, as printed by the script itself, and CI holds
-the 6T build only. On 50888ae the two-core run had the 8T build's sign-off (four jobs on cores 2 to 7) beside it for
-its first 38 minutes, which shares its memory bandwidth but none of its cores. On 8292676 it had the corner
-crossings, the energy breakdown, the standby and the model trace runs beside it. The last run is of c706935. Between 50888ae and it the commits changed documents, the pending
-list's text, the plot script, comments, and one measurement function that now gives both builds' energy figures
-(with the same values). Only this table changed after it. The 8T build's own sign-off took 1282 s of wall time
-and 8471 s of CPU with seven jobs on eight cores (820abae), so with both builds CI would take about 130 minutes on
-two cores; the simulation cost note has the figures.
+the 6T build only. The last two runs had nothing else beside them, and between c1504c8 and 800dc91 only the note on
+the sequencer's junctions changed; after 800dc91 only this section did. On 50888ae the two-core run had the 8T
+build's sign-off (four jobs on cores 2 to 7) beside it for its first 38 minutes, which shares its memory bandwidth
+but none of its cores. On 8292676 it had the corner crossings, the energy breakdown, the standby and the model trace
+runs beside it. The 8T build's own sign-off took 1282 s of wall time and 8471 s of CPU with seven jobs on eight
+cores (820abae), before the sequencer's cells were extracted, so with both builds CI would take at least 130
+minutes on two cores; the simulation cost note has the figures.
 
-The macro runs are the bulk of the CPU. In the 8-core run a `read_access` run took 340 to 376 s with seven jobs
-sharing the machine, the march 533 s, `reset_mid_write` 319 s and the five model runs 653 s together. The 2000 cell
-samples took 1104 s and the 1000 offset samples 1179 s. The OpenROAD flow takes about 60 s, the logic bench and
-reset test under a second. One full-macro ngspice run peaks at 2.9 GiB, so `.ci/run` gives the macro as many jobs
-as the free memory allows at 3.2 GiB each, and no more than the cores.
+The macro runs are the bulk of the CPU. In the 8-core run on c1504c8 a `read_access` run took 475 to 521 s with
+seven jobs sharing the machine (340 to 376 s on c706935), the march 727 s, `reset_mid_write` 426 s and the five
+model runs 926 s together. The 2000 cell samples took 1165 s and the 1000 offset samples 1407 s. The two-core runs
+spent about the same CPU time before and after the sequencer's kit cells were extracted (8269 s on 50888ae, 8313 s
+on 800dc91), so the 8-core run's longer times come mostly from the machine, which varies from run to run (below). The OpenROAD flow takes about 90 s, the logic bench and reset test
+under a second. One full-macro ngspice run peaks at 2.9 GiB, so `.ci/run` gives the macro as many jobs as the free
+memory allows at 3.2 GiB each, and no more than the cores.
 
 The macro decks start from a stored state with no operating point (the macro operating point failure note). Since
 the run on 1a5f851 (1746 s on eight cores, 5779 s on two, 11,360 s of CPU) the raised-rail split row has its own
