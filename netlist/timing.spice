@@ -25,9 +25,10 @@ XA2 ACC_B ACC VDD VSS gate_inv
 XW1 WR WR_B VDD VSS gate_inv
 
 * Write timer, three write times at fs_hot past the wordline. WR gates its input, so its long stages
-* stand still on reads. A long stage kicks charge into its output as its input switches, so each stage
-* but the last drives the next long gate and the small NAND slows the first edge. Every node stays
-* within 0.43 V of the rails at every corner in the timing_chain bench.
+* stand still on reads. A long stage kicks charge into its output as its input switches: the long gates
+* of the next stage soak it up behind the first two stages, the last stage has a wide pull-down for its
+* light output, and the small NAND slows the edge into the first stage. Every node stays within 0.43 V
+* of the rails at every corner in the timing_chain bench.
 XT0 PHASE_D WR PHASE_WR_B VDD VSS gate_nand2_small
 XT1 PHASE_WR_B T1 VDD VSS gate_delay
 XT2 T1 T2 VDD VSS gate_delay_long

@@ -38,7 +38,7 @@ already clocks on writes only. The six flag flops clocked on every cycle.
 | 2 | As 1, with one select device for both legs of each region in the output multiplexer and shared enable devices in the write driver's two tri-state inverters (d1fb822) | 201.5 uW |
 | 3 | As 2, with the timing block's PHASE buffer a plain inverter and the write driver's local data and enable inverters at minimum PMOS (d30d08f) | 198.3 uW |
 | | As 3, with the multiplexer's shared select device withdrawn (dc157b6) | 200.5 uW |
-| 4 | As the row before, with the write timer and hold chain tapered to three stages behind a small NAND | 197.9 uW |
+| 4 | As the row before, with the write timer tapered to three stages and the hold chain to two, each behind a small NAND (7c005c0) | 197.9 uW |
 
 Each figure is one `signoff sim` run of `active_power` at tt on that commit's netlists, except 200.5 uW, which
 is the sign-off run of `.ci/run` on dc157b6.
