@@ -69,7 +69,8 @@ every corner, and the corner crossings note the four crossings run outside CI.
 
 The 8T build's column comes from the sign-off run of its configuration on 7c005c0 (`make signoff-quesp-8t`, three
 jobs on four cores beside the 6T run, outside CI). It ended SIGNOFF FAIL, because its active power (206.6 uW against
-200 uW) was not on the pending list yet; it is now, and every other row and fault that failed was on it. Its figures come from the schematic with wire loads estimated from the drawn 6T
+200 uW) was not on the pending list yet. A second run on 1e7db8f, with that row on the list, ended SIGNOFF OPEN with
+the same active power and energy ratio: every row and fault that failed is on the pending list. Its figures come from the schematic with wire loads estimated from the drawn 6T
 subarray, since the 8T subarray is not drawn yet. Its read-port rows hold every one of 200 samples at every corner,
 and at ss_cold with VDDH at 1.47 V, to SAE after RBL's threshold crossing (least 66.5 ps, ff_hot), and its RBL lies
 at least 577 mV below the sense threshold at SAE on a discharging column and 638 mV above it on a held one. The
@@ -166,12 +167,15 @@ sequencer's flow), and `signoff`. Two commands do the rest:
 
 Each is a whole `.ci/run` call on a clean clone with an empty HOME, as printed by the script itself, and CI holds
 the 6T build only. The last two runs had nothing else beside them, and between c1504c8 and 800dc91 only the note on
-the sequencer's junctions changed; after 800dc91 only this section did. On 50888ae the two-core run had the 8T
+the sequencer's junctions changed. After 800dc91 only comments and text changed: the timing block's comment on its
+write timer, that note, the pending list's text, the 8T build's run in the datasheet, and this section. On 50888ae the two-core run had the 8T
 build's sign-off (four jobs on cores 2 to 7) beside it for its first 38 minutes, which shares its memory bandwidth
 but none of its cores. On 8292676 it had the corner crossings, the energy breakdown, the standby and the model trace
-runs beside it. The 8T build's own sign-off took 1282 s of wall time and 8471 s of CPU with seven jobs on eight
-cores (820abae), before the sequencer's cells were extracted, so with both builds CI would take at least 130
-minutes on two cores; the simulation cost note has the figures.
+runs beside it. The 8T build's own sign-off (`make signoff-quesp-8t JOBS=7` on 1e7db8f, nothing beside it) took
+1485 s of wall time and 9239 s of CPU on eight cores, where the 6T build's CI run took 10052 s of CPU on eight
+cores and 8313 s on two. Scaled the same way, the 8T build would add about 65 minutes on two cores, so with both
+builds CI would take about 135 minutes there, over the 100 minutes that it may take; the 8T build stays outside CI
+(`signoff/pending`), and the simulation cost note has the figures.
 
 The macro runs are the bulk of the CPU. In the 8-core run on c1504c8 a `read_access` run took 475 to 521 s with
 seven jobs sharing the machine (340 to 376 s on c706935), the march 727 s, `reset_mid_write` 426 s and the five

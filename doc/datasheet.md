@@ -204,7 +204,8 @@ inverter.
 
 The figures come from the sign-off run of `signoff/quesp_8t.toml` on 7c005c0 (outside CI), all from the schematic
 with wire loads scaled from the drawn 6T subarray (the 8T subarray is not drawn yet). The run ended SIGNOFF FAIL,
-because the active power row (206.6 uW against 200 uW) was not on the pending list yet; it is now. The table was
+because the active power row (206.6 uW against 200 uW) was not on the pending list yet. A second run on 1e7db8f,
+with that row on the list, ended SIGNOFF OPEN with the same active power and energy ratio. The table was
 typed out from the run's `spec/values.csv` by `scripts/results_table.py`. The read energy ratio (0.649 against
 0.6), the active power and both project rows on energy and power are missed and on the pending list, and neither
 8T fault is caught yet.
