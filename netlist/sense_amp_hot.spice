@@ -3,12 +3,12 @@
 
 * clocked tail and input pair
 XMtail TAIL SAE VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ a little wider than one input, so the tail leaves the pair most of the headroom
-XMin_bl X_BL BL TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=0.6 l=0.25 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ short for speed on 1.33 V, narrow for energy and kick, offset sigma up to 40 mV against a 333 mV least split
-XMin_blb X_BLB BLB TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=0.6 l=0.25 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ short for speed on 1.33 V, narrow for energy and kick, offset sigma up to 40 mV against a 333 mV least split
+XMin_bl X_BL BL TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ minimum length, so the pair pulls its side down promptly on 1.33 V with slow NMOS at 0 C; narrow for energy and kick
+XMin_blb X_BLB BLB TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ minimum length, so the pair pulls its side down promptly on 1.33 V with slow NMOS at 0 C; narrow for energy and kick
 
 * cross-coupled latch
-XMn_bl OUT_BL OUT_BLB X_BL VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum width, slightly long, its mismatch is the second offset term
-XMn_blb OUT_BLB OUT_BL X_BLB VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum width, slightly long, its mismatch is the second offset term
+XMn_bl OUT_BL OUT_BLB X_BL VSS sky130_fd_pr__nfet_01v8_lvt w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ short and a little wider, pulls its output down on 1.33 V with slow NMOS at 0 C; its mismatch is the second offset term
+XMn_blb OUT_BLB OUT_BL X_BLB VSS sky130_fd_pr__nfet_01v8_lvt w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ short and a little wider, pulls its output down on 1.33 V with slow NMOS at 0 C; its mismatch is the second offset term
 XMp_bl OUT_BL OUT_BLB VPWR VPWR sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, holds the winning side high
 XMp_blb OUT_BLB OUT_BL VPWR VPWR sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, holds the winning side high
 

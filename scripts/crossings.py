@@ -50,7 +50,9 @@ CROSSINGS = [
     Crossing("fs_0", "fs_hot", ("temp=0",), "fs, 0 C, 1.98 V, VDDH 1.33 V"),
     Crossing("ss_raised", "ss_cold", ("vhot=1.47",), "ss, 0 C, 1.62 V, VDDH 1.47 V"),
     Crossing("ff_0_low", "ff_hot", ("temp=0", "vdd=1.62"), "ff, 0 C, 1.62 V, VDDH 1.47 V"),
+    Crossing("ss_raised_vdd", "ss_cold", ("vdd=1.98",), "ss, 0 C, 1.98 V, VDDH 1.33 V"),
 ]
+NUMBER_WORDS = {4: "four", 5: "five", 6: "six"}
 
 # block, benches, and why that bench
 BLOCKS = [
@@ -316,11 +318,13 @@ def write_doc(results, specs, command, started, finished, schematic, chosen, com
         "# Corner crossings",
         "",
         "The signed-off corners hold the 1.8 V supply and the hot rail at fixed pairs. The specification's ranges "
-        "also allow the pairs in between, so each block's shortest bench is run once, outside CI, at four crossings "
-        "of process, temperature and the two supplies. "
+        f"also allow the pairs in between, so each block's shortest bench is run once, outside CI, at "
+        f"{NUMBER_WORDS[len(CROSSINGS)]} crossings of process, temperature and the two supplies. "
         + ("All figures come from the schematic with estimated wire loads, the hot subarray's too."
-           if schematic else "The macro benches simulate the extracted hot subarray and the schematic of every "
-           "other block, with estimated wire loads. The block benches simulate schematics."),
+           if schematic else "The macro benches simulate the extracted hot subarray, the sequencer's kit cells as "
+           "extracted from the kit's layouts, and the schematic of every other block, with estimated wire loads. "
+           "The block benches simulate schematics.")
+        + " CI also runs read_access at ss_raised_vdd, for the row hot_minus_cold_raised_vdd.",
         "",
         f"This file was written by `{command}`, which ran from {started} to {finished} (machine time) on commit "
         f"{commit}"
