@@ -75,7 +75,7 @@ energy-breakdown: sequencer layout
 	commit=$$(git describe --always --dirty) && \
 	$(SIGNOFF) sim signoff/quesp.toml energy_breakdown read_energy --corner tt -j $(ENERGY_JOBS) \
 		--out build/energy_breakdown && \
-	$(PYTHON) scripts/energy_breakdown_doc.py build/energy_breakdown --commit $$commit
+	$(PYTHON) scripts/energy_breakdown_doc.py build/energy_breakdown --commit $$commit --jobs $(ENERGY_JOBS)
 
 # the same for the 8T build, outside CI; its figures are in the note on 8T read energy
 energy-breakdown-8t: sequencer

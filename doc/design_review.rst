@@ -247,8 +247,9 @@ The 8T build
 ------------
 
 The plan's section on the 8T hot region was read by two more reviewers, against the specification and the landed
-6T build, by reading and hand calculation. Their cases are 8T.1 to 8T.9. The two repairs below came from a review
-of the 6T build's CI waveforms. The 8T figures come from the schematic with wire loads estimated from the drawn 6T
+6T build, by reading and hand calculation. Their cases are 8T.1 to 8T.9. Repairs 1 and 2 came from a review
+of the 6T build's CI waveforms, repair 3 from the sequencer's extracted kit cells and repair 4 from a run at a
+corner crossing. The 8T figures come from the schematic with wire loads estimated from the drawn 6T
 subarray, since the 8T subarray is not drawn yet, in the sign-off run of the 8T configuration on 50888ae
 (``make signoff-quesp-8t``), unless the row names another run. Its verdict is SIGNOFF OPEN.
 
@@ -350,3 +351,8 @@ subarray, since the 8T subarray is not drawn yet, in the sign-off run of the 8T 
      - major
      - One-hot flags, shared write driver enables, smaller local inverters, a three-stage write timer.
      - ``active_power`` at tt, in CI.
+   * - Repair 4
+     - At ss, 0 C, VDD 1.98 V, VDDH 1.33 V, hot access lagged cold by 0.316 ns.
+     - major
+     - New project row; hot amplifier's input pair and latch NMOS 0.6/0.15 um.
+     - ``read_access``, ss_cold at VDD 1.98 V, in CI.

@@ -79,7 +79,7 @@ def comparison(figures, reference):
     return lines
 
 
-def document(folder, commit_name):
+def document(folder, commit_name, jobs=1):
     run = folder / "spec" / "energy_breakdown" / CORNER
     figures = printed_figures(run / "post.log")
     missing = [f"{name}_{group.key}_fj" for name in OPERATIONS for group in GROUPS
@@ -117,7 +117,7 @@ def document(folder, commit_name):
 
     text += ["## How it was run", "",
              f"`{COMMAND}` at commit {commit_name}, which runs "
-             f"`signoff sim signoff/quesp.toml energy_breakdown read_energy --corner {CORNER} -j 1` into "
+             f"`signoff sim signoff/quesp.toml energy_breakdown read_energy --corner {CORNER} -j {jobs}` into "
              "`build/energy_breakdown` and then this page's generator. The deck integrates with Gear at trtol 3, "
              "as `read_energy` does."]
     text += ["", f"The bench is kept out of CI. It is one more full-macro run, of {len(patterns.ENERGY_BREAKDOWN)} "
@@ -131,9 +131,10 @@ def main(argv):
     parser.add_argument("folder", type=Path, help="signoff run folder")
     parser.add_argument("--out", type=Path, default=ROOT / "doc" / "energy_breakdown.md")
     parser.add_argument("--commit", help="the commit that was simulated (default: the one checked out now)")
+    parser.add_argument("--jobs", type=int, default=1, help="the -j that the simulation ran with")
     args = parser.parse_args(argv)
     try:
-        text = document(args.folder, args.commit or commit())
+        text = document(args.folder, args.commit or commit(), args.jobs)
     except (OSError, ValueError, KeyError) as error:
         sys.exit(f"energy_breakdown_doc.py: {error}")
     args.out.write_text(text)

@@ -58,14 +58,14 @@ output multiplexers are those above:
 
 ## Results
 
-Every figure below comes from the sign-off run of `signoff/quesp.toml` on a clean clone of commit 7c005c0 on
+Every figure below comes from the sign-off run of `signoff/quesp.toml` on a clean clone of commit 8a8c2b8 on
 2026-12-26 (`make signoff-quesp`, four jobs), which ended SIGNOFF OPEN: the one row that failed, the project's 180
 uW active power row, is on the pending list. The macro benches simulate the extracted hot subarray, the sequencer's
 kit cells as extracted from the kit's layouts, and the schematic of every other block, starting from a stored state
 with no operating point; the block and cell benches simulate schematics; the model bench characterises schematic
 slices with the extracted hot wiring and compares them with a transistor read of the macro with the hot subarray
 extracted. The worst value over the corners that each row names is given. `doc/datasheet.md` has every figure at
-every corner, and the corner crossings note the four crossings run outside CI.
+every corner, and the corner crossings note the five crossings run outside CI.
 
 The 8T build's column comes from the sign-off run of its configuration on 7c005c0 (`make signoff-quesp-8t`, three
 jobs on four cores beside the 6T run, outside CI). It ended SIGNOFF FAIL, because its active power (206.6 uW against
@@ -78,24 +78,25 @@ datasheet's section on the 8T build has the rest.
 
 | Figure | Limit | Worst | Where | 8T build |
 |---|---|---|---|---|
-| Hot read access, clock fall to Q at 10 fF | at most 4 ns (project row 2.5 ns, stretch 3 ns) | 2.007 ns | ss_cold | 2.110 ns (ss_cold) |
+| Hot read access, clock fall to Q at 10 fF | at most 4 ns (project row 2.5 ns, stretch 3 ns) | 1.969 ns | ss_cold | 2.110 ns (ss_cold) |
 | Cold read access | at most 4 ns (project row 2.5 ns) | 1.930 ns | ss_cold | 1.931 ns (ss_cold) |
-| Hot access less cold access | at most 0.3 ns | 0.234 ns | sf_cold | 0.283 ns (sf_cold) |
+| Hot access less cold access | at most 0.3 ns | 0.206 ns | sf_cold | 0.283 ns (sf_cold) |
+| Hot access less cold access at ss, 0 C, 1.98 V, VDDH 1.33 V (project row) | at most 0.3 ns | 0.278 ns | ss_cold, vdd 1.98 V | 0.362 ns (one run on 8a8c2b8), missed, pending |
 | Wrong bits, read_access (both regions, both values) | 0 | 0 | every corner | 0 (every corner) |
 | Wrong bits, march over all sixteen words | 0 | 0 | tt | 0 (tt) |
 | Q crossing half the supply between reads (project row) | 0 | 0 | every corner | 0 (every corner) |
 | Hot cell read SNM at 1.33 V, mean less 5 sigma of 200 samples | at least 80 mV | 194.8 mV | sf_cold | 378.2 mV (sf_cold), the 8T cell's hold SNM with RWL at 1.33 V |
 | Hot cell write trip at 1.62 V wordline and 1.47 V rail, mean less 5 sigma of 200 samples | at least 200 mV | 559.3 mV | fs_hot | 552.3 mV (fs_hot) |
-| Hot-to-cold read energy, array pins | at most 0.6 | 0.518 | tt | 0.649 (tt), missed, pending |
-| Hot-to-cold read energy, all supplies | stretch, at most 0.8 | 0.791 | tt | 0.892 (tt), stretch missed |
-| Hot read energy from the hot array pins (project row) | at most 1000 fJ | 990.0 fJ | tt | 1238.2 fJ (tt), missed, pending |
-| Active power at 50 MHz, sequencer included | at most 200 uW (project row 180 uW) | 197.9 uW, project row missed, pending | tt | 206.6 uW (tt), both rows missed, pending |
-| Real-number model against transistors, hot access | at most 10% | 0.87% | ss_cold | 1.54% (ss_cold) |
-| Model read energy against the transistor run, hot and cold (project row) | at most 10% | 3.9% | tt | 4.6% (tt) |
-| Least bitline split at SAE, hot and cold | at least 100 mV and five offset sigmas (project rows) | 348.5 mV and 791.3 mV | ss_cold |  |
-| Least hot split at SAE with VDDH at 1.47 V (project row) | at least 100 mV | 361.5 mV | ss_cold |  |
-| Every wordline above its rail (project row) | at most 30 mV | 27.0 mV | sf_cold | 27.2 mV (ff_hot, a cold wordline) |
-| Bitline below VSS in an access, until the precharge has restored it | at most 100 mV (project row) | 76.1 mV | sf_cold | 48.1 mV (sf_cold) |
+| Hot-to-cold read energy, array pins | at most 0.6 | 0.517 | tt | 0.649 (tt), missed, pending |
+| Hot-to-cold read energy, all supplies | stretch, at most 0.8 | 0.789 | tt | 0.892 (tt), stretch missed |
+| Hot read energy from the hot array pins (project row) | at most 1000 fJ | 986.9 fJ | tt | 1238.2 fJ (tt), missed, pending |
+| Active power at 50 MHz, sequencer included | at most 200 uW (project row 180 uW) | 197.8 uW, project row missed, pending | tt | 206.6 uW (tt), both rows missed, pending |
+| Real-number model against transistors, hot access | at most 10% | 0.77% | fs_hot | 1.54% (ss_cold) |
+| Model read energy against the transistor run, hot and cold (project row) | at most 10% | 4.0% | tt | 4.6% (tt) |
+| Least bitline split at SAE, hot and cold | at least 100 mV and five offset sigmas (project rows) | 354.4 mV and 791.3 mV | ss_cold |  |
+| Least hot split at SAE with VDDH at 1.47 V (project row) | at least 100 mV | 366.3 mV | ss_cold |  |
+| Every wordline above its rail (project row) | at most 30 mV | 27.2 mV | ff_hot | 27.2 mV (ff_hot, a cold wordline) |
+| Bitline below VSS in an access, until the precharge has restored it | at most 100 mV (project row) | 76.9 mV | sf_cold | 48.1 mV (sf_cold) |
 | VWL above VDDW | at most 50 mV (project row) | 12.1 mV | ss_cold |  |
 | WLEN low ahead of the next rising edge | at least 2 ns (project row) | 4.89 ns | ss_cold | 4.89 ns |
 | Reset in a hot write: bits changed in other words | 0 (project row) | 0 | ff_hot |  |
@@ -147,7 +148,7 @@ sequencer's flow), and `signoff`. Two commands do the rest:
 | `make test` | Checks that the generated views are current, runs the pytest suite, and runs `signoff run` on `signoff/hot_subarray.toml` and `signoff/quesp.toml`, every bench and corner |
 | `make signoff-quesp-8t` | Runs `signoff run` on `signoff/quesp_8t.toml`, the 8T build, every bench and corner, outside CI for now (about 21 minutes with seven jobs on eight cores) |
 | `make logic-bench`, `make logic-reset`, `make logic-flow` | Run the sequencer's model bench, its reset test and its stock OpenROAD flow on their own, as signoff does |
-| `make crossings` | Runs each block's shortest bench at the four corner crossings, outside CI, and writes the corner crossings note (23 minutes with three jobs on 2026-12-26, beside other runs) |
+| `make crossings` | Runs each block's shortest bench at the five corner crossings, outside CI, and writes the corner crossings note (28 minutes with three jobs on 2026-12-26, beside other runs) |
 | `make standby` | Holds the macro idle with the clock running at tt and ff_hot, outside CI, and prints each supply pin's current (the datasheet's standby table) |
 | `make model-trace` | Runs the model bench at tt, then replays a seeded 1000-access trace through the model against a cold-only macro, outside CI (`doc/model.md`) |
 
@@ -209,10 +210,10 @@ next, on 1a5f851, took 1746 s, with every bench 26 to 35% slower, the unchanged 
 | `tb/` | Icarus testbenches: the sequencer's own, the logic bench, the reset test and the model's replay bench |
 | `doc/` | Datasheet, hot subarray layout, the model, the sequencer's benches and flow, design review table, and notes on design failures in `doc/failures/` |
 
-`signoff/pending` holds the 6T build's project row of 180 uW active power (197.9 uW, the specification's 200 uW is
+`signoff/pending` holds the 6T build's project row of 180 uW active power (197.8 uW, the specification's 200 uW is
 met) and the 8T build's open items: its sign-off outside CI, its subarray not drawn, its read energy ratio, its
 active power against both the specification's 200 uW and the project's 180 uW, its hot read energy project row,
-and its two faults not caught. Every other row of the specification and of the project is met in the 6T build.
+its hot minus cold at ss, 0 C, 1.98 V and VDDH 1.33 V, and its two faults not caught. Every other row of the specification and of the project is met in the 6T build.
 Five stretch rows stay printed and missed: the
 reverse power-up's current and wordline, the sense amplifiers' kick on the high bitline in each region, and
 reset_known_inputs, a listed case of the sequencer's reset test.

@@ -2,9 +2,9 @@
 
 # Corner crossings
 
-The signed-off corners hold the 1.8 V supply and the hot rail at fixed pairs. The specification's ranges also allow the pairs in between, so each block's shortest bench is run once, outside CI, at four crossings of process, temperature and the two supplies. The macro benches simulate the extracted hot subarray and the schematic of every other block, with estimated wire loads. The block benches simulate schematics.
+The signed-off corners hold the 1.8 V supply and the hot rail at fixed pairs. The specification's ranges also allow the pairs in between, so each block's shortest bench is run once, outside CI, at five crossings of process, temperature and the two supplies. The macro benches simulate the extracted hot subarray, the sequencer's kit cells as extracted from the kit's layouts, and the schematic of every other block, with estimated wire loads. The block benches simulate schematics. CI also runs read_access at ss_raised_vdd, for the row hot_minus_cold_raised_vdd.
 
-This file was written by `python3 scripts/crossings.py --jobs 3`, which ran from 2026-12-26 14:08 to 2026-12-26 14:31 (machine time) on commit 7c005c0. Each run's deck, logs and tables are kept under `build/crossings/CROSSING/BENCH/`.
+This file was written by `python3 scripts/crossings.py --jobs 3`, which ran from 2026-12-26 18:38 to 2026-12-26 19:06 (machine time) on commit 8a8c2b8. Each run's deck, logs and tables are kept under `build/crossings/CROSSING/BENCH/`.
 
 | Crossing | Corner and settings | Process, temperature, 1.8 V supply, VDDH |
 |---|---|---|
@@ -12,6 +12,7 @@ This file was written by `python3 scripts/crossings.py --jobs 3`, which ran from
 | fs_0 | `--corner fs_hot --at temp=0` | fs, 0 C, 1.98 V, VDDH 1.33 V |
 | ss_raised | `--corner ss_cold --at vhot=1.47` | ss, 0 C, 1.62 V, VDDH 1.47 V |
 | ff_0_low | `--corner ff_hot --at temp=0 --at vdd=1.62` | ff, 0 C, 1.62 V, VDDH 1.47 V |
+| ss_raised_vdd | `--corner ss_cold --at vdd=1.98` | ss, 0 C, 1.98 V, VDDH 1.33 V |
 
 ## Blocks and their benches
 
@@ -30,48 +31,48 @@ The design contains no kit resistors or capacitors, so the crossing of passives 
 
 A figure is held to the tightest binding limit among the rows that name it. The hot cell runs with matched devices, so its SNM and write trip are held to the limits of the mean rows. The offset sigmas come from 200 samples and are held, with the least split of `read_access` at the same crossing, to the split goals. A missed limit or a failed run is set in bold. The hot cell benches hold their own fixed biases and the cold cell benches use no VDDH, so they take only the settings that their decks read.
 
-| Bench | Figure | Limit | Row | sf_70 | fs_0 | ss_raised | ff_0_low |
-|---|---|---|---|---|---|---|---|
-| snm_hot | snm_mv | at least 80 mV | snm_every_sample_sf_cold, snm_mean_tt and more | 228.1 | 348.2 | 329 | 264 |
-| wm_hot | wm_mv | at least 200 mV | wm_mean_tt, wm_mean_ss_cold and more | 826.1 | 651.7 | 703.5 | 822.6 |
-| snm_cold | snm_mv | at least 80 mV | cold_snm | 326.4 | 483.8 | 397.2 | 339.5 |
-| wm_cold | wm_mv | at least 200 mV | cold_write_trip | 978.5 | 709.6 | 548.3 | 677.9 |
-| sa_offset | cold_offset_mv sigma | no limit | split goals below | 45.31 | 41.46 | 35.7 | 36.98 |
-| sa_offset | hot_offset_mv sigma | no limit | split goals below | 37.57 | 34.73 | 38.12 | 37.65 |
-| sense_column | cold_cell_dip_mv | at most 40 mV | read_cell_dip_cold | 21.43 | 15.54 | 12.07 | 15.61 |
-| sense_column | errors | at most 0 bits | function_corners | 0 | 0 | 0 | 0 |
-| sense_column | hot_cell_dip_mv | at most 40 mV | read_cell_dip_hot | 1.66 | 4.398 | 3.365 | 1.937 |
-| sense_column | mux_hot_minus_cold_ns | at most 0.1 ns | mux_leg_hot_minus_cold | 0.008947 | 0.01934 | -0.03408 | -0.02536 |
-| sense_column | cold_kick_mv | no limit | split goals below | 270.6 | 246.3 | 186.1 | 198 |
-| sense_column | hot_kick_mv | no limit | split goals below | 166.9 | 162.2 | 165.7 | 185.8 |
-| read_access | bitline_undershoot_mv | at most 100 mV | bitline_undershoot | 58.81 | 76.26 | 76.34 | 82.49 |
-| read_access | cold_ns | at most 2.5 ns | cold_access_project, cold_access | 1.103 | 1.054 | 1.921 | 1.331 |
-| read_access | errors | at most 0 bits | function_corners | 0 | 0 | 0 | 0 |
-| read_access | hot_minus_cold_ns | at most 0.3 ns | hot_minus_cold | 0.1713 | 0.2128 | -0.102 | -0.1138 |
-| read_access | hot_ns | at most 2.5 ns | hot_access_project, hot_access | 1.275 | 1.267 | 1.819 | 1.217 |
-| read_access | hot_wl_read_error_mv | at most 30 mV | hot_wordline_read | 1.852 | 0.3528 | 0.05057 | 0.2168 |
-| read_access | hot_wl_write_drop_mv | at most 30 mV | hot_wordline_write | 0.01348 | 0.002312 | 0.0005181 | 0.005835 |
-| read_access | precharge_lead_cold_ns | at least 0.1 ns | precharge_lead_cold | 0.2743 | 0.2645 | 0.4871 | 0.3308 |
-| read_access | precharge_lead_hot_ns | at least 0.1 ns | precharge_lead_hot | 0.1892 | 0.1784 | 0.5027 | 0.3528 |
-| read_access | q_crossings | at most 0 crossings | q_holds | 0 | 0 | 0 | 0 |
-| read_access | split_cold_mv | at least 100 mV | split_cold | 1491 | 849.2 | 791.7 | 1039 |
-| read_access | split_hot_mv | at least 100 mV | split_hot | 975.2 | 480.5 | 356.4 | 299.8 |
-| read_access | vwl_overshoot_mv | at most 50 mV | rail_overshoot | 8.813 | 14.69 | 11.97 | 11.29 |
-| read_access | wlen_margin_ns | at least 2 ns | wordline_margin | 6.981 | 7.415 | 4.89 | 6.25 |
-| read_access | wordline_peak_mv | at most 30 mV | wordline_peak | 27.75 | 23.59 | 20.87 | 20.71 |
-| powerup | hot_wl_max_mv | at most 300 mV | powerup_wordline | 164.5 | 168.6 | 212.2 | 166.3 |
-| powerup | vddw_reverse_ua | at most 100 uA | powerup_current | 2.045 | 7.847 | 7.558 | 8.585 |
-| read_access, sa_offset | split_hot_mv - 5 x hot_offset_mv sigma | at least 0 mV | goals split_hot_over_5sigma_* | 787.3 | 306.9 | 165.8 | 111.6 |
-| read_access, sa_offset | split_cold_mv - 5 x cold_offset_mv sigma | at least 0 mV | goals split_cold_over_5sigma_* | 1265 | 641.9 | 613.2 | 853.9 |
+| Bench | Figure | Limit | Row | sf_70 | fs_0 | ss_raised | ff_0_low | ss_raised_vdd |
+|---|---|---|---|---|---|---|---|---|
+| snm_hot | snm_mv | at least 80 mV | snm_every_sample_sf_cold, snm_mean_tt and more | 228.1 | 348.2 | 329 | 264 | 329 |
+| wm_hot | wm_mv | at least 200 mV | wm_mean_tt, wm_mean_ss_cold and more | 826.1 | 651.7 | 703.5 | 822.6 | 703.5 |
+| snm_cold | snm_mv | at least 80 mV | cold_snm | 326.4 | 483.8 | 397.2 | 339.5 | 460.8 |
+| wm_cold | wm_mv | at least 200 mV | cold_write_trip | 978.5 | 709.6 | 548.3 | 677.9 | 767.2 |
+| sa_offset | cold_offset_mv sigma | no limit | split goals below | 45.31 | 41.46 | 35.68 | 36.95 | 42.38 |
+| sa_offset | hot_offset_mv sigma | no limit | split goals below | 35.88 | 33.6 | 35.47 | 36.36 | 33.5 |
+| sense_column | cold_cell_dip_mv | at most 40 mV | read_cell_dip_cold | 21.43 | 15.54 | 12.07 | 15.61 | 16.04 |
+| sense_column | errors | at most 0 bits | function_corners | 0 | 0 | 0 | 0 | 0 |
+| sense_column | hot_cell_dip_mv | at most 40 mV | read_cell_dip_hot | 1.663 | 4.325 | 3.328 | 1.857 | 2.5 |
+| sense_column | mux_hot_minus_cold_ns | at most 0.1 ns | mux_leg_hot_minus_cold | 0.007311 | 0.01714 | -0.03561 | -0.02623 | 0.03149 |
+| sense_column | cold_kick_mv | no limit | split goals below | 270.6 | 246.3 | 186.1 | 198 | 249.9 |
+| sense_column | hot_kick_mv | no limit | split goals below | 140.2 | 141.1 | 130.2 | 152.2 | 126.8 |
+| read_access | bitline_undershoot_mv | at most 100 mV | bitline_undershoot | 59.5 | 78.45 | 76.87 | 83.74 | 75.66 |
+| read_access | cold_ns | at most 2.5 ns | cold_access_project, cold_access | 1.103 | 1.054 | 1.921 | 1.33 | 1.257 |
+| read_access | errors | at most 0 bits | function_corners | 0 | 0 | 0 | 0 | 0 |
+| read_access | hot_minus_cold_ns | at most 0.3 ns | hot_minus_cold_raised_vdd, hot_minus_cold | 0.1375 | 0.1813 | -0.1358 | -0.133 | 0.2778 |
+| read_access | hot_ns | at most 2.5 ns | hot_access_project, hot_access | 1.241 | 1.236 | 1.785 | 1.197 | 1.535 |
+| read_access | hot_wl_read_error_mv | at most 30 mV | hot_wordline_read | 2.203 | 0.4381 | 0.08965 | 0.2662 | 1.625 |
+| read_access | hot_wl_write_drop_mv | at most 30 mV | hot_wordline_write | 0.01326 | 0.002123 | 0.0004274 | 0.005834 | -0.002821 |
+| read_access | precharge_lead_cold_ns | at least 0.1 ns | precharge_lead_cold | 0.2743 | 0.2645 | 0.4872 | 0.3308 | 0.3146 |
+| read_access | precharge_lead_hot_ns | at least 0.1 ns | precharge_lead_hot | 0.1892 | 0.1784 | 0.5026 | 0.3528 | 0.1678 |
+| read_access | q_crossings | at most 0 crossings | q_holds | 0 | 0 | 0 | 0 | 0 |
+| read_access | split_cold_mv | at least 100 mV | split_cold | 1491 | 849.4 | 791.3 | 1039 | 1094 |
+| read_access | split_hot_mv | at least 100 mV | split_hot | 991.5 | 488 | 366.3 | 310.5 | 502.6 |
+| read_access | vwl_overshoot_mv | at most 50 mV | rail_overshoot | 8.813 | 14.68 | 12.07 | 11.26 | 13.81 |
+| read_access | wlen_margin_ns | at least 2 ns | wordline_margin | 6.981 | 7.416 | 4.891 | 6.249 | 6.93 |
+| read_access | wordline_peak_mv | at most 30 mV | wordline_peak | 27.74 | 23.24 | 20.87 | 22.31 | 26.2 |
+| powerup | hot_wl_max_mv | at most 300 mV | powerup_wordline | 164.6 | 168.7 | 212.3 | 166.4 | 213.5 |
+| powerup | vddw_reverse_ua | at most 100 uA | powerup_current | 2.045 | 7.846 | 7.556 | 8.583 | 9.768 |
+| read_access, sa_offset | split_hot_mv - 5 x hot_offset_mv sigma | at least 0 mV | goals split_hot_over_5sigma_* | 812.1 | 320 | 189 | 128.7 | 335.1 |
+| read_access, sa_offset | split_cold_mv - 5 x cold_offset_mv sigma | at least 0 mV | goals split_cold_over_5sigma_* | 1265 | 642.1 | 612.8 | 854.1 | 882.3 |
 
 ## Operating point
 
 ngspice's log of each macro run says whether the operating point needed gmin or source stepping.
 
-| Bench | sf_70 | fs_0 | ss_raised | ff_0_low |
-|---|---|---|---|---|
-| read_access | none, starts from its stored state (uic) | none, starts from its stored state (uic) | none, starts from its stored state (uic) | none, starts from its stored state (uic) |
-| powerup | none, starts from 0 V (uic) | none, starts from 0 V (uic) | none, starts from 0 V (uic) | none, starts from 0 V (uic) |
+| Bench | sf_70 | fs_0 | ss_raised | ff_0_low | ss_raised_vdd |
+|---|---|---|---|---|---|
+| read_access | none, starts from its stored state (uic) | none, starts from its stored state (uic) | none, starts from its stored state (uic) | none, starts from its stored state (uic) | none, starts from its stored state (uic) |
+| powerup | none, starts from 0 V (uic) | none, starts from 0 V (uic) | none, starts from 0 V (uic) | none, starts from 0 V (uic) | none, starts from 0 V (uic) |
 
 ## Failed runs
 

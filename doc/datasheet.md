@@ -81,9 +81,10 @@ floorplan and the cells.
 
 ## Results
 
-Every figure below comes from the sign-off run of `signoff/quesp.toml` on a clean clone of commit 7c005c0 on
+Every figure below comes from the sign-off run of `signoff/quesp.toml` on a clean clone of commit 8a8c2b8 on
 2026-12-26 (`make signoff-quesp`, four jobs), which ended SIGNOFF OPEN: the one row that failed, the project's 180
-uW active power row, is on the pending list. The macro benches (`read_access`, `hot_split`, `march`, `read_energy`,
+uW active power row, is on the pending list. The column `ss_cold vdd=1.98` is ss at 0 C with the 1.8 V supply at
+1.98 V and VDDH at 1.33 V, where the hot path lags the cold one most. The macro benches (`read_access`, `hot_split`, `march`, `read_energy`,
 `active_power`, `powerup`, `reset_mid_write`) simulate the extracted hot subarray, the sequencer's kit cells as
 extracted from the kit's layouts, and the schematic of every other block, and start from a stored state with no
 operating point; the block and cell benches (`sense_column`, `rail_switch`, `sa_offset`, `snm_*`, `wm_*`) simulate
@@ -91,94 +92,95 @@ schematics. The table was typed out from the run's `spec/values.csv` by `scripts
 those of `signoff/quesp.toml` and its locked limits, where each row's limit is given. Mismatch rows hold their mean
 or sigma over 200 samples.
 
-| Row | Unit | tt | ss_cold | ff_hot | sf_cold | fs_hot | ss_cold vhot=1.47 |
-|---|---|---|---|---|---|---|---|
-| hot_access | ns | 1.324 | 2.007 | 0.9654 | 1.324 | 1.289 |  |
-| cold_access | ns | 1.277 | 1.93 | 0.9481 | 1.09 | 1.11 |  |
-| hot_minus_cold | ns | 0.04702 | 0.07628 | 0.01728 | 0.2342 | 0.1787 |  |
-| function_corners | bits | 0 | 0 | 0 | 0 | 0 |  |
-| function_full | bits | 0 |  |  |  |  |  |
-| hot_access_3ns | ns | 1.324 | 2.007 | 0.9654 | 1.324 | 1.289 |  |
-| snm_mean_tt | mV | 290.7 |  |  |  |  |  |
-| snm_sigma_tt | mV | 6.747 |  |  |  |  |  |
-| snm_mean_ss_cold | mV |  | 322.9 |  |  |  |  |
-| snm_sigma_ss_cold | mV |  | 7.005 |  |  |  |  |
-| snm_mean_ff_hot | mV |  |  | 243 |  |  |  |
-| snm_sigma_ff_hot | mV |  |  | 6.64 |  |  |  |
-| snm_mean_sf_cold | mV |  |  |  | 229.3 |  |  |
-| snm_sigma_sf_cold | mV |  |  |  | 6.89 |  |  |
-| snm_mean_fs_hot | mV |  |  |  |  | 333.6 |  |
-| snm_sigma_fs_hot | mV |  |  |  |  | 6.98 |  |
-| wm_mean_tt | mV | 773.1 |  |  |  |  |  |
-| wm_sigma_tt | mV | 17.8 |  |  |  |  |  |
-| wm_mean_ss_cold | mV |  | 703.4 |  |  |  |  |
-| wm_sigma_ss_cold | mV |  | 19.3 |  |  |  |  |
-| wm_mean_ff_hot | mV |  |  | 804.7 |  |  |  |
-| wm_sigma_ff_hot | mV |  |  | 13.82 |  |  |  |
-| wm_mean_sf_cold | mV |  |  |  | 825.3 |  |  |
-| wm_sigma_sf_cold | mV |  |  |  | 19.67 |  |  |
-| wm_mean_fs_hot | mV |  |  |  |  | 652.7 |  |
-| wm_sigma_fs_hot | mV |  |  |  |  | 18.68 |  |
-| energy_ratio |  | 0.5185 |  |  |  |  |  |
-| energy_ratio_all |  | 0.7913 |  |  |  |  |  |
-| active_power | uW | 197.9 |  |  |  |  |  |
-| model_agreement | % | 0.314 | 0.874 | 0.2791 | 0.495 | 0.5093 |  |
-| logic_bench |  | 0 |  |  |  |  |  |
-| logic_reset |  | 0 |  |  |  |  |  |
-| flow_violations |  | 0 |  |  |  |  |  |
-| setup_slack_slow | ns | 8.168 |  |  |  |  |  |
-| setup_slack_fast | ns | 9.303 |  |  |  |  |  |
-| hold_slack_slow | ns | 0.4278 |  |  |  |  |  |
-| hold_slack_fast | ns | 0.2287 |  |  |  |  |  |
-| model_sense_margin_hot | ns | 0.0478 | 0.04168 | 0.04425 | 0.07756 | 0.05708 |  |
-| model_sense_margin_hot_slow | ns |  | 0.04168 |  |  |  |  |
-| model_sense_margin_cold | ns | 0.0589 | 0.05852 | 0.06021 | 0.07594 | 0.04727 |  |
-| model_hot_access | ns | 1.263 | 1.922 | 0.9326 | 1.26 | 1.245 |  |
-| model_cold_access | ns | 1.294 | 1.964 | 0.9608 | 1.099 | 1.125 |  |
-| model_read_energy | % | 3.903 |  |  |  |  |  |
-| split_hot_raised_rail | mV |  |  |  |  |  | 361.5 |
-| reset_disturbed_bits | bits |  |  | 0 |  |  |  |
-| reset_wordline_rail | mV |  |  | 0.002086 |  |  |  |
-| active_power_180 | uW | 197.9 |  |  |  |  |  |
-| hot_read_energy_1000 | fJ | 990 |  |  |  |  |  |
-| hot_wordline_write | mV | 0.003259 | 0.000785 | 0.4232 | -0.06528 | 0.1087 |  |
-| hot_wordline_read | mV | 0.2831 | 0.1646 | 0.3433 | 5.166 | 0.1064 |  |
-| wordline_margin | ns | 6.623 | 4.888 | 7.459 | 7.242 | 7.112 |  |
-| hot_access_project | ns | 1.324 | 2.007 | 0.9654 | 1.324 | 1.289 |  |
-| cold_access_project | ns | 1.277 | 1.93 | 0.9481 | 1.09 | 1.11 |  |
-| q_holds | crossings | 0 | 0 | 0 | 0 | 0 |  |
-| rail_overshoot | mV | 11.81 | 12.14 | 7.302 | 10.91 | 11.19 |  |
-| wordline_peak | mV | 24.27 | 20.89 | 26.75 | 27.04 | 21.66 |  |
-| bitline_undershoot | mV | 74.92 | 74.61 | 58.15 | 76.08 | 61.4 |  |
-| rail_switch_overshoot | mV | 12.14 | 12.57 | 7.747 | 11.06 | 11.62 |  |
-| powerup_current | uA | 5.965 | 7.558 | 1.992 | 5.255 | 1.431 |  |
-| powerup_wordline | mV | 175.2 | 212.2 | 135.5 | 194.7 | 148 |  |
-| reset_outputs |  | 0 |  |  |  |  |  |
-| reset_known_inputs |  | 16 |  |  |  |  |  |
-| cold_snm | mV | 391.7 | 397.2 | 357.1 | 360.2 | 455.8 |  |
-| cold_write_trip | mV | 732 | 548.3 | 907.6 | 976.8 | 708.5 |  |
-| powerup_reverse_current | uA | 1.934e+04 | 1.449e+04 | 2.516e+04 | 1.449e+04 | 1.786e+04 |  |
-| powerup_reverse_wordline | mV | 1398 | 1370 | 1419 | 1349 | 1303 |  |
-| mux_leg_hot_minus_cold | ns | -0.008063 | -0.01223 | -0.007251 | 0.01727 | 0.01505 |  |
-| sense_kick_hot | mV | 180.1 | 150.5 | 203.1 | 163.8 | 164.3 |  |
-| sense_kick_cold | mV | 225.1 | 186.1 | 261.5 | 268.9 | 247.2 |  |
-| read_cell_dip_hot | mV | 3.223 | 2.268 | 4.791 | 0.4736 | 6.043 |  |
-| read_cell_dip_cold | mV | 16.62 | 12.07 | 21.02 | 19.6 | 15.81 |  |
-| split_hot | mV | 623.9 | 348.5 | 774.7 | 771.6 | 508.2 |  |
-| split_cold | mV | 1038 | 791.3 | 1318 | 1566 | 843.1 |  |
-| offset_sigma_hot_tt | mV | 37.65 |  |  |  |  |  |
-| offset_sigma_hot_ss_cold | mV |  | 34.48 |  |  |  |  |
-| offset_sigma_hot_ff_hot | mV |  |  | 39.69 |  |  |  |
-| offset_sigma_hot_sf_cold | mV |  |  |  | 33.13 |  |  |
-| offset_sigma_hot_fs_hot | mV |  |  |  |  | 36.73 |  |
-| offset_sigma_cold_tt | mV | 40.5 |  |  |  |  |  |
-| offset_sigma_cold_ss_cold | mV |  | 35.68 |  |  |  |  |
-| offset_sigma_cold_ff_hot | mV |  |  | 44.09 |  |  |  |
-| offset_sigma_cold_sf_cold | mV |  |  |  | 42.75 |  |  |
-| offset_sigma_cold_fs_hot | mV |  |  |  |  | 42.93 |  |
-| precharge_lead_hot | ns | 0.2827 | 0.4241 | 0.2149 | 0.144 | 0.2118 |  |
-| precharge_lead_cold | ns | 0.3171 | 0.4871 | 0.2358 | 0.269 | 0.2773 |  |
-| snm_every_sample_sf_cold | mV |  |  |  | 204.3 to 243.1 (200 samples) |  |  |
+| Row | Unit | tt | ss_cold | ff_hot | sf_cold | fs_hot | ss_cold vdd=1.98 | ss_cold vhot=1.47 |
+|---|---|---|---|---|---|---|---|---|
+| hot_access | ns | 1.296 | 1.969 | 0.9417 | 1.296 | 1.251 |  |  |
+| cold_access | ns | 1.277 | 1.93 | 0.9482 | 1.09 | 1.11 |  |  |
+| hot_minus_cold | ns | 0.0186 | 0.03826 | -0.006495 | 0.2064 | 0.1412 |  |  |
+| function_corners | bits | 0 | 0 | 0 | 0 | 0 |  |  |
+| function_full | bits | 0 |  |  |  |  |  |  |
+| hot_access_3ns | ns | 1.296 | 1.969 | 0.9417 | 1.296 | 1.251 |  |  |
+| snm_mean_tt | mV | 290.7 |  |  |  |  |  |  |
+| snm_sigma_tt | mV | 6.747 |  |  |  |  |  |  |
+| snm_mean_ss_cold | mV |  | 322.9 |  |  |  |  |  |
+| snm_sigma_ss_cold | mV |  | 7.005 |  |  |  |  |  |
+| snm_mean_ff_hot | mV |  |  | 243 |  |  |  |  |
+| snm_sigma_ff_hot | mV |  |  | 6.64 |  |  |  |  |
+| snm_mean_sf_cold | mV |  |  |  | 229.3 |  |  |  |
+| snm_sigma_sf_cold | mV |  |  |  | 6.89 |  |  |  |
+| snm_mean_fs_hot | mV |  |  |  |  | 333.6 |  |  |
+| snm_sigma_fs_hot | mV |  |  |  |  | 6.98 |  |  |
+| wm_mean_tt | mV | 773.1 |  |  |  |  |  |  |
+| wm_sigma_tt | mV | 17.8 |  |  |  |  |  |  |
+| wm_mean_ss_cold | mV |  | 703.4 |  |  |  |  |  |
+| wm_sigma_ss_cold | mV |  | 19.3 |  |  |  |  |  |
+| wm_mean_ff_hot | mV |  |  | 804.7 |  |  |  |  |
+| wm_sigma_ff_hot | mV |  |  | 13.82 |  |  |  |  |
+| wm_mean_sf_cold | mV |  |  |  | 825.3 |  |  |  |
+| wm_sigma_sf_cold | mV |  |  |  | 19.67 |  |  |  |
+| wm_mean_fs_hot | mV |  |  |  |  | 652.7 |  |  |
+| wm_sigma_fs_hot | mV |  |  |  |  | 18.68 |  |  |
+| energy_ratio |  | 0.5168 |  |  |  |  |  |  |
+| energy_ratio_all |  | 0.7892 |  |  |  |  |  |  |
+| active_power | uW | 197.8 |  |  |  |  |  |  |
+| model_agreement | % | 0.103 | 0.7067 | 0.3221 | 0.06292 | 0.7672 |  |  |
+| logic_bench |  | 0 |  |  |  |  |  |  |
+| logic_reset |  | 0 |  |  |  |  |  |  |
+| flow_violations |  | 0 |  |  |  |  |  |  |
+| setup_slack_slow | ns | 8.168 |  |  |  |  |  |  |
+| setup_slack_fast | ns | 9.303 |  |  |  |  |  |  |
+| hold_slack_slow | ns | 0.4278 |  |  |  |  |  |  |
+| hold_slack_fast | ns | 0.2287 |  |  |  |  |  |  |
+| model_sense_margin_hot | ns | 0.0479 | 0.04201 | 0.04446 | 0.07801 | 0.05741 |  |  |
+| model_sense_margin_hot_slow | ns |  | 0.04201 |  |  |  |  |  |
+| model_sense_margin_cold | ns | 0.0587 | 0.05846 | 0.06022 | 0.07597 | 0.04729 |  |  |
+| model_hot_access | ns | 1.231 | 1.881 | 0.9096 | 1.226 | 1.212 |  |  |
+| model_cold_access | ns | 1.293 | 1.964 | 0.9607 | 1.099 | 1.125 |  |  |
+| model_read_energy | % | 4.017 |  |  |  |  |  |  |
+| split_hot_raised_rail | mV |  |  |  |  |  |  | 366.3 |
+| hot_minus_cold_raised_vdd | ns |  |  |  |  |  | 0.2778 |  |
+| reset_disturbed_bits | bits |  |  | 0 |  |  |  |  |
+| reset_wordline_rail | mV |  |  | 0.002086 |  |  |  |  |
+| active_power_180 | uW | 197.8 |  |  |  |  |  |  |
+| hot_read_energy_1000 | fJ | 986.9 |  |  |  |  |  |  |
+| hot_wordline_write | mV | 0.00303 | 0.0006407 | 0.4224 | -0.0632 | 0.1087 |  |  |
+| hot_wordline_read | mV | 0.3376 | 0.1882 | 0.4185 | 5.953 | 0.2313 |  |  |
+| wordline_margin | ns | 6.623 | 4.89 | 7.459 | 7.242 | 7.111 |  |  |
+| hot_access_project | ns | 1.296 | 1.969 | 0.9417 | 1.296 | 1.251 |  |  |
+| cold_access_project | ns | 1.277 | 1.93 | 0.9482 | 1.09 | 1.11 |  |  |
+| q_holds | crossings | 0 | 0 | 0 | 0 | 0 |  |  |
+| rail_overshoot | mV | 11.81 | 12.1 | 7.296 | 10.91 | 11.17 |  |  |
+| wordline_peak | mV | 24.27 | 20.89 | 27.22 | 27.04 | 21.66 |  |  |
+| bitline_undershoot | mV | 75.77 | 76.06 | 58.81 | 76.92 | 62.06 |  |  |
+| rail_switch_overshoot | mV | 12.14 | 12.57 | 7.747 | 11.06 | 11.62 |  |  |
+| powerup_current | uA | 5.964 | 7.556 | 1.99 | 5.257 | 1.431 |  |  |
+| powerup_wordline | mV | 175.3 | 212.3 | 135.5 | 194.8 | 148 |  |  |
+| reset_outputs |  | 0 |  |  |  |  |  |  |
+| reset_known_inputs |  | 16 |  |  |  |  |  |  |
+| cold_snm | mV | 391.7 | 397.2 | 357.1 | 360.2 | 455.8 |  |  |
+| cold_write_trip | mV | 732 | 548.3 | 907.6 | 976.8 | 708.5 |  |  |
+| powerup_reverse_current | uA | 1.934e+04 | 1.449e+04 | 2.516e+04 | 1.449e+04 | 1.786e+04 |  |  |
+| powerup_reverse_wordline | mV | 1398 | 1370 | 1419 | 1349 | 1303 |  |  |
+| mux_leg_hot_minus_cold | ns | -0.009598 | -0.01423 | -0.008319 | 0.01611 | 0.01221 |  |  |
+| sense_kick_hot | mV | 153.5 | 122.6 | 177 | 134.5 | 144.2 |  |  |
+| sense_kick_cold | mV | 225.1 | 186.1 | 261.5 | 268.9 | 247.2 |  |  |
+| read_cell_dip_hot | mV | 3.165 | 2.219 | 4.717 | 0.4751 | 5.993 |  |  |
+| read_cell_dip_cold | mV | 16.62 | 12.07 | 21.02 | 19.6 | 15.81 |  |  |
+| split_hot | mV | 636.5 | 354.4 | 794.6 | 787.6 | 515.9 |  |  |
+| split_cold | mV | 1038 | 791.3 | 1318 | 1566 | 843.1 |  |  |
+| offset_sigma_hot_tt | mV | 35.58 |  |  |  |  |  |  |
+| offset_sigma_hot_ss_cold | mV |  | 33.49 |  |  |  |  |  |
+| offset_sigma_hot_ff_hot | mV |  |  | 37.49 |  |  |  |  |
+| offset_sigma_hot_sf_cold | mV |  |  |  | 33.9 |  |  |  |
+| offset_sigma_hot_fs_hot | mV |  |  |  |  | 34.08 |  |  |
+| offset_sigma_cold_tt | mV | 40.5 |  |  |  |  |  |  |
+| offset_sigma_cold_ss_cold | mV |  | 35.68 |  |  |  |  |  |
+| offset_sigma_cold_ff_hot | mV |  |  | 44.09 |  |  |  |  |
+| offset_sigma_cold_sf_cold | mV |  |  |  | 42.75 |  |  |  |
+| offset_sigma_cold_fs_hot | mV |  |  |  |  | 42.92 |  |  |
+| precharge_lead_hot | ns | 0.2827 | 0.4241 | 0.2149 | 0.144 | 0.2118 |  |  |
+| precharge_lead_cold | ns | 0.3171 | 0.4872 | 0.2358 | 0.269 | 0.2773 |  |  |
+| snm_every_sample_sf_cold | mV |  |  |  | 204.3 to 243.1 (200 samples) |  |  |  |
 
 ## The 8T build
 
@@ -200,6 +202,7 @@ inverter.
 | Clock | 50 MHz, as the 6T build |
 | Hot access, worst | 2.110 ns (ss_cold) |
 | Hot access less cold access, worst | 0.283 ns (sf_cold) |
+| Hot access less cold access at ss, 0 C, 1.98 V, VDDH 1.33 V | 0.362 ns, missed (one `signoff sim` run on 8a8c2b8) |
 | SAE after RBL's threshold crossing, least of 200 samples | 66.5 ps (ff_hot) |
 
 The figures come from the sign-off run of `signoff/quesp_8t.toml` on 7c005c0 (outside CI), all from the schematic
@@ -208,7 +211,9 @@ because the active power row (206.6 uW against 200 uW) was not on the pending li
 with that row on the list, ended SIGNOFF OPEN with the same active power and energy ratio. The table was
 typed out from the run's `spec/values.csv` by `scripts/results_table.py`. The read energy ratio (0.649 against
 0.6), the active power and both project rows on energy and power are missed and on the pending list, and neither
-8T fault is caught yet.
+8T fault is caught yet. Hot minus cold at ss, 0 C, with the 1.8 V supply at 1.98 V and VDDH at 1.33 V is 0.362 ns
+against 0.3 ns in one `signoff sim` run of `read_access` on 8a8c2b8; the configuration's row for that crossing came
+after the sign-off runs, and the miss is on the pending list.
 
 | Row | Unit | tt | ss_cold | ff_hot | sf_cold | fs_hot | ss_cold vhot=1.47 |
 |---|---|---|---|---|---|---|---|
@@ -280,7 +285,7 @@ typed out from the run's `spec/values.csv` by `scripts/results_table.py`. The re
 ## Where a read's energy goes
 
 Each block group was given its own supply in a second top netlist (`make energy-breakdown`, outside CI, on commit
-7c005c0 at tt, hot subarray extracted, the sequencer's kit cells extracted from the kit's layouts, every other
+8a8c2b8 at tt, hot subarray extracted, the sequencer's kit cells extracted from the kit's layouts, every other
 block schematic). Per read, in fJ:
 
 | Block group | Hot read | Cold read |
@@ -288,13 +293,13 @@ block schematic). Per read, in fJ:
 | Sequencer (VDD) | 566 | 535 |
 | Timing (VDD) | 319 | 314 |
 | Decoder (VDD) | 247 | 192 |
-| Output multiplexers and Q loads (VDD) | 938 | 927 |
+| Output multiplexers and Q loads (VDD) | 925 | 927 |
 | Hot subarray, cells and wordline (VDDH, VDDW) | 113 | 0 |
-| Bitlines and precharge (region pin) | 192 | 607 |
-| Sense amplifiers (region pin) | 435 | 807 |
+| Bitlines and precharge (region pin) | 189 | 607 |
+| Sense amplifiers (region pin) | 433 | 807 |
 | Region control: sense timer, sense enable and precharge lines (region pin) | 252 | 423 |
 | Cold wordline drivers (VDDC) | 0 | 72 |
-| All pins | 3063 | 3879 |
+| All pins | 3046 | 3879 |
 
 The sense amplifiers are still the largest part of an array read in both regions, ahead of the bitlines, even at
 about half their first width. Of the periphery, the output multiplexer with its 10 fF loads costs most, and Q's
@@ -303,7 +308,7 @@ own load is about a third of it. The energy breakdown note has the writes and th
 ## Standby
 
 With CE low and the clock running at 50 MHz, the macro draws the currents below (`make standby`, outside CI, on
-commit 7c005c0; averaged over four idle cycles, hot subarray extracted, the sequencer's kit cells extracted from the
+commit 8a8c2b8; averaged over four idle cycles, hot subarray extracted, the sequencer's kit cells extracted from the
 kit's layouts, every other block schematic). Most of it is the clock's own load in the sequencer and the timing
 block on VDD. The arrays leak little at tt; at ff_hot the cold
 array's 192 cells draw 2.1 uA, and the hot region's 64 cells 0.55 uA.
@@ -311,12 +316,12 @@ array's 192 cells draw 2.1 uA, and the hot region's 64 cells 0.55 uA.
 | Corner | VDD (uA) | VDDC (uA) | VDDH (uA) | VDDW (uA) | Hot region share | Cold region share | Energy of one 20 ns idle cycle |
 |---|---:|---:|---:|---:|---:|---:|---:|
 | tt | 13.039 | 0.032 | 0.013 | 0.002 | 0.09% | 0.25% | 471 fJ |
-| ff_hot | 16.024 | 2.115 | 0.547 | 0.028 | 2.3% | 11.4% | 736 fJ |
+| ff_hot | 16.024 | 2.115 | 0.548 | 0.028 | 2.3% | 11.4% | 736 fJ |
 
 Every access energy in this datasheet is the energy of its whole 20 ns cycle, so it already holds that cycle's
-leakage. Against a hot read of 3050 fJ and a cold read of 3855 fJ from all pins at tt (`read_energy` in the
+leakage. Against a hot read of 3043 fJ and a cold read of 3855 fJ from all pins at tt (`read_energy` in the
 sign-off run named above), an idle cycle costs 471 fJ, and from the array pins alone the idle hot region costs 0.4
-fJ a cycle against a hot read's 990 fJ.
+fJ a cycle against a hot read's 987 fJ.
 
 ## Model and logic
 
@@ -350,21 +355,29 @@ least hot split at SAE is 1295 mV against 657 mV extracted, because the schemati
 extracted hot access is 2 to 5 ps shorter than the schematic's. The schematic has no in-array wire load, so the difference must come from the devices' junctions (the
 drawn cells share diffusion); it was not traced further.
 
+The row hot_minus_cold_raised_vdd holds the same 0.3 ns at ss, 0 C, with the 1.8 V supply at 1.98 V and VDDH at
+1.33 V, where the cold path runs on its fastest rail and the hot path on its slowest. There hot minus cold is
+0.278 ns extracted (hot 1.535 ns, cold 1.257 ns, in the sign-off run on 8a8c2b8) and 0.279 ns from the schematic
+(hot 1.535 ns, cold 1.256 ns; `signoff sim signoff/quesp.toml read_access --corner ss_cold --at vdd=1.98
+--schematic`, one run on 8a8c2b8). In the extracted run, for bit 0, the hot wordline reaches half its rail 110 ps
+after the cold one and SAE 121 ps after; the hot sense amplifier then takes 100 ps longer from SAE to D, and the
+hot multiplexer legs, gated from 1.33 V, 31 to 64 ps longer from D to Q.
+
 ## Corner crossings
 
-Each block's shortest bench was run once, outside CI, at four crossings of process, temperature and the two
-supplies that the signed-off corners leave out (`make crossings`, with the subarray extracted, on commit 7c005c0):
-sf at 70 C, fs at 0 C, ss with 1.62 V and VDDH 1.47 V, and ff at 0 C with 1.62 V and 1.47 V. Every run gave its
-figures and every figure met its tightest row, Q held between reads at all four, and no macro run needed an
-operating point; the corner crossings note has the table. Hot minus cold is at most 0.213 ns there (fs, 0 C), the
-least hot split at SAE 300 mV (ff, 0 C, 1.62 V), 112 mV above five offset sigmas, and the highest wordline 27.8 mV
-above its rail (sf, 70 C). The design has no kit resistors or capacitors, so the crossing of passives against
-transistors does not apply.
+Each block's shortest bench was run once, outside CI, at five crossings of process, temperature and the two
+supplies that the signed-off corners leave out (`make crossings`, with the subarray extracted, on commit 8a8c2b8):
+sf at 70 C, fs at 0 C, ss with 1.62 V and VDDH 1.47 V, ff at 0 C with 1.62 V and 1.47 V, and ss at 0 C with 1.98 V
+and VDDH 1.33 V. Every run gave its figures and every figure met its tightest row, Q held between reads at all five,
+and no macro run needed an operating point; the corner crossings note has the table. Hot minus cold is at most
+0.278 ns there (ss, 0 C, 1.98 V, VDDH 1.33 V, the crossing that CI also holds), the least hot split at SAE 310.5 mV
+(ff, 0 C, 1.62 V), 128.7 mV above five offset sigmas, and the highest wordline 27.7 mV above its rail (sf, 70 C).
+The design has no kit resistors or capacitors, so the crossing of passives against transistors does not apply.
 
 ## Plots
 
 The plots below were drawn by `scripts/plot_datasheet.py` (`make plots`) from the run folders of the sign-off run
-on 7c005c0 and from the energy breakdown run on the same commit, except the hot cell's curves, which come from the
+on 8a8c2b8 and from the energy breakdown run on the same commit, except the hot cell's curves, which come from the
 CI run on 8292676. The hot subarray is extracted in the macro runs.
 
 ![Hot write, hot read and cold read at tt](read_tt.png)

@@ -13,40 +13,40 @@ Energy in fJ per access at tt (tt devices, 1.8 V, VDDH 1.4 V, 27 C), averaged ov
 | Timing | VDD | 319 | 314 | 643 | 645 |
 | Decoder | VDD | 247 | 192 | 259 | 192 |
 | Write drivers, both regions | VDD | 1 | 1 | 508 | 513 |
-| Output multiplexers and Q loads | VDD | 938 | 927 | 0 | 0 |
+| Output multiplexers and Q loads | VDD | 925 | 927 | 0 | 0 |
 | Hot subarray on VDDH: cells and read wordline | VDDH | 114 | 0 | 89 | 0 |
 | Hot subarray on VDDW: write wordline, rail switch | VDDW | -1 | 0 | 211 | 0 |
-| Hot bitlines and precharge | VDDH | 192 | 0 | 355 | 0 |
-| Hot sense amplifiers | VDDH | 435 | 1 | 0 | 0 |
+| Hot bitlines and precharge | VDDH | 189 | 0 | 352 | 0 |
+| Hot sense amplifiers | VDDH | 433 | 1 | 0 | 0 |
 | Hot region control | VDDH | 252 | 0 | 76 | 0 |
 | Cold wordline drivers | VDDC | 0 | 72 | 0 | 71 |
 | Cold cells | VDDC | 0 | 0 | 0 | 141 |
 | Cold bitlines and precharge | VDDC | 0 | 607 | 0 | 775 |
 | Cold sense amplifiers | VDDC | 0 | 807 | 2 | 1 |
 | Cold region control | VDDC | 0 | 423 | 0 | 133 |
-| VDD | | **2072** | **1969** | **3259** | **3199** |
-| VDDH | | **992** | **1** | **521** | **0** |
+| VDD | | **2059** | **1969** | **3259** | **3199** |
+| VDDH | | **987** | **1** | **518** | **0** |
 | VDDW | | **-1** | **0** | **211** | **0** |
 | VDDC | | **1** | **1910** | **1** | **1122** |
-| Hot array pins (VDDH and VDDW) | | **991** | **1** | **732** | **0** |
+| Hot array pins (VDDH and VDDW) | | **987** | **1** | **729** | **0** |
 | Cold array pin (VDDC) | | **1** | **1910** | **1** | **1122** |
-| All pins | | **3063** | **3879** | **3992** | **4321** |
+| All pins | | **3046** | **3879** | **3990** | **4321** |
 
-The hot-to-cold read energy ratio is 0.519 from the array pins and 0.790 from all pins. The run read back every word without a wrong bit.
+The hot-to-cold read energy ratio is 0.517 from the array pins and 0.785 from all pins. The run read back every word without a wrong bit.
 
 The same reads in the `read_energy` bench of the same run, on the unsplit top:
 
 | Energy per read | Breakdown | read_energy | Difference |
 |---|---:|---:|---:|
-| Hot read, hot array pins | 990.6 fJ | 990.0 fJ | +0.06% |
-| Cold read, cold array pin | 1909.8 fJ | 1909.5 fJ | +0.02% |
-| Hot read, all pins | 3063.1 fJ | 3050.5 fJ | +0.42% |
-| Cold read, all pins | 3879.2 fJ | 3855.1 fJ | +0.63% |
+| Hot read, hot array pins | 986.5 fJ | 986.9 fJ | -0.04% |
+| Cold read, cold array pin | 1909.8 fJ | 1909.6 fJ | +0.01% |
+| Hot read, all pins | 3046.1 fJ | 3042.6 fJ | +0.11% |
+| Cold read, all pins | 3879.2 fJ | 3855.2 fJ | +0.62% |
 
-The cold read from all pins differs by 24.1 fJ. The last read of `read_energy` ends its run, so no next address is set up inside it, while here one more read follows it. The address inputs reach only the sequencer, which pays for that setup in the last measured cycle.
+The cold read from all pins differs by 24.0 fJ. The last read of `read_energy` ends its run, so no next address is set up inside it, while here one more read follows it. The address inputs reach only the sequencer, which pays for that setup in the last measured cycle.
 
 ## How it was run
 
-`make energy-breakdown` at commit 7c005c0, which runs `signoff sim signoff/quesp.toml energy_breakdown read_energy --corner tt -j 1` into `build/energy_breakdown` and then this page's generator. The deck integrates with Gear at trtol 3, as `read_energy` does.
+`make energy-breakdown` at commit 8a8c2b8, which runs `signoff sim signoff/quesp.toml energy_breakdown read_energy --corner tt -j 2` into `build/energy_breakdown` and then this page's generator. The deck integrates with Gear at trtol 3, as `read_energy` does.
 
 The bench is kept out of CI. It is one more full-macro run, of 25 cycles against the 12 of `read_energy`, and no row of the specification reads it.

@@ -119,7 +119,7 @@ region, as `read_energy` takes them. The model replays the same write and read, 
 
 ## Results
 
-The figures below come from the `model` bench in the sign-off run on commit 7c005c0 (2026-12-26, four jobs), one
+The figures below come from the `model` bench in the sign-off run on commit 8a8c2b8 (2026-12-26, four jobs), one
 run a corner. Model
 figures come from the model, whose parameters were characterised on the slice (schematics with the hot subarray's
 extracted wiring). The transistor figures come from the macro deck, with the hot subarray extracted and the rest
@@ -128,20 +128,20 @@ corner.
 
 | Corner | Model hot (ns) | Transistor hot (ns) | Error | Model cold (ns) | Sense margin, hot and cold (ns) | Run time (s) |
 |---|---|---|---|---|---|---|
-| tt | 1.263 | 1.259 | 0.31% | 1.294 | 0.048, 0.059 | 232 |
-| ss_cold | 1.922 | 1.906 | 0.87% | 1.964 | 0.042, 0.059 | 146 |
-| ff_hot | 0.933 | 0.930 | 0.28% | 0.961 | 0.044, 0.060 | 166 |
-| sf_cold | 1.260 | 1.254 | 0.49% | 1.099 | 0.078, 0.076 | 182 |
-| fs_hot | 1.245 | 1.239 | 0.51% | 1.125 | 0.057, 0.047 | 172 |
+| tt | 1.231 | 1.229 | 0.10% | 1.293 | 0.048, 0.059 | 204 |
+| ss_cold | 1.881 | 1.868 | 0.71% | 1.964 | 0.042, 0.058 | 134 |
+| ff_hot | 0.910 | 0.907 | 0.32% | 0.961 | 0.044, 0.060 | 120 |
+| sf_cold | 1.226 | 1.227 | 0.06% | 1.099 | 0.078, 0.076 | 127 |
+| fs_hot | 1.212 | 1.203 | 0.77% | 1.125 | 0.057, 0.047 | 119 |
 
 When the macro decks still solved an operating point, the transistor reads gave 1.234, 1.856, 0.916, 1.240 and
 1.207 ns (errors 0.14% to 0.66%, commit 47182dc). The transistor read here is the one hot read of the bench's own
-sequence, the second cycle of the run. `read_access` takes the worst of five hot reads and gives more (1.324 ns at
+sequence, the second cycle of the run. `read_access` takes the worst of five hot reads and gives more (1.296 ns at
 tt in the same run), so the two are not the same figure. At tt the model's read energies from the array pins
-were 1011 fJ (hot) and 1927 fJ (cold), against 973 fJ and 1879 fJ from the steady reads of the transistor run, 3.9%
-and 2.5% apart (`read_energy` gave 990 fJ and 1909 fJ in that run).
+were 1009 fJ (hot) and 1927 fJ (cold), against 970 fJ and 1881 fJ from the steady reads of the transistor run, 4.0%
+and 2.4% apart (`read_energy` gave 987 fJ and 1910 fJ in that run).
 
-The run times are wall times with four jobs sharing four cores, beside the 8T build's sign-off on the other four. The transistor run takes most of each: it is five
+The run times are wall times with four jobs sharing four cores, beside the corner crossings on three of the other four. The transistor run takes most of each: it is five
 cycles at tt and two at the other corners.
 
 ## 8T build
@@ -192,10 +192,10 @@ cold-only energy less the hybrid one, over the cold-only energy.
 
 | Energy of the trace, tt | Hybrid | Cold only | Saved |
 |---|---|---|---|
-| Array pins | 1104.0 pJ | 1669.4 pJ | 33.9% |
-| All pins | 3674.4 pJ | 4246.5 pJ | 13.5% |
+| Array pins | 1102.1 pJ | 1669.3 pJ | 34.0% |
+| All pins | 3672.6 pJ | 4246.3 pJ | 13.5% |
 
-These figures come from the model, characterised by the `make model-trace` run on commit 7c005c0 (2026-12-26).
+These figures come from the model, characterised by the `make model-trace` run on commit 8a8c2b8 (2026-12-26).
 The all-pins saving is smaller because the sequencer, the decoder, the timing block, the
 output multiplexers and the Q loads cost the same in both regions. That paper's 22 to 51% (Table 1) includes
 leakage over whole programs and a 0.7 V hot region, so the two are not directly comparable.
