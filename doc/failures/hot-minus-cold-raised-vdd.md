@@ -30,7 +30,7 @@ same step takes 70 ps.
 ## What was tried
 
 Each variant was run once in `sense_column` at the crossing and at tt (schematic, one column of each region from
-the wordline to Q; scratch netlists, not kept). The energy is the change in VDDH charge over the hot read's cycle
+the wordline to Q; scratch netlists, not kept). The energy is the change in the energy drawn from VDDH over the hot read's cycle
 at tt. That window also holds the steady read current of the row's other fifteen cells, which no variant changes.
 In the variants marked with an asterisk only W was changed, not the junction areas.
 
@@ -64,7 +64,8 @@ the same gate area as before and the pair less; the load on SAE does not change.
 the crossing gives hot 1.535 ns, cold 1.257 ns and hot minus cold 0.278 ns, the least hot split at SAE 502.6 mV;
 `read_energy` at tt gives a hot read of 986.9 fJ from the hot array pins; `sa_offset` at ff_hot gives a hot
 offset sigma of 37.5 mV over 200 samples (39.7 mV before). The row hot_minus_cold_raised_vdd holds the crossing in
-CI.
+CI. In the sign-off run on 8a8c2b8 hot minus cold at the five corners is at most 0.206 ns (sf_cold, 0.234 ns
+before), the hot offset sigma 33.5 to 37.5 mV, and every other row holds where it held before.
 
 The 8T build has its own hot sense stage, which this fix does not reach. At the crossing its hot minus cold is 0.362
 ns (hot 1.620 ns, cold 1.258 ns; one `signoff sim signoff/quesp_8t.toml read_access --corner ss_cold --at vdd=1.98`
