@@ -112,3 +112,12 @@ def test_operating_point_of_a_run_from_its_stored_state(tmp_path):
     log = tmp_path / "run.log"
     log.write_text("Initial Transient Solution\n")
     assert crossings.operating_point(log) == "none, starts from its stored state (uic)"
+
+
+def test_rows_at_matches_corner_and_settings():
+    crossing = crossings.Crossing("ss_raised_vdd", "ss_cold", ("vdd=1.98",), "ss, 0 C, 1.98 V, VDDH 1.33 V")
+    specs = [{"name": "held", "corners": ["ss_cold"], "at": {"vdd": 1.98}},
+             {"name": "other_rail", "corners": ["ss_cold"], "at": {"vhot": 1.47}},
+             {"name": "every_corner"},
+             {"name": "two_corners", "corners": ["ss_cold", "tt"], "at": {"vdd": 1.98}}]
+    assert crossings.rows_at(crossing, specs) == ["held"]

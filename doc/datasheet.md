@@ -211,9 +211,8 @@ because the active power row (206.6 uW against 200 uW) was not on the pending li
 with that row on the list, ended SIGNOFF OPEN with the same active power and energy ratio. The table was
 typed out from the run's `spec/values.csv` by `scripts/results_table.py`. The read energy ratio (0.649 against
 0.6), the active power and both project rows on energy and power are missed and on the pending list, and neither
-8T fault is caught yet. Hot minus cold at ss, 0 C, with the 1.8 V supply at 1.98 V and VDDH at 1.33 V is 0.362 ns
-against 0.3 ns in one `signoff sim` run of `read_access` on 8a8c2b8; the configuration's row for that crossing came
-after the sign-off runs, and the miss is on the pending list.
+8T fault is caught yet. The row at ss, 0 C, with the 1.8 V supply at 1.98 V and VDDH at 1.33 V came after those
+runs; its one run is in the table above, and its miss is on the pending list.
 
 | Row | Unit | tt | ss_cold | ff_hot | sf_cold | fs_hot | ss_cold vhot=1.47 |
 |---|---|---|---|---|---|---|---|
