@@ -2,9 +2,9 @@
 
 # Corner crossings
 
-The signed-off corners hold the 1.8 V supply and the hot rail at fixed pairs. The specification's ranges also allow the pairs in between, so each block's shortest bench is run once, outside CI, at five crossings of process, temperature and the two supplies. The macro benches simulate the extracted hot subarray, the sequencer's kit cells as extracted from the kit's layouts, and the schematic of every other block, with estimated wire loads. The block benches simulate schematics. CI also runs read_access at ss_raised_vdd, for the row hot_minus_cold_raised_vdd.
+The signed-off corners hold the 1.8 V supply and the hot rail at fixed pairs. The specification's ranges also allow the pairs in between, so each block's shortest bench is run once, outside CI, at the crossings of process, temperature and the two supplies in the table below. The macro benches simulate the extracted hot subarray, the sequencer's kit cells as extracted from the kit's layouts, and the schematic of every other block, with estimated wire loads. The block benches simulate schematics. CI holds some rows at a crossing too: ss_raised (split_hot_raised_rail); ss_raised_vdd (hot_minus_cold_raised_vdd).
 
-This file was written by `python3 scripts/crossings.py --jobs 3`, which ran from 2026-12-26 18:38 to 2026-12-26 19:06 (machine time) on commit 8a8c2b8. Each run's deck, logs and tables are kept under `build/crossings/CROSSING/BENCH/`.
+This file was written by `python3 scripts/crossings.py --jobs 3 --only snm_cold`, which ran from 2026-12-26 20:54 to 2026-12-26 20:54 (machine time) on commit e3d9d1b and reran snm_cold. The other benches were read from the folders of the whole run on commit 8a8c2b8, from 2026-12-26 18:38 to 2026-12-26 19:06. Each run's deck, logs and tables are kept under `build/crossings/CROSSING/BENCH/`.
 
 | Crossing | Corner and settings | Process, temperature, 1.8 V supply, VDDH |
 |---|---|---|
