@@ -160,6 +160,7 @@ sequencer's flow), and `signoff`. Two commands do the rest:
 |---|---|---|---|---|---|
 | 2 cores (`taskset -c 0,1`) | e342787 | 4175 s (69.6 minutes) | 8197 s | 2 | SIGNOFF PASS hot_subarray, SIGNOFF OPEN quesp |
 | 2 cores (`taskset -c 0,1`) | 800dc91 | 4246 s (70.8 minutes) | 8313 s | 2 | SIGNOFF PASS hot_subarray, SIGNOFF OPEN quesp |
+| 8 cores, 24 GB | 5ded221 | 1637 s (27.3 minutes) | 10617 s | 7 | SIGNOFF PASS hot_subarray, SIGNOFF OPEN quesp |
 | 8 cores, 24 GB | c1504c8 | 1553 s (25.9 minutes) | 10052 s | 7 | SIGNOFF PASS hot_subarray, SIGNOFF OPEN quesp |
 | 8 cores, 24 GB | c706935 | 1148 s (19.1 minutes) | 7397 s | 7 | SIGNOFF PASS on both configurations |
 | 8 cores, 24 GB | 50888ae | 1192 s (19.9 minutes) | 7722 s | 7 | SIGNOFF PASS on both configurations |
@@ -168,7 +169,8 @@ sequencer's flow), and `signoff`. Two commands do the rest:
 | 2 cores (`taskset -c 0,1`) | 8292676 | 3820 s (63.7 minutes) | 7467 s | 2 | SIGNOFF PASS on both configurations |
 
 Each is a whole `.ci/run` call on a clean clone with an empty HOME, as printed by the script itself, and CI holds
-the 6T build only. The runs on e342787, 800dc91 and c1504c8 had nothing else beside them. The run on e342787
+the 6T build only. The runs on 5ded221, e342787, 800dc91 and c1504c8 had nothing else beside them; the one on 5ded221 ran in
+/tmp, beside no copy of the shared lock, so its lock check was not applicable. The run on e342787
 holds one more macro run than those before it, read_access at ss_cold with the 1.8 V supply at 1.98 V; after
 e342787 only text and the corner crossings script changed: the failure note's wording, the pending list's text,
 this section, the datasheet's 8T paragraph, and the script's text on the rows that CI holds at a crossing, with its
