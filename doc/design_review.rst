@@ -356,3 +356,8 @@ subarray, since the 8T subarray is not drawn yet, in the sign-off run of the 8T 
      - major
      - New project row; hot amplifier's input pair and latch NMOS 0.6/0.15 um.
      - ``read_access``, ss_cold at VDD 1.98 V, in CI.
+   * - Repair 5
+     - Active power named no traffic or data; data changing on every access of its kind drew 212.0 uW.
+     - minor
+     - The datasheet and README name the traffic and data.
+     - ``active_power`` at tt, two runs outside CI on e671c4f.

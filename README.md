@@ -90,7 +90,7 @@ datasheet's section on the 8T build has the rest.
 | Hot-to-cold read energy, array pins | at most 0.6 | 0.517 | tt | 0.649 (tt), missed, pending |
 | Hot-to-cold read energy, all supplies | stretch, at most 0.8 | 0.789 | tt | 0.892 (tt), stretch missed |
 | Hot read energy from the hot array pins (project row) | at most 1000 fJ | 986.9 fJ | tt | 1238.2 fJ (tt), missed, pending |
-| Active power at 50 MHz, sequencer included | at most 200 uW (project row 180 uW) | 197.8 uW, project row missed, pending | tt | 206.6 uW (tt), both rows missed, pending |
+| Active power at 50 MHz, sequencer included (alternating hot and cold writes and reads, each write inverting its word; the datasheet gives the traffic) | at most 200 uW (project row 180 uW) | 197.8 uW, project row missed, pending | tt | 206.6 uW (tt), both rows missed, pending |
 | Real-number model against transistors, hot access | at most 10% | 0.77% | fs_hot | 1.54% (ss_cold) |
 | Model read energy against the transistor run, hot and cold (project row) | at most 10% | 4.0% | tt | 4.6% (tt) |
 | Least bitline split at SAE, hot and cold | at least 100 mV and five offset sigmas (project rows) | 354.4 mV and 791.3 mV | ss_cold |  |

@@ -90,7 +90,13 @@ extracted from the kit's layouts, and the schematic of every other block, and st
 operating point; the block and cell benches (`sense_column`, `rail_switch`, `sa_offset`, `snm_*`, `wm_*`) simulate
 schematics. The table was typed out from the run's `spec/values.csv` by `scripts/results_table.py`; row names are
 those of `signoff/quesp.toml` and its locked limits, where each row's limit is given. Mismatch rows hold their mean
-or sigma over 200 samples.
+or sigma over 200 samples. `active_power` runs W hot, R cold, W cold, R hot at 50 MHz on one word of each region
+(words 2 and 7), measured over its last eight cycles, each write inverting its word, so D and Q change on every other
+access of their kind; D is low on reads. Traffic in which every bit of D, of the written word and of Q changes on
+every access of its kind draws more than 200 uW at tt: the same order with the hot word always written 0x5555 and
+the cold word 0xAAAA drew 212.0 uW, against 197.8 uW for the traffic above, in two `signoff sim` runs of
+`active_power` at tt on e671c4f with the extraction above (the first with that sequence in a scratch copy of
+`measure/patterns.py`, outside CI).
 
 | Row | Unit | tt | ss_cold | ff_hot | sf_cold | fs_hot | ss_cold vdd=1.98 | ss_cold vhot=1.47 |
 |---|---|---|---|---|---|---|---|---|
