@@ -248,8 +248,8 @@ The 8T build
 
 The plan's section on the 8T hot region was read by two more reviewers, against the specification and the landed
 6T build, by reading and hand calculation. Their cases are 8T.1 to 8T.9. Repairs 1 and 2 came from a review
-of the 6T build's CI waveforms, repair 3 from the sequencer's extracted kit cells and repair 4 from a run at a
-corner crossing. The 8T figures come from the schematic with wire loads estimated from the drawn 6T
+of the 6T build's CI waveforms, repair 3 from the sequencer's extracted kit cells, repair 4 from a run at a
+corner crossing and repair 5 from runs of the active power bench with other data. The 8T figures come from the schematic with wire loads estimated from the drawn 6T
 subarray, since the 8T subarray is not drawn yet, in the sign-off run of the 8T configuration on 50888ae
 (``make signoff-quesp-8t``), unless the row names another run. Its verdict is SIGNOFF OPEN.
 

@@ -172,11 +172,9 @@ sequencer's flow), and `signoff`. Two commands do the rest:
 Each is a whole `.ci/run` call on a clean clone with an empty HOME, as printed by the script itself, and CI holds
 the 6T build only. The runs on 6d00adc, 5ded221, e342787, 800dc91 and c1504c8 had nothing else beside them; the one on 5ded221 ran in
 /tmp, beside no copy of the shared lock, so its lock check was not applicable. The run on e342787
-holds one more macro run than those before it, read_access at ss_cold with the 1.8 V supply at 1.98 V; after
-e342787 only text and the corner crossings script changed: the failure note's wording, the pending list's text,
-this section, the datasheet's 8T paragraph, the datasheet's and the results table's words on the active power
-traffic, the design review, and the script's text on the rows that CI holds at a crossing, with its test and its
-note. Between c1504c8 and 800dc91 only the note on
+holds one more macro run than those before it, read_access at ss_cold with the 1.8 V supply at 1.98 V. After
+e342787 nothing that CI simulates changed: only documents, the pending list's text, and the corner crossings
+script, which runs outside CI, with its unit test. Between c1504c8 and 800dc91 only the note on
 the sequencer's junctions changed. After 800dc91 only comments and text changed: the timing block's comment on its
 write timer, that note, the pending list's text, the 8T build's run in the datasheet, and this section. On 50888ae the two-core run had the 8T
 build's sign-off (four jobs on cores 2 to 7) beside it for its first 38 minutes, which shares its memory bandwidth
